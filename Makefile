@@ -1,0 +1,48 @@
+PDK_ROOT ?= /opt/pdk
+# A PDK left in the environment by another kit (sky130A) would load the wrong rc file.
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+# The variable is top_is_subckt. Without it the .subckt and .ends lines come out commented.
+XSCHEM ?= xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
+
+NETLIST_DIR := build/netlist
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+
+.PHONY: netlists typical test check codes clean
+.DELETE_ON_ERROR:
+
+# NETLISTS
+netlists: $(NETLIST_DIR)/lna_core.spice
+
+# The core's schematic for signoff: the leaf netlists, then the hand-written core.
+$(NETLIST_DIR)/lna_core.spice: $(CELLS:%=$(NETLIST_DIR)/%.spice) cells/lna_core.spice
+	cat $^ > $@
+
+# xschem exits 1 without a netlist when HOME/.xschem cannot be created, as on CI.
+$(NETLIST_DIR)/%.spice: xschem/%.sch
+	mkdir -p $$HOME/.xschem $(@D)
+	$(XSCHEM) -o $(@D) -N $(@F) $<
+	grep -q '^\.subckt $* ' $@
+
+# MAIN JOB AT TYPICAL
+typical: netlists
+	signoff sim signoff/lna.toml whole --corner typical
+	signoff sim signoff/lna.toml held --corner typical
+
+# TESTS
+test: netlists
+	python3 -m unittest discover -s tests -v
+	signoff run signoff/lna.toml; status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# ALL 16 CODES FOR EACH MISMATCH SAMPLE, OUTSIDE CI
+codes: netlists
+	for corner in typical slow_cold fast_hot; do \
+	  signoff sim signoff/lna.toml codes --corner $$corner --samples 20 || exit 1; \
+	done
+
+# CLEAN
+clean:
+	rm -rf build

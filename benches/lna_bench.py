@@ -1,0 +1,153 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from trim.lna_trim import find_trim_code  # noqa: E402
+from trim.ngspice_measure import NgspiceMeasure  # noqa: E402
+
+# Simulated slope and reach of the trim at typical, from the code sweep
+TRIM_SLOPE_DB = 0.45
+TRIM_REACH_UP_DB = 3.0
+TRIM_REACH_DOWN_DB = 3.0
+
+PIN_RESISTANCE = "1k"
+EDGE = "100p"
+
+
+class Corner:
+    def __init__(self):
+        self.name = os.environ.get("SIGNOFF_CORNER", "")
+        self.header = os.environ.get("SIGNOFF_HEADER", "")
+        self.netlist = os.environ.get("SIGNOFF_NETLIST", "")
+        self.work = Path(os.environ.get("SIGNOFF_DIR", "."))
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        self.temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+        if not (self.header and self.netlist and os.path.exists(self.header)
+                and os.path.exists(self.netlist)):
+            raise SystemExit("bench: SIGNOFF_HEADER and SIGNOFF_NETLIST must name files")
+
+
+def bits(code):
+    if not 0 <= code <= 15:
+        raise ValueError(f"trim code {code} out of range")
+    return [(code >> index) & 1 for index in range(4)]
+
+
+def deck_head(corner, title, trim_conditions=False):
+    lines = [title,
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             f".include {ROOT}/cells/lna_top.spice"]
+    if trim_conditions:
+        # The code is chosen at 27 C and 1.2 V whatever the corner's own conditions.
+        lines += [".temp 27", ".param vdd=1.2"]
+    lines += [".option method=gear reltol=1e-4"]
+    return lines
+
+
+def macro(atest_load=True):
+    lines = ["* SUPPLY AND MACRO",
+             "Vsupply supply 0 {vdd}",
+             "Lsupply supply supply_l 1n",
+             "Rsupply supply_l vdd 0.5",
+             "xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout lna_top",
+             "Cpad rfin 0 100f"]
+    if atest_load:
+        lines += ["Rtester atest 0 1meg", "Ctester atest 0 50p"]
+    return lines
+
+
+def static_pins(code, en=1, atest_en=0):
+    levels = dict(en=en, atest_en=atest_en)
+    levels.update({f"trim{index}": bit for index, bit in enumerate(bits(code))})
+    lines = ["* PINS"]
+    for pin, level in levels.items():
+        lines.append(f"V{pin} {pin}_drive 0 {{{level}*vdd}}")
+        lines.append(f"R{pin} {pin}_drive {pin} {PIN_RESISTANCE}")
+    return lines
+
+
+def pulse_pins(code, rise_at, en_at, atest_en_at=None):
+    """Pins that rise once, through the pin resistance with 100 ps edges."""
+    lines = ["* PINS"]
+    timings = {f"trim{index}": (rise_at if bit else None) for index, bit in enumerate(bits(code))}
+    timings["en"] = en_at
+    timings["atest_en"] = atest_en_at
+    for pin, at in timings.items():
+        if at is None:
+            lines.append(f"V{pin} {pin}_drive 0 0")
+        else:
+            lines.append(f"V{pin} {pin}_drive 0 PULSE(0 {{vdd}} {at} {EDGE} {EDGE} 1 2)")
+        lines.append(f"R{pin} {pin}_drive {pin} {PIN_RESISTANCE}")
+    return lines
+
+
+def ports():
+    return ["* PORTS",
+            "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
+            "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50"]
+
+
+def noise_source_and_load(temperature):
+    # The source resistor is held at 290 K and the output termination is noiseless,
+    # whatever the corner temperature. The offset goes in dtemp, because an instance
+    # temp= on a resistor read 0.1 dB high on a matched attenuator.
+    return ["* SOURCE AND LOAD",
+            "Vsource source 0 dc 0 ac 1",
+            f"Rsource source rfin 50 dtemp={16.85 - temperature:.4f}",
+            "Rload rfout 0 50 noisy=0"]
+
+
+def noise_analysis(data="noise.dat"):
+    return ["noise v(rfout) Vsource lin 18 3.1e9 4.8e9",
+            "setplot noise1",
+            f"wrdata {data} inoise_spectrum"]
+
+
+def control(lines):
+    return [".control", "set num_threads=1", *lines, ".endc", ".end"]
+
+
+def write(path, lines):
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def run(deck, log=None):
+    """Run one deck; a simulation that fails stops the bench."""
+    log = Path(log or Path(deck).with_suffix(".log"))
+    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
+                            cwd=Path(deck).parent, timeout=1800)
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SystemExit(f"bench: ngspice failed on {deck} (exit {result.returncode}), see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if "failed" in line.lower() and ("meas" in line.lower() or "simulation" in line.lower()):
+            raise SystemExit(f"bench: {line.strip()} in {deck}")
+    return result.stdout
+
+
+# TRIM
+
+def gain_deck(corner, code, path):
+    lines = deck_head(corner, "S21 at 4 GHz for one trim code", trim_conditions=True)
+    lines += macro() + static_pins(code) + ports()
+    lines += control(["sp lin 1 4e9 4e9",
+                      "let gain_db = db(s_2_1)",
+                      'echo "gain_db = $&gain_db"'])
+    write(path, lines)
+
+
+def trim(corner):
+    folder = corner.work / "trim"
+    folder.mkdir(exist_ok=True)
+    measure = NgspiceMeasure(lambda code, path: gain_deck(corner, code, path), folder)
+    return find_trim_code(measure, slope_db=TRIM_SLOPE_DB, reach_up_db=TRIM_REACH_UP_DB,
+                          reach_down_db=TRIM_REACH_DOWN_DB)
+
+
+def report(name, value):
+    print(f"{name} = {value:.6g}")

@@ -1,0 +1,158 @@
+import cmath
+import math
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+Z0 = 50.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+def finite(value, what):
+    if value is None or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise MeasureError(f"{what} is not a number: {value!r}")
+    return float(value)
+
+
+def read_columns(path, count):
+    """Rows of a wrdata file as lists of floats, x and y pairs flattened to count columns."""
+    rows = []
+    try:
+        with open(path) as handle:
+            for number, line in enumerate(handle, 1):
+                fields = line.split()
+                if not fields:
+                    continue
+                if len(fields) < count:
+                    raise MeasureError(f"{path}:{number}: {len(fields)} columns, {count} expected")
+                try:
+                    rows.append([float(field) for field in fields[:count]])
+                except ValueError:
+                    raise MeasureError(f"{path}:{number}: cannot read {line.strip()!r}") from None
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    if not rows:
+        raise MeasureError(f"{path} holds no data")
+    return rows
+
+
+# TONE
+
+def tone_amplitude(times, values, frequency, start, stop):
+    """Peak amplitude of one tone over [start, stop], by trapezoidal correlation."""
+    points = [(t, v) for t, v in zip(times, values) if start <= t <= stop]
+    if len(points) < 8:
+        raise MeasureError(f"only {len(points)} samples between {start} and {stop}")
+    span = points[-1][0] - points[0][0]
+    if span < 0.98 * (stop - start):
+        raise MeasureError(f"the waveform covers {span:.3g} s of a {stop - start:.3g} s window")
+    omega = 2 * math.pi * frequency
+    in_phase = quadrature = 0.0
+    for (t1, v1), (t2, v2) in zip(points, points[1:]):
+        step = t2 - t1
+        in_phase += 0.5 * step * (v1 * math.cos(omega * t1) + v2 * math.cos(omega * t2))
+        quadrature += 0.5 * step * (v1 * math.sin(omega * t1) + v2 * math.sin(omega * t2))
+    return 2.0 / span * math.hypot(in_phase, quadrature)
+
+
+def gain_db(output_amplitude, source_amplitude):
+    """Gain that matches S21: the source amplitude is the open-circuit one."""
+    output_amplitude = finite(output_amplitude, "output amplitude")
+    source_amplitude = finite(source_amplitude, "source amplitude")
+    if output_amplitude <= 0 or source_amplitude <= 0:
+        raise MeasureError("amplitudes must be positive")
+    return 20 * math.log10(2 * output_amplitude / source_amplitude)
+
+
+def available_power_dbm(source_amplitude):
+    return 10 * math.log10(source_amplitude ** 2 / (8 * Z0) / 1e-3)
+
+
+def source_amplitude(power_dbm):
+    return math.sqrt(8 * Z0 * 1e-3 * 10 ** (power_dbm / 10))
+
+
+# RINGING
+
+def ring_ratio_db(times, values, kick, delay, window):
+    """Largest output from delay to delay + window after the kick, against the kick's own peak."""
+    after = [abs(v) for t, v in zip(times, values) if kick <= t < kick + delay]
+    late = [abs(v) for t, v in zip(times, values) if kick + delay <= t <= kick + delay + window]
+    if len(after) < 4 or len(late) < 4:
+        raise MeasureError("the waveform does not cover the kick and its window")
+    peak = max(after)
+    if peak <= 0:
+        raise MeasureError("the kick produced no output")
+    residual = max(max(late), 1e-30 * peak)
+    return 20 * math.log10(residual / peak)
+
+
+# COMPRESSION
+
+def p1db_dbm(powers_dbm, gains_db):
+    """Input power where the gain has fallen 1 dB below its value at the lowest power."""
+    if len(powers_dbm) != len(gains_db) or len(powers_dbm) < 3:
+        raise MeasureError("a power sweep needs three or more matched points")
+    pairs = sorted(zip(powers_dbm, gains_db))
+    for power, gain in pairs:
+        finite(power, "input power")
+        finite(gain, "gain")
+    small_signal = pairs[0][1]
+    limit = small_signal - 1.0
+    for (p1, g1), (p2, g2) in zip(pairs, pairs[1:]):
+        if g1 >= limit > g2:
+            return p1 + (g1 - limit) * (p2 - p1) / (g1 - g2)
+    raise MeasureError(f"the gain never fell 1 dB below {small_signal:.2f} dB in the sweep")
+
+
+# NOISE
+
+def noise_figure_db(input_noise_density):
+    """Noise figure from the input-referred noise density (V/sqrt(Hz)) of a 50 ohm source at 290 K."""
+    density = finite(input_noise_density, "input noise density")
+    if density <= 0:
+        raise MeasureError("noise density must be positive")
+    return 10 * math.log10(density ** 2 / (4 * BOLTZMANN * T0 * Z0))
+
+
+# TWO-PORT
+
+def rollett(s11, s12, s21, s22):
+    """Rollett K and abs(delta) of one frequency point."""
+    delta = s11 * s22 - s12 * s21
+    coupling = abs(s12 * s21)
+    if coupling == 0:
+        return math.inf, abs(delta)
+    k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * coupling)
+    return k, abs(delta)
+
+
+def db(value):
+    magnitude = abs(value)
+    return -math.inf if magnitude == 0 else 20 * math.log10(magnitude)
+
+
+def s_parameters(path):
+    """frequency and the four complex S-parameters from wrdata of s_1_1 s_1_2 s_2_1 s_2_2."""
+    points = []
+    for row in read_columns(path, 12):
+        # wrdata writes the scale before every vector: f re im f re im ...
+        frequency = row[0]
+        values = [complex(row[3 * index + 1], row[3 * index + 2]) for index in range(4)]
+        points.append((frequency, *values))
+    return points
+
+
+def band(points, low, high):
+    chosen = [point for point in points if low * (1 - 1e-9) <= point[0] <= high * (1 + 1e-9)]
+    if not chosen:
+        raise MeasureError(f"no point between {low} and {high} Hz")
+    return chosen
+
+
+def impedance(reflection):
+    if reflection == 1:
+        return cmath.inf
+    return Z0 * (1 + reflection) / (1 - reflection)

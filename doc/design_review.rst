@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the
+plan. They worked concrete cases through it by hand and reported faults they could show. A second
+reading of the plan added cases C1 to C4. The table keeps each finding, what was done about it and
+the run or test that covers it. "Pending" in the last column means the covering row exists and is
+run, but it is on the pending list because its part is not built or its figure is not yet met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 18
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A gate coil sized for the first noise share resonates too little gate capacitance, so the
+       input Q is near 1.5 and S11 is near -5 dB at both band edges.
+     - serious
+     - Lg plus Ls at most 3.6 nH, about 0.5 pF of gate series capacitance (a gate-source MIM
+       beside a 160 um M1), Cin well above 3 pF.
+     - s11_band at every corner
+   * - R2
+     - Without a cascode, the inductive d1 load below its resonance and Cgd of M1 give the gate a
+       negative conductance, which only the loss of Lg hides, so K and delta can fail.
+     - serious
+     - d1 damped by a kit resistor across Ld1, a small M1 with a gate-source MIM for less Cgd, and
+       a kick at the end of the whole transient.
+     - rollett_k and rollett_delta at every corner, whole.ring_db at every corner
+   * - R3
+     - Nothing bypasses vdd, so 1 nH of package inductance degenerates M2 by about 25 ohm and
+       supply ripple reaches the bias.
+     - serious
+     - a 15 pF MIM Cd beside M2, and every RF bench feeds vdd through 1 nH and 0.5 ohm.
+     - every RF bench (trim, held, whole, atest, p1db)
+   * - R4
+     - The constant-gm bias makes the stack current follow 1/(mu R^2), so headroom, power and the
+       start-up floor were budgeted at the wrong corners.
+     - serious
+     - headroom at slow_hot, power at fast_hot, current at slow_cold; start-up floor 1.0 mA.
+     - startup, p1db and main_corners rows, held at slow_hot; the fast, hot, low-supply crossing
+       is a run outside CI (pending)
+   * - R5
+     - A linear binary DAC cannot hold a 0.25 to 0.5 dB step, and one slope is off by two to three
+       times at the ends of the code range.
+     - serious
+     - step budget of 1.0 dB (0.6 dB from code 8 up), residual after trim within 0.6 dB.
+     - gain_trimmed over 3 corners by 20 samples; ``make codes`` sweeps all 16 codes per sample
+   * - R6
+     - An ss sample predicted beyond code 15 asks for code 16, a fast one for code -1, and a dead
+       part for code 76.
+     - serious
+     - prediction clamped to 0 to 15, only existing codes measured, stepping on toward 14 dB while
+       it improves (at most seven measurements), a code-8 gain out of reach refused.
+     - tests/test_trim.py; gain_trimmed
+   * - R7
+     - The band-edge S21 stack-up of trim, drift, ripple and extraction leaves about 9.7 dB.
+     - serious
+     - the lowest in-band S21 is budgeted directly (11.0 dB on schematic with wire loads), ripple
+       and drift at most 1.0 dB.
+     - s21_band and main_corners at every corner
+   * - R8
+     - .noise counts the output termination, and a source at the corner temperature misstates NF.
+     - minor
+     - noiseless output termination, source resistor held at 290 K.
+     - nf_band; the attenuator case in tests/test_measure.py
+   * - R9
+     - The start-up row has only a floor, so a start-up branch that never lets go passes, and only
+       a slow ramp is tried.
+     - minor
+     - startup deck with a 1 us and a 100 us ramp and en cycled; settled start-up branch current
+       and supply current with en low as rows of our own.
+     - startup bench (off_ua row; the branch-current row is pending)
+   * - R10
+     - No bench turns the test mux on, and at slow_cold the transmission gate passes vbn near
+       threshold into a 1 Mohm tester.
+     - minor
+     - atest deck with a 50 pF and 1 Mohm tester, on-resistance at most 10 kohm at slow_cold.
+     - atest bench at every corner (ron_kohm, vbn_error_mv, s21_change_db)
+   * - C1
+     - Capacitance-only extraction hides wire and gate-finger resistance in the gate path, where
+       13 ohm takes up the whole noise margin at 105 C.
+     - serious
+     - the wire-load include carries 5 ohm of gate-path and 0.5 ohm of source-path resistance on
+       schematic; the drawn core must add resistance of the RF and stack paths to its extracted
+       netlist.
+     - nf_band with wire loads; the extracted part is pending with the layout
+   * - C2
+     - The P1dB deck runs at midscale, while the shipped part runs at its trimmed code with less
+       M1 headroom.
+     - serious
+     - p1db is a command that trims at the slow process, 27 C and 1.2 V first and holds that code
+       at both temperatures.
+     - p1db row at slow_cold and slow_hot
+   * - C3
+     - No row holds the ringing after the kick, so a slowly growing internal oscillation passes
+       gain, K and delta.
+     - serious
+     - a row of our own at every corner limits the output 5 to 15 ns after the kick, with the
+       tone off and 50 ohm ports, to 40 dB below the kick's own peak.
+     - whole.ring_db at every corner
+   * - C4
+     - The model's input voltage is undefined, so a chip simulation can read 6 dB too much gain.
+     - serious
+     - rf_in is half the open-circuit source voltage and rf_out the voltage across a 50 ohm load;
+       the model's port table, its bench and the datasheet must state it.
+     - not built yet: the model and its bench are pending

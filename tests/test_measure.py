@@ -1,0 +1,158 @@
+import math
+import subprocess
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+
+def sampled(function, start, stop, count):
+    # Uneven steps, as a simulator's time points are
+    times = [start + (stop - start) * (index / count) ** 1.3 for index in range(count + 1)]
+    return times, [function(t) for t in times]
+
+
+class ToneTest(unittest.TestCase):
+    def test_amplitude_of_a_tone_with_offset_and_harmonic(self):
+        def wave(t):
+            return 0.1 + 0.3 * math.sin(2 * math.pi * 4e9 * t + 0.7) + 0.05 * math.cos(2 * math.pi * 8e9 * t)
+        times, values = sampled(wave, 0, 10e-9, 20000)
+        self.assertAlmostEqual(measure.tone_amplitude(times, values, 4e9, 2e-9, 7e-9), 0.3, places=3)
+
+    def test_other_frequency_is_rejected(self):
+        times, values = sampled(lambda t: 0.3 * math.sin(2 * math.pi * 3e9 * t), 0, 10e-9, 20000)
+        self.assertLess(measure.tone_amplitude(times, values, 4e9, 2e-9, 8e-9), 0.01)
+
+    def test_window_outside_the_waveform_fails(self):
+        times, values = sampled(lambda t: math.sin(2 * math.pi * 4e9 * t), 0, 5e-9, 1000)
+        with self.assertRaises(MeasureError):
+            measure.tone_amplitude(times, values, 4e9, 4e-9, 9e-9)
+
+    def test_gain_uses_the_open_circuit_source(self):
+        # 2.5 mV across the load from a 1 mV source is S21 = 5, 13.98 dB
+        self.assertAlmostEqual(measure.gain_db(2.5e-3, 1e-3), 20 * math.log10(5), places=9)
+        with self.assertRaises(MeasureError):
+            measure.gain_db(float("nan"), 1e-3)
+        with self.assertRaises(MeasureError):
+            measure.gain_db(None, 1e-3)
+
+    def test_power_and_amplitude(self):
+        self.assertAlmostEqual(measure.available_power_dbm(measure.source_amplitude(-29)), -29)
+        # 0 dBm available from 50 ohm is 0.632 V open circuit
+        self.assertAlmostEqual(measure.source_amplitude(0), math.sqrt(0.4), places=9)
+
+
+class CompressionTest(unittest.TestCase):
+    def curve(self):
+        # flat at 14 dB, then 0.5 dB of gain lost per dB above -25 dBm: 1 dB down at -23 dBm
+        powers = list(range(-40, -9))
+        return powers, [14 - max(0, 0.5 * (p + 25)) for p in powers]
+
+    def test_known_point(self):
+        powers, gains = self.curve()
+        self.assertAlmostEqual(measure.p1db_dbm(powers, gains), -23.0, places=9)
+
+    def test_order_of_the_points(self):
+        powers, gains = self.curve()
+        self.assertAlmostEqual(measure.p1db_dbm(powers[::-1], gains[::-1]), -23.0, places=9)
+
+    def test_no_compression_fails(self):
+        powers = list(range(-40, -9))
+        with self.assertRaises(MeasureError):
+            measure.p1db_dbm(powers, [14.0] * len(powers))
+
+    def test_garbled_point_fails(self):
+        powers, gains = self.curve()
+        gains[5] = float("nan")
+        with self.assertRaises(MeasureError):
+            measure.p1db_dbm(powers, gains)
+        with self.assertRaises(MeasureError):
+            measure.p1db_dbm(powers[:2], gains[:2])
+
+
+class RingTest(unittest.TestCase):
+    def test_decay_ratio(self):
+        # decays by e every nanosecond after a kick at 1 ns: 5 ns later it is 43.4 dB down
+        def wave(t):
+            return 0 if t < 1e-9 else math.exp(-(t - 1e-9) / 1e-9) * math.cos(2 * math.pi * 5e9 * (t - 1e-9))
+        times, values = sampled(wave, 0, 20e-9, 40000)
+        ratio = measure.ring_ratio_db(times, values, 1e-9, 5e-9, 10e-9)
+        self.assertAlmostEqual(ratio, 20 * math.log10(math.exp(-5)), delta=0.2)
+
+    def test_growing_oscillation_reads_high(self):
+        def wave(t):
+            return 1e-3 * math.exp(t / 4e-9) * math.sin(2 * math.pi * 2e9 * t)
+        times, values = sampled(wave, 0, 20e-9, 40000)
+        self.assertGreater(measure.ring_ratio_db(times, values, 1e-9, 5e-9, 10e-9), 0)
+
+
+class NoiseTest(unittest.TestCase):
+    def test_source_alone_is_0_db(self):
+        density = math.sqrt(4 * measure.BOLTZMANN * 290 * 50)
+        self.assertAlmostEqual(measure.noise_figure_db(density), 0.0, places=9)
+        self.assertAlmostEqual(measure.noise_figure_db(density * math.sqrt(2)), 10 * math.log10(2), places=9)
+        with self.assertRaises(MeasureError):
+            measure.noise_figure_db(float("inf"))
+
+    def run_attenuator(self, temperature):
+        sys.path.insert(0, str(ROOT / "benches"))
+        import lna_bench
+        with tempfile.TemporaryDirectory() as folder:
+            deck = Path(folder) / "attenuator.sp"
+            lines = ["Noise figure of a matched attenuator", f".temp {temperature}",
+                     f".include {ROOT}/tests/cases/attenuator.sp"]
+            lines += lna_bench.noise_source_and_load(temperature)
+            lines += lna_bench.control(lna_bench.noise_analysis())
+            lna_bench.write(deck, lines)
+            subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, check=True)
+            rows = measure.read_columns(Path(folder) / "noise.dat", 2)
+        return [measure.noise_figure_db(row[1]) for row in rows]
+
+    def test_attenuator_at_290_k(self):
+        figures = self.run_attenuator(16.85)
+        self.assertEqual(len(figures), 18)
+        for figure in figures:
+            self.assertAlmostEqual(figure, 20 * math.log10(2), delta=0.02)
+
+    def test_attenuator_at_105_c(self):
+        # The pad is hot but the source stays at 290 K: F = 1 + (L - 1) T / 290
+        expected = 10 * math.log10(1 + 3 * (105 + 273.15) / 290)
+        for figure in self.run_attenuator(105):
+            self.assertAlmostEqual(figure, expected, delta=0.02)
+
+
+class TwoPortTest(unittest.TestCase):
+    def test_matched_attenuator(self):
+        k, delta = measure.rollett(0, 0.5, 0.5, 0)
+        self.assertAlmostEqual(k, (1 + 0.0625) / 0.5)
+        self.assertAlmostEqual(delta, 0.25)
+
+    def test_unilateral(self):
+        k, delta = measure.rollett(0.5, 0, 4, 0.2)
+        self.assertEqual(k, math.inf)
+        self.assertAlmostEqual(delta, 0.1)
+
+    def test_read_s_parameters(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "s.dat"
+            path.write_text(" 1e9 0.1 0.2 1e9 0.01 0 1e9 3 -1 1e9 0.2 0.1\n")
+            (frequency, s11, s12, s21, s22), = measure.s_parameters(path)
+            self.assertEqual((frequency, s11, s21), (1e9, complex(0.1, 0.2), complex(3, -1)))
+            path.write_text(" 1e9 0.1 0.2 1e9 x 0 1e9 3 -1 1e9 0.2 0.1\n")
+            with self.assertRaises(MeasureError):
+                measure.s_parameters(path)
+            path.write_text("")
+            with self.assertRaises(MeasureError):
+                measure.s_parameters(path)
+            with self.assertRaises(MeasureError):
+                measure.s_parameters(Path(folder) / "missing.dat")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,229 @@
+import math
+import stat
+import sys
+import tempfile
+import textwrap
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from trim.lna_trim import (MeasurementError, OutOfReachError, TrimError,
+                           find_trim_code)
+from trim.ngspice_measure import NgspiceMeasure
+
+
+class FakePart:
+    def __init__(self, law):
+        self.law = law
+        self.codes = []
+
+    def __call__(self, code):
+        assert isinstance(code, int) and 0 <= code <= 15, code
+        assert code not in self.codes, f"code {code} measured twice"
+        self.codes.append(code)
+        return self.law(code)
+
+
+def linear(gain_mid_db, step_db):
+    return lambda code: gain_mid_db + step_db * (code - 8)
+
+
+def dac_current(code):
+    return 0.53 + 0.0588 * code  # units of the code-8 current
+
+
+def log_law(gain_mid_db, slope_mid_db=0.45):
+    # Gain step scales as 1/current, so gain follows the log of the current.
+    scale = slope_mid_db * dac_current(8) / 0.0588
+    return lambda code: gain_mid_db + scale * math.log(dac_current(code) / dac_current(8))
+
+
+def trim(law, **options):
+    part = FakePart(law)
+    result = find_trim_code(part, **options)
+    assert [code for code, _ in result.measurements] == part.codes
+    return result, part.codes
+
+
+# GAIN LAWS
+class GainLawTest(unittest.TestCase):
+    def test_linear_above_target(self):
+        result, codes = trim(lambda code: 11.5 + 0.5 * code)
+        self.assertEqual(result.code, 5)
+        self.assertEqual(result.gain_db, 14.0)
+        self.assertEqual(result.gain_mid_db, 15.5)
+        self.assertEqual(codes, [8, 5, 4, 6])
+
+    def test_linear_below_target(self):
+        result, codes = trim(linear(12.2, 0.45))
+        self.assertEqual(result.code, 12)
+        self.assertEqual(codes, [8, 12, 11, 13])
+
+    def test_result_fields(self):
+        result, _ = trim(lambda code: 11.5 + 0.5 * code)
+        self.assertEqual(result.measurements[:2], [(8, 15.5), (5, 14.0)])
+
+    def test_log_law_low_codes(self):
+        result, codes = trim(log_law(16.5))
+        self.assertEqual(result.code, 3)
+        self.assertEqual(codes, [8, 2, 1, 3, 4])
+
+    def test_log_law_high_codes(self):
+        result, codes = trim(log_law(12.0))
+        self.assertEqual(result.code, 13)
+        self.assertEqual(codes, [8, 12, 11, 13, 14])
+
+
+# CLAMPING AT RANGE ENDS
+class ClampTest(unittest.TestCase):
+    def test_slow_part_stops_at_15(self):
+        result, codes = trim(linear(10.6, 0.45))
+        self.assertEqual(result.code, 15)
+        self.assertEqual(codes, [8, 15, 14])
+
+    def test_fast_part_stops_at_0(self):
+        result, codes = trim(linear(17.4, 0.45))
+        self.assertEqual(result.code, 0)
+        self.assertEqual(codes, [8, 0, 1])
+
+
+# STEPPING ON
+class StepTest(unittest.TestCase):
+    def test_shallow_part_steps_to_best(self):
+        result, codes = trim(linear(14.9, 0.15))
+        self.assertEqual(result.code, 2)
+        self.assertEqual(codes, [8, 6, 5, 7, 4, 3, 2])
+
+    def test_step_limit(self):
+        result, codes = trim(linear(14.9, 0.1))
+        self.assertEqual(len(codes), 7)
+        self.assertEqual(result.code, 2)
+
+    def test_step_up(self):
+        result, codes = trim(linear(13.1, 0.15))
+        self.assertEqual(result.code, 14)
+        self.assertEqual(codes, [8, 10, 9, 11, 12, 13, 14])
+
+
+# EQUAL DISTANCES
+class TieTest(unittest.TestCase):
+    law = staticmethod(lambda code: 10.75 + 0.5 * code)  # 13.75 at 6, 14.25 at 7
+
+    def test_lower_code_measured_first(self):
+        result, codes = trim(self.law)
+        self.assertLess(codes.index(6), codes.index(7))
+        self.assertEqual(result.code, 6)
+
+    def test_higher_code_measured_first(self):
+        result, codes = trim(self.law, slope_db=1.0)
+        self.assertLess(codes.index(7), codes.index(6))
+        self.assertEqual(result.code, 6)
+
+    def test_tie_while_stepping(self):
+        down = {8: 14.9, 7: 14.8, 6: 14.75, 5: 14.5, 4: 14.25, 3: 13.75}
+        result, codes = trim(down.__getitem__)
+        self.assertEqual(result.code, 3)
+        self.assertEqual(codes, [8, 6, 5, 7, 4, 3])
+
+        up = {8: 13.1, 9: 13.2, 10: 13.3, 11: 13.5, 12: 13.75, 13: 14.25}
+        result, codes = trim(up.__getitem__)
+        self.assertEqual(result.code, 12)
+        self.assertEqual(codes, [8, 10, 9, 11, 12, 13])
+
+
+# REFUSED PARTS
+class RefusalTest(unittest.TestCase):
+    def test_dead_part(self):
+        for gain_db in (0.0, -40.0, 25.0):
+            with self.subTest(gain_db=gain_db), self.assertRaises(OutOfReachError):
+                trim(lambda code: gain_db)
+
+    def test_reach_edges_accepted(self):
+        self.assertEqual(trim(linear(18.0, 0.45))[0].code, 0)
+        self.assertEqual(trim(linear(10.0, 0.45))[0].code, 15)
+        with self.assertRaises(OutOfReachError):
+            trim(linear(18.01, 0.45))
+
+    def test_bad_measurements(self):
+        for bad in (None, math.nan, math.inf, "n/a", "", object(), [14.0], True):
+            for bad_code in (8, 5):
+                law = lambda code: bad if code == bad_code else 11.5 + 0.5 * code
+                with self.subTest(bad=bad, code=bad_code):
+                    result = None
+                    with self.assertRaises(MeasurementError) as caught:
+                        result = trim(law)
+                    self.assertIsNone(result)
+                    self.assertIs(type(caught.exception), MeasurementError)
+
+    def test_numeric_string_accepted(self):
+        self.assertEqual(trim(lambda code: f"{11.5 + 0.5 * code}")[0].code, 5)
+
+    def test_error_classes(self):
+        self.assertTrue(issubclass(MeasurementError, TrimError))
+        self.assertTrue(issubclass(OutOfReachError, TrimError))
+        self.assertFalse(issubclass(OutOfReachError, MeasurementError))
+
+
+# NGSPICE ADAPTER
+class AdapterTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+        self.work = Path(self.folder.name)
+
+    def fake_ngspice(self, stdout, stderr="", exit_code=0):
+        script = self.work / "fake_ngspice"
+        script.write_text(textwrap.dedent(f"""\
+            #!{sys.executable}
+            import sys
+            assert sys.argv[1] == "-b" and sys.argv[2].endswith(".sp")
+            sys.stdout.write({stdout!r})
+            sys.stderr.write({stderr!r})
+            sys.exit({exit_code})
+            """))
+        script.chmod(script.stat().st_mode | stat.S_IXUSR)
+        return NgspiceMeasure(self.write_deck, self.work, command=str(script))
+
+    def write_deck(self, code, path):
+        Path(path).write_text(f"lna trim code {code}\n.end\n")
+
+    def test_meas_line(self):
+        measure = self.fake_ngspice("No. of Data Rows : 41\ngain_db             =  1.234567e+01\n")
+        self.assertEqual(measure(8), 12.34567)
+        self.assertTrue((self.work / "deck_c08.sp").is_file())
+        self.assertIn("gain_db", (self.work / "deck_c08.log").read_text())
+
+    def test_echo_line(self):
+        self.assertEqual(self.fake_ngspice("gain_db = 1.2e+01\n")(3), 12.0)
+        self.assertTrue((self.work / "deck_c03.log").is_file())
+
+    def test_bad_output(self):
+        cases = {
+            "missing": ("Circuit: lna\n", "", 0),
+            "garbled": ("gain_db = 1.2e+0x\n", "", 0),
+            "nan": ("gain_db = nan\n", "", 0),
+            "exit": ("gain_db = 1.2e+01\n", "", 1),
+            "failed": ("", " .meas ac gain_db find vdb(out) at=4e9 failed!\n", 0),
+        }
+        for name, (stdout, stderr, exit_code) in cases.items():
+            with self.subTest(name), self.assertRaises(MeasurementError):
+                self.fake_ngspice(stdout, stderr, exit_code)(8)
+
+    def test_with_procedure(self):
+        script = self.work / "fake_ngspice"
+        script.write_text(textwrap.dedent(f"""\
+            #!{sys.executable}
+            import sys
+            code = int(open(sys.argv[2]).read().split()[3])
+            print(f"gain_db = {{11.5 + 0.5 * code:e}}")
+            """))
+        script.chmod(script.stat().st_mode | stat.S_IXUSR)
+        measure = NgspiceMeasure(self.write_deck, self.work / "runs", command=str(script))
+        result = find_trim_code(measure)
+        self.assertEqual(result.code, 5)
+        self.assertTrue((self.work / "runs" / "deck_c05.log").is_file())
+
+
+if __name__ == "__main__":
+    unittest.main()

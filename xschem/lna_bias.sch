@@ -1,0 +1,244 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {PORTS} -340 -400 0 0 0.3 0.3 {}
+C {iopin.sym} -300 -340 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -300 -310 0 0 {name=p2 lab=vss}
+C {ipin.sym} -300 -280 0 0 {name=p3 lab=en}
+C {opin.sym} -300 -250 0 0 {name=p4 lab=vbp}
+C {iopin.sym} -300 -220 0 0 {name=p5 lab=vbn}
+
+T {ENABLE INVERTER} -60 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPI
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -330 2 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=en}
+C {lab_pin.sym} 20 -270 2 0 {name=l3 lab=en_n}
+C {lab_pin.sym} 20 -300 2 0 {name=l4 lab=vdd}
+T {twice the NMOS width} -60 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNI
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 20 -30 2 0 {name=l5 lab=en_n}
+C {lab_pin.sym} -20 0 0 0 {name=l6 lab=en}
+C {lab_pin.sym} 20 30 2 0 {name=l7 lab=vss}
+C {lab_pin.sym} 20 0 2 0 {name=l8 lab=vss}
+T {minimum inverter} -60 60 0 0 0.2 0.2 {}
+
+T {BETA MULTIPLIER} 240 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MP1
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -330 2 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 280 -300 0 0 {name=l10 lab=vbp}
+C {lab_pin.sym} 320 -270 2 0 {name=l11 lab=ngate}
+C {lab_pin.sym} 320 -300 2 0 {name=l12 lab=vdd}
+T {DAC unit size} 240 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MP2
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -330 2 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 580 -300 0 0 {name=l14 lab=vbp}
+C {lab_pin.sym} 620 -270 2 0 {name=l15 lab=vbp}
+C {lab_pin.sym} 620 -300 2 0 {name=l16 lab=vdd}
+T {DAC unit size, diode} 540 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN1
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -30 2 0 {name=l17 lab=ngate}
+C {lab_pin.sym} 280 0 0 0 {name=l18 lab=ngate}
+C {lab_pin.sym} 320 30 2 0 {name=l19 lab=vss}
+C {lab_pin.sym} 320 0 2 0 {name=l20 lab=vss}
+T {moderate inversion at 5.7 uA} 240 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN2[3:0]
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 620 -30 2 0 {name=l21 lab=vbp}
+C {lab_pin.sym} 580 0 0 0 {name=l22 lab=ngate}
+C {lab_pin.sym} 620 30 2 0 {name=l23 lab=degen}
+C {lab_pin.sym} 620 0 2 0 {name=l24 lab=vss}
+T {K = 4 units of MN1} 540 60 0 0 0.2 0.2 {}
+T {Keep MN2 a vector of separate
+instances, because m= copies
+share one mismatch draw.} 540 90 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 620 240 0 0 {name=RS
+w=1u
+l=69u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 620 210 2 0 {name=l25 lab=degen}
+C {lab_pin.sym} 620 270 2 0 {name=l26 lab=vss}
+T {5.7 uA per branch at tt} 540 300 0 0 0.2 0.2 {}
+
+T {BASE MIRROR AND MREF} 840 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MB[8:0]
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -330 2 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 880 -300 0 0 {name=l28 lab=vbp}
+C {lab_pin.sym} 920 -270 2 0 {name=l29 lab=vbn}
+C {lab_pin.sym} 920 -300 2 0 {name=l30 lab=vdd}
+T {9 DAC units, 0.53 of code 8} 840 -240 0 0 0.2 0.2 {}
+T {Change the vector range to
+retune the base to unit ratio.} 840 -210 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MREF
+l=0.13u
+w=5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 920 -30 2 0 {name=l31 lab=vbn}
+C {lab_pin.sym} 880 0 0 0 {name=l32 lab=vbn}
+C {lab_pin.sym} 920 30 2 0 {name=l33 lab=vss}
+C {lab_pin.sym} 920 0 2 0 {name=l34 lab=vss}
+T {one 5 um finger of M1, ratio 32} 840 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 920 240 0 0 {name=CD
+model=cap_cmim
+w=36u
+l=36u
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 920 210 2 0 {name=l35 lab=vbn}
+C {lab_pin.sym} 920 270 2 0 {name=l36 lab=vss}
+T {2 pF, filters Mref noise} 840 300 0 0 0.2 0.2 {}
+
+T {OFF CLAMPS} 1140 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MPE
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -330 2 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 1180 -300 0 0 {name=l38 lab=en}
+C {lab_pin.sym} 1220 -270 2 0 {name=l39 lab=vbp}
+C {lab_pin.sym} 1220 -300 2 0 {name=l40 lab=vdd}
+T {vbp to vdd} 1140 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNE2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 -30 2 0 {name=l41 lab=vbn}
+C {lab_pin.sym} 1180 0 0 0 {name=l42 lab=en_n}
+C {lab_pin.sym} 1220 30 2 0 {name=l43 lab=vss}
+C {lab_pin.sym} 1220 0 2 0 {name=l44 lab=vss}
+T {vbn to vss} 1140 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 240 0 0 {name=MNE1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1220 210 2 0 {name=l45 lab=ngate}
+C {lab_pin.sym} 1180 240 0 0 {name=l46 lab=en_n}
+C {lab_pin.sym} 1220 270 2 0 {name=l47 lab=vss}
+C {lab_pin.sym} 1220 240 2 0 {name=l48 lab=vss}
+T {ngate to vss} 1140 300 0 0 0.2 0.2 {}
+
+T {START-UP} 1440 -400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -300 0 0 {name=MSP
+l=5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -330 2 0 {name=l49 lab=vdd}
+C {lab_pin.sym} 1480 -300 0 0 {name=l50 lab=en_n}
+C {lab_pin.sym} 1520 -270 2 0 {name=l51 lab=start}
+C {lab_pin.sym} 1520 -300 2 0 {name=l52 lab=vdd}
+T {weak pull-up, about 1 uA} 1440 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MSN
+l=0.5u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 -30 2 0 {name=l53 lab=start}
+C {lab_pin.sym} 1480 0 0 0 {name=l54 lab=ngate}
+C {lab_pin.sym} 1520 30 2 0 {name=l55 lab=vss}
+C {lab_pin.sym} 1520 0 2 0 {name=l56 lab=vss}
+T {releases once ngate rises} 1440 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 240 0 0 {name=MSD
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1520 210 2 0 {name=l57 lab=start}
+C {lab_pin.sym} 1480 240 0 0 {name=l58 lab=en_n}
+C {lab_pin.sym} 1520 270 2 0 {name=l59 lab=vss}
+C {lab_pin.sym} 1520 240 2 0 {name=l60 lab=vss}
+T {holds start low when off} 1440 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=MSI
+l=0.5u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 -30 2 0 {name=l61 lab=vbp}
+C {lab_pin.sym} 1780 0 0 0 {name=l62 lab=start}
+C {lab_pin.sym} 1820 30 2 0 {name=l63 lab=ngate}
+C {lab_pin.sym} 1820 0 2 0 {name=l64 lab=vss}
+T {start-up kick} 1740 60 0 0 0.2 0.2 {}
