@@ -1,3 +1,4 @@
+import math
 import os
 import subprocess
 import sys
@@ -84,6 +85,27 @@ def pulse_pins(code, rise_at, en_at, atest_en_at=None):
             lines.append(f"V{pin} {pin}_drive 0 PULSE(0 {{vdd}} {at} {EDGE} {EDGE} 1 2)")
         lines.append(f"R{pin} {pin}_drive {pin} {PIN_RESISTANCE}")
     return lines
+
+
+def tone(name, node, frequency, bursts, points_per_period=40):
+    """A PWL source of sine bursts, as (start, cycles, amplitude), zero between them.
+
+    A PWL tone sets time points only where it moves, so the simulator can take long steps
+    while the bias settles, where a SIN source would need a small step limit throughout.
+    """
+    points = [(0.0, 0.0)]
+    period = 1 / frequency
+    for start, cycles, amplitude in bursts:
+        gap = start - points[-1][0]
+        if gap < -1e-15 or (start == 0 and points[-1][0] == 0):
+            raise ValueError("tone bursts must be in order and must not overlap")
+        if gap > 1e-15:
+            points.append((start, 0.0))
+        for index in range(1, cycles * points_per_period + 1):
+            phase = 2 * math.pi * index / points_per_period
+            points.append((start + index * period / points_per_period, amplitude * math.sin(phase)))
+    text = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
+    return [f"{name} {node} 0 PWL({text})"]
 
 
 def ports():

@@ -38,6 +38,16 @@ def read_columns(path, count):
     return rows
 
 
+def value_at(times, values, moment):
+    """Linear interpolation of a waveform at one time."""
+    if not times or not times[0] <= moment <= times[-1]:
+        raise MeasureError(f"the waveform does not cover {moment:.4g} s")
+    for (t1, v1), (t2, v2) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if t1 <= moment <= t2:
+            return v1 if t2 == t1 else v1 + (v2 - v1) * (moment - t1) / (t2 - t1)
+    raise MeasureError(f"the waveform does not cover {moment:.4g} s")
+
+
 # TONE
 
 def tone_amplitude(times, values, frequency, start, stop):

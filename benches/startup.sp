@@ -43,6 +43,17 @@ echo "stack_ma = $&stack_ma"
 let stack_ma = stack_enable * 1e3
 echo "stack_ma = $&stack_ma"
 
+* START-UP BRANCH AND BIAS ONCE SETTLED
+* The kick device (gate start, source ngate) must be off by a margin once the bias runs.
+meas tran start_settled find v(xdut.xcore.xbias.start) at=145u
+meas tran ngate_settled find v(xdut.xcore.xbias.ngate) at=145u
+let kick_vgs_mv = (start_settled - ngate_settled) * 1e3
+echo "kick_vgs_mv = $&kick_vgs_mv"
+meas tran supply_on avg i(Vsupply) from=144u to=145u
+meas tran stack_on avg stack from=144u to=145u
+let bias_ua = (-supply_on - stack_on) * 1e6
+echo "bias_ua = $&bias_ua"
+
 * SUPPLY CURRENT WITH EN LOW
 meas tran supply_off avg i(Vsupply) from=160u to=169u
 let off_ua = -supply_off * 1e6

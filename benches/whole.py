@@ -1,4 +1,4 @@
-from lna_bench import Corner, control, deck_head, macro, pulse_pins, report, run, trim, write
+from lna_bench import Corner, control, deck_head, macro, pulse_pins, report, run, tone, trim, write
 from measure import gain_db, read_columns, ring_ratio_db, tone_amplitude
 
 FREQUENCY = 4e9
@@ -8,9 +8,10 @@ SOURCE_AMPLITUDE = 1e-3  # -50 dBm available, well inside the linear range
 PINS_AT = 150e-9
 EN_AT = 200e-9
 TONE_FROM = 500e-9
+TONE_CYCLES = 160
 MEASURE_FROM = 520e-9
-TONE_TO = 540e-9
-KICK_AT = 545e-9
+TONE_TO = TONE_FROM + TONE_CYCLES / FREQUENCY
+KICK_AT = TONE_TO + 5e-9
 KICK_WIDTH = 100e-12
 KICK_AMPLITUDE = 50e-3
 RING_DELAY = 5e-9
@@ -21,30 +22,28 @@ corner = Corner()
 code = trim(corner).code
 report("code", code)
 
-# The tone is gated by a PWL envelope, and the kick is one short pulse once the
-# tone is off, so the late window holds only what the amplifier rings on its own.
-envelope = (f"PWL(0 0 {TONE_FROM} 0 {TONE_FROM + 1e-9} 1 {TONE_TO - 1e-9} 1 {TONE_TO} 0)")
+# The kick is one short pulse once the tone is off, so the late window holds only what
+# the amplifier rings on its own.
 deck = corner.work / "whole.sp"
 lines = deck_head(corner, "Whole macro from power-up to a 4 GHz tone and a kick")
 lines += macro()
 lines[lines.index("Vsupply supply 0 {vdd}")] = "Vsupply supply 0 PWL(0 0 100n {vdd})"
 lines += pulse_pins(code, rise_at=PINS_AT, en_at=EN_AT)
-lines += ["* SOURCE AND LOAD",
-          f"Venvelope envelope 0 {envelope}",
-          f"Vcarrier carrier 0 SIN(0 {SOURCE_AMPLITUDE} {FREQUENCY})",
-          "Btone tone 0 V=v(envelope)*v(carrier)",
-          f"Vkick kick tone PULSE(0 {KICK_AMPLITUDE} {KICK_AT} 20p 20p {KICK_WIDTH} 1)",
+lines += ["* SOURCE AND LOAD"]
+lines += tone("Vtone", "tone", FREQUENCY, [(TONE_FROM, TONE_CYCLES, SOURCE_AMPLITUDE)])
+lines += [f"Vkick kick tone PULSE(0 {KICK_AMPLITUDE} {KICK_AT} 20p 20p {KICK_WIDTH} 1)",
           "Rsource kick rfin 50",
           "Rload rfout 0 50"]
-lines += control([f"tran 2p {STOP} 0 4p",
-                  "wrdata out.dat v(rfout)"])
+lines += control([f"tran 100p {STOP}",
+                  "wrdata out.dat v(rfout) v(tone)"])
 write(deck, lines)
 run(deck)
 
-rows = read_columns(corner.work / "out.dat", 2)
+rows = read_columns(corner.work / "out.dat", 4)
 times = [row[0] for row in rows]
 output = [row[1] for row in rows]
-amplitude = tone_amplitude(times, output, FREQUENCY, MEASURE_FROM, TONE_TO - 1e-9)
-report("gain_db", gain_db(amplitude, SOURCE_AMPLITUDE))
+source = [row[3] for row in rows]
+report("gain_db", gain_db(tone_amplitude(times, output, FREQUENCY, MEASURE_FROM, TONE_TO),
+                          tone_amplitude(times, source, FREQUENCY, MEASURE_FROM, TONE_TO)))
 report("ring_db", ring_ratio_db(times, output, KICK_AT, RING_DELAY, RING_WINDOW))
 report("steps", len(rows))

@@ -48,6 +48,14 @@ class ToneTest(unittest.TestCase):
         self.assertAlmostEqual(measure.source_amplitude(0), math.sqrt(0.4), places=9)
 
 
+class ValueTest(unittest.TestCase):
+    def test_interpolation(self):
+        self.assertAlmostEqual(measure.value_at([0, 1, 3], [0, 2, 6], 2.0), 4.0)
+        self.assertAlmostEqual(measure.value_at([0, 1, 3], [6, 2, 0], 0.5), 4.0)
+        with self.assertRaises(MeasureError):
+            measure.value_at([0, 1], [0, 1], 1.5)
+
+
 class CompressionTest(unittest.TestCase):
     def curve(self):
         # flat at 14 dB, then 0.5 dB of gain lost per dB above -25 dBm: 1 dB down at -23 dBm

@@ -4,20 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {input DC block, 6 pF} -60 -60 0 0 0.3 0.3 {}
+T {input DC block, 8.4 pF} -60 -60 0 0 0.3 0.3 {}
 T {bias feed, 2.1 kohm} 260 -60 0 0 0.3 0.3 {}
 T {Gate-source MIM sets the input
 resonance with a small M1,
 which keeps Cgd low for the
 same match.} 580 -60 0 0 0.3 0.3 {}
-T {32 fingers of Mref} 920 -60 0 0 0.3 0.3 {}
+T {30 fingers of Mref} 920 -60 0 0 0.3 0.3 {}
 T {Damps d1 to keep the M1 gate
 conductance positive. With no
 cascode, Cgd of M1 sees the
 d1 load.} 1240 -60 0 0 0.3 0.3 {}
 T {AC ground between coils} -60 390 0 0 0.3 0.3 {}
 T {d1 to M2 gate via Lc} 260 390 0 0 0.3 0.3 {}
-T {30 mS, 50 ohm output} 600 390 0 0 0.3 0.3 {}
+T {25 mS, 50 ohm output} 600 390 0 0 0.3 0.3 {}
 T {d2 DC level, stage gain} 920 390 0 0 0.3 0.3 {}
 T {output DC block} 1240 390 0 0 0.3 0.3 {}
 T {Supply decoupling beside M2.
@@ -40,8 +40,8 @@ C {iopin.sym} -400 120 0 0 {name=p12 lab=d2 sim_pinnumber=12}
 C {iopin.sym} -400 160 0 0 {name=p13 lab=g2 sim_pinnumber=13}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=Cin
 model=cap_cmim
-w=64u
-l=64u
+w=75u
+l=75u
 m=1
 spiceprefix=X
 }
@@ -64,8 +64,8 @@ N 320 -170 320 -140 {lab=g1}
 C {lab_pin.sym} 320 -140 3 0 {name=l4 sig_type=std_logic lab=g1}
 C {sg13g2_pr/cap_cmim.sym} 640 -200 0 0 {name=Cgs
 model=cap_cmim
-w=15u
-l=15u
+w=14u
+l=14u
 m=1
 spiceprefix=X
 }
@@ -75,8 +75,8 @@ N 640 -170 640 -140 {lab=src}
 C {lab_pin.sym} 640 -140 3 0 {name=l6 sig_type=std_logic lab=src}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -200 0 0 {name=M1
 l=0.13u
-w=160u
-ng=32
+w=150u
+ng=30
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -91,7 +91,7 @@ N 1000 -200 1080 -200 {lab=vss}
 C {lab_pin.sym} 1080 -200 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=Rd
 w=5u
-l=10.9u
+l=6u
 model=rppd
 body=vss
 spiceprefix=X
@@ -115,8 +115,8 @@ N 0 280 0 310 {lab=vss}
 C {lab_pin.sym} 0 310 3 0 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 320 250 0 0 {name=Cc
 model=cap_cmim
-w=38u
-l=38u
+w=40u
+l=40u
 m=1
 spiceprefix=X
 }
@@ -126,8 +126,8 @@ N 320 280 320 310 {lab=g2}
 C {lab_pin.sym} 320 310 3 0 {name=l16 sig_type=std_logic lab=g2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 250 0 0 {name=M2
 l=0.13u
-w=170u
-ng=17
+w=130u
+ng=13
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -142,7 +142,7 @@ N 680 250 760 250 {lab=vdd}
 C {lab_pin.sym} 760 250 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 980 250 0 0 {name=Rf
 w=4u
-l=11.8u
+l=10.4u
 model=rppd
 body=vss
 spiceprefix=X

@@ -78,7 +78,7 @@ C {lab_pin.sym} 320 -30 2 0 {name=l17 lab=ngate}
 C {lab_pin.sym} 280 0 0 0 {name=l18 lab=ngate}
 C {lab_pin.sym} 320 30 2 0 {name=l19 lab=vss}
 C {lab_pin.sym} 320 0 2 0 {name=l20 lab=vss}
-T {moderate inversion at 5.7 uA} 240 60 0 0 0.2 0.2 {}
+T {moderate inversion at 7.6 uA} 240 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN2[3:0]
 l=1u
 w=1u
@@ -97,7 +97,7 @@ instances, because m= copies
 share one mismatch draw.} 540 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 620 240 0 0 {name=RS
 w=1u
-l=69u
+l=48u
 model=rppd
 body=vss
 spiceprefix=X
@@ -106,7 +106,7 @@ m=1
 }
 C {lab_pin.sym} 620 210 2 0 {name=l25 lab=degen}
 C {lab_pin.sym} 620 270 2 0 {name=l26 lab=vss}
-T {5.7 uA per branch at tt} 540 300 0 0 0.2 0.2 {}
+T {7.6 uA per branch at tt} 540 300 0 0 0.2 0.2 {}
 
 T {BASE MIRROR AND MREF} 840 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MB[8:0]
@@ -136,7 +136,7 @@ C {lab_pin.sym} 920 -30 2 0 {name=l31 lab=vbn}
 C {lab_pin.sym} 880 0 0 0 {name=l32 lab=vbn}
 C {lab_pin.sym} 920 30 2 0 {name=l33 lab=vss}
 C {lab_pin.sym} 920 0 2 0 {name=l34 lab=vss}
-T {one 5 um finger of M1, ratio 32} 840 60 0 0 0.2 0.2 {}
+T {one 5 um finger of M1, ratio 30} 840 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 920 240 0 0 {name=CD
 model=cap_cmim
 w=36u

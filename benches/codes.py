@@ -1,0 +1,12 @@
+from lna_bench import Corner, NgspiceMeasure, gain_deck, report
+
+corner = Corner()
+folder = corner.work / "codes"
+measure = NgspiceMeasure(lambda code, path: gain_deck(corner, code, path), folder)
+gains = [measure(code) for code in range(16)]
+steps = [upper - lower for lower, upper in zip(gains, gains[1:])]
+for code, gain in enumerate(gains):
+    report(f"gain_c{code:02d}_db", gain)
+report("step_max_db", max(steps))
+report("step_min_db", min(steps))
+report("step_max_upper_db", max(steps[8:]))

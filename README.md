@@ -1,0 +1,109 @@
+# rebind-uwb: trimmed LNA macro for the UWB low band
+
+rebind-uwb is a low-noise amplifier hard macro for the 3.1 to 4.8 GHz UWB low band on IHP SG13G2,
+built from sg13_lv MOS at 1.2 V (1.14 to 1.26 V, -40 to 105 C). It is the receive front end of a
+UWB ranging chip and gives 13 to 15 dB of gain at 4 GHz after a production trim.
+
+The amplifier is a complementary current-reuse stack. M1, an NMOS common-source stage with source
+and gate coils, sets the input and noise match. Its drain feeds the internal node x through Ld1,
+and x is held at AC ground by a MIM capacitor. M2, a PMOS common-source stage with its source at
+vdd, carries the same current down through Ld2 into x. The signal reaches the M2 gate through the
+series coil Lc and a coupling capacitor, and a feedback resistor from the M2 drain to its gate
+holds M2 saturated and sets the 50 ohm output. A constant-gm beta multiplier with start-up feeds a
+base mirror and a 4-bit binary-weighted PMOS trim DAC, whose currents flow into Mref, a one-finger
+copy of M1 that biases the M1 gate. A transmission-gate test mux brings that bias node to a pin.
+
+```
+             vdd ─┬────────────── Cd ── vss
+                  │ source
+  d1 ── Lc ── Cc ─┼── g2 ── M2 (PMOS)
+                  │         drain ── d2 ──┬── Cout ── rfout
+                  └── Rf ─────────────────┤
+                                          Ld2
+                                          x ── Cx ── vss
+                                          Ld1 (damped by Rd)
+  rfin ── Cin ── Lg ── g1 ── M1 (NMOS) ── d1
+                       │      source ── Ls ── vss
+           vbn ── Rb ──┘
+
+  lna_bias: beta multiplier, start-up, enable ── vbp ──► lna_dac (trim[3:0]) ─┐
+            base mirror ─────────────────────────────────────────────────────┴──► Mref ── vbn
+  lna_mux:  vbn ── transmission gate (atest_en) ── atest
+```
+
+## Results
+
+The figures below come from one `signoff run signoff/lna.toml` on the schematic with wire-load
+estimates (the bench named in the last column). The code is chosen at 27 C and 1.2 V for each
+process corner and sample, then held. The rows that the specification sets on extracted
+transistors are still judged on the schematic, because the core is not drawn yet, and no figure
+comes from the model yet.
+
+| row | limit | worst figure | where | source |
+|---|---|---|---|---|
+| gain at 4 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.84 dB (13.84 to 14.15) | fast_hot sample 8 | trim, schematic |
+| gain at code 8 before trim (reported) | none | 12.31 to 15.36 dB | | trim, schematic |
+| lowest S21, 3.1 to 4.8 GHz, code held | at least 10 dB | 10.89 dB | slow_cold | held, schematic |
+| highest noise figure, 3.1 to 4.8 GHz | at most 5 dB | 4.73 dB (3.15 at fast_cold) | slow_hot | held, schematic |
+| highest S11, 3.1 to 4.8 GHz | at most -6 dB | -9.94 dB | slow_hot | held, schematic |
+| lowest Rollett K, 0.1 to 20 GHz | above 1 | 1.17 | fast_hot | held, schematic |
+| highest abs(delta), 0.1 to 20 GHz | below 1 | 0.955 | fast_hot | held, schematic |
+| supply power, trimmed code | at most 10 mW | 5.13 mW | typical | held, schematic |
+| highest S22, 3.1 to 4.8 GHz (stretch) | at most -8 dB | -6.00 dB, missed | slow_hot | held, schematic |
+| input P1dB at 4 GHz | at least -29 dBm | -17.2 dBm | slow_cold | p1db, schematic |
+| whole macro from power-up, 4 GHz tone gain | 13 to 15 dB at typical | 13.90 dB | typical | whole, schematic |
+| the same at every corner | at least 10 dB | 13.05 dB | slow_cold | whole, schematic |
+| stack current 10 us after each start event | at least 1 mA | 2.39 mA | slow_cold | startup, schematic |
+| output 5 to 15 ns after the kick | at most -40 dB | -77.4 dB | slow_cold | whole, schematic |
+| supply current with en low | at most 5 uA | 0.92 uA | fast_hot | startup, schematic |
+| start-up kick device once settled | at most -100 mV | -431 mV | fast_cold | startup, schematic |
+| bias branches at code 8 | at most 300 uA | 180 uA | typical | startup, schematic |
+| test mux on-resistance | at most 10 kohm | 3.11 kohm | slow_cold | atest, schematic |
+| atest against vbn | at most 5 mV | 2.56 mV | slow_cold | atest, schematic |
+| gain change with the mux on | at most 0.2 dB | 0.06 dB | slow_cold | atest, schematic |
+| model against transistors at 4 GHz | at most 1 dB | not built | | |
+| IIP3 at 4 GHz (stretch) | at least -16 dBm | not built | | |
+
+Misses and parts not built yet are listed in signoff/pending, which CI prints.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| rfin | input | RF input, 50 ohm, DC blocked on chip |
+| rfout | output | RF output, 50 ohm, DC blocked on chip |
+| vdd, vss | supply | 1.14 to 1.26 V |
+| en | input | 1 turns the stack and bias on |
+| trim[3:0] | input | stack current code, binary, 8 is midscale (trim0 to trim3 in SPICE) |
+| atest_en | input | 1 connects vbn to atest |
+| atest | analog output | bias node for the tester |
+
+## Using it
+
+The tools needed are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Python 3 and
+`signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff is
+signed off; `SIGNOFF OPEN` means every failure is on the pending list.
+
+The main job at typical (netlists, then the whole and held benches, printing their results):
+
+    make typical
+
+The tests (netlists, the unit tests of the trim procedure and the measurements, and the whole
+sign-off run, with the pending list printed at the end):
+
+    make test
+
+`make codes` sweeps all 16 trim codes for each mismatch sample at three corners. It takes longer
+than CI allows and runs outside it.
+
+## Files
+
+| path | holds |
+|---|---|
+| xschem/ | leaf schematics lna_amp, lna_bias, lna_dac, lna_mux |
+| cells/ | hand-written SPICE: lna_core, lna_top, the coil model and the wire-load estimates |
+| trim/ | the production trim procedure and its ngspice measurement |
+| benches/ | the testbenches that signoff runs |
+| signoff/ | the sign-off configuration, the locked rows and the pending list |
+| tests/ | unit tests; tests/cases holds the inputs we wrote |
+| doc/ | design notes and the design review |
