@@ -38,9 +38,15 @@ test: netlists
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ALL 16 CODES FOR EACH MISMATCH SAMPLE, OUTSIDE CI
+# Each corner's figures are kept in runs/, failures too.
 codes: netlists
+	mkdir -p runs
 	for corner in typical slow_cold fast_hot; do \
-	  signoff sim signoff/lna.toml codes --corner $$corner --samples 20 || exit 1; \
+	  signoff sim signoff/lna.toml codes --corner $$corner --samples 20 > runs/codes_$$corner.log 2>&1; \
+	  echo "sample,figure,value" > runs/codes_$$corner.csv; \
+	  for run in build/signoff/lna.sim.codes/spec/codes/*/; do \
+	    awk -v sample=$$(basename $$run) -F' = ' 'NF == 2 {print sample "," $$1 "," $$2}' $$run/command.log; \
+	  done >> runs/codes_$$corner.csv; \
 	done
 
 # CLEAN

@@ -1,5 +1,5 @@
-from lna_bench import Corner, control, deck_head, macro, pulse_pins, report, run, tone, write
-from measure import gain_db, read_columns, tone_amplitude, value_at
+from lna_bench import Corner, pulse_pins, report, tone, transient
+from measure import gain_db, tone_amplitude, value_at
 
 FREQUENCY = 4e9
 SOURCE_AMPLITUDE = 1e-3
@@ -14,24 +14,14 @@ STOP = ON_BURST + CYCLES / FREQUENCY + 1e-9
 
 corner = Corner()
 
-# Code 8 as the pins are after reset: the test mux is used before trim.
-deck = corner.work / "atest.sp"
-lines = deck_head(corner, "Test mux on during a 4 GHz tone, with the tester on atest")
-lines += macro(atest_load=True)
-lines[lines.index("Vsupply supply 0 {vdd}")] = "Vsupply supply 0 PWL(0 0 100n {vdd})"
-lines += pulse_pins(8, rise_at=PINS_AT, en_at=EN_AT, atest_en_at=MUX_ON_AT)
-lines += ["* SOURCE AND LOAD"]
-lines += tone("Vtone", "tone", FREQUENCY,
-              [(OFF_BURST, CYCLES, SOURCE_AMPLITUDE), (ON_BURST, CYCLES, SOURCE_AMPLITUDE)])
-lines += ["Rsource tone rfin 50", "Rload rfout 0 50"]
-lines += control([f"tran 1n {STOP}",
-                  "wrdata out.dat v(rfout) v(tone) v(xdut.xcore.vbn) v(atest)"])
-write(deck, lines)
-run(deck)
-
-rows = read_columns(corner.work / "out.dat", 8)
-times = [row[0] for row in rows]
-output, source, vbn, atest = ([row[column] for row in rows] for column in (1, 3, 5, 7))
+# The mux is checked at midscale, code 8.
+sources = tone("Vtone", "tone", FREQUENCY,
+               [(OFF_BURST, CYCLES, SOURCE_AMPLITUDE), (ON_BURST, CYCLES, SOURCE_AMPLITUDE)])
+sources += ["Rsource tone rfin 50", "Rload rfout 0 50"]
+times, (output, source, vbn, atest) = transient(
+    corner, "atest", "Test mux on during a 4 GHz tone, with the tester on atest",
+    pulse_pins(8, rise_at=PINS_AT, en_at=EN_AT, atest_en_at=MUX_ON_AT), sources, STOP,
+    ["v(rfout)", "v(tone)", "v(xdut.xcore.vbn)", "v(atest)"])
 
 
 def burst_gain(start):
@@ -47,4 +37,4 @@ report("vbn_error_mv", abs(atest_on - vbn_off) * 1e3)
 report("ron_kohm", (vbn_on - atest_on) / (atest_on / 1e6) / 1e3)
 report("gain_off_db", burst_gain(OFF_BURST))
 report("s21_change_db", abs(burst_gain(ON_BURST) - burst_gain(OFF_BURST)))
-report("steps", len(rows))
+report("steps", len(times))

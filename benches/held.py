@@ -43,9 +43,7 @@ report("nf_max_db", max(noise_figure_db(row[1])
 # silently leave the bias in its zero state.
 deck = corner.work / "held_power.sp"
 lines = deck_head(corner, "Supply power with the trim code held")
-lines += macro()
-lines[lines.index("Vsupply supply 0 {vdd}")] = "Vsupply supply 0 PWL(0 0 100n {vdd})"
-lines += static_pins(code)
+lines += macro(ramp=True) + static_pins(code)
 lines += ["Rsource rfin 0 50", "Rload rfout 0 50"]
 lines += control(["tran 1n 3u",
                   "let supply_power = -i(Vsupply) * v(supply)",

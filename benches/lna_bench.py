@@ -10,10 +10,10 @@ sys.path.insert(0, str(ROOT))
 from trim.lna_trim import find_trim_code  # noqa: E402
 from trim.ngspice_measure import NgspiceMeasure  # noqa: E402
 
-# Simulated slope and reach of the trim at typical, from the code sweep
-TRIM_SLOPE_DB = 0.45
-TRIM_REACH_UP_DB = 3.0
-TRIM_REACH_DOWN_DB = 3.0
+# Slope around code 8 and reach of the trim at typical, from make codes (runs/)
+TRIM_SLOPE_DB = 0.3
+TRIM_REACH_UP_DB = 1.4
+TRIM_REACH_DOWN_DB = 3.3
 
 PIN_RESISTANCE = "1k"
 EDGE = "100p"
@@ -30,6 +30,8 @@ class Corner:
         if not (self.header and self.netlist and os.path.exists(self.header)
                 and os.path.exists(self.netlist)):
             raise SystemExit("bench: SIGNOFF_HEADER and SIGNOFF_NETLIST must name files")
+        if not (math.isfinite(self.vdd) and math.isfinite(self.temperature)):
+            raise SystemExit("bench: SIGNOFF_VDD and SIGNOFF_TEMP must be numbers")
 
 
 def bits(code):
@@ -50,9 +52,9 @@ def deck_head(corner, title, trim_conditions=False):
     return lines
 
 
-def macro(atest_load=True):
+def macro(atest_load=True, ramp=False):
     lines = ["* SUPPLY AND MACRO",
-             "Vsupply supply 0 {vdd}",
+             "Vsupply supply 0 PWL(0 0 100n {vdd})" if ramp else "Vsupply supply 0 {vdd}",
              "Lsupply supply supply_l 1n",
              "Rsupply supply_l vdd 0.5",
              "xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout lna_top",
@@ -150,6 +152,20 @@ def run(deck, log=None):
         if "failed" in line.lower() and ("meas" in line.lower() or "simulation" in line.lower()):
             raise SystemExit(f"bench: {line.strip()} in {deck}")
     return result.stdout
+
+
+def transient(corner, name, title, pins, sources, stop, probes):
+    """One transient from a 100 ns supply ramp; returns the time points and each probe's values."""
+    from measure import read_columns
+
+    deck = corner.work / f"{name}.sp"
+    lines = deck_head(corner, title) + macro(ramp=True) + pins + ["* SOURCE AND LOAD"] + sources
+    lines += control([f"tran 1n {stop}", f"wrdata {name}.dat {' '.join(probes)}"])
+    write(deck, lines)
+    run(deck)
+    rows = read_columns(corner.work / f"{name}.dat", 2 * len(probes))
+    return [row[0] for row in rows], [[row[2 * index + 1] for row in rows]
+                                      for index in range(len(probes))]
 
 
 # TRIM

@@ -1,5 +1,5 @@
-from lna_bench import Corner, control, deck_head, macro, pulse_pins, report, run, tone, trim, write
-from measure import gain_db, p1db_dbm, read_columns, source_amplitude, tone_amplitude
+from lna_bench import Corner, pulse_pins, report, tone, transient, trim
+from measure import gain_db, p1db_dbm, source_amplitude, tone_amplitude
 
 FREQUENCY = 4e9
 POWERS_DBM = list(range(-40, -9))
@@ -19,23 +19,10 @@ bursts = [(SWEEP_FROM + index * level, LEVEL_CYCLES, source_amplitude(power))
           for index, power in enumerate(POWERS_DBM)]
 stop = SWEEP_FROM + len(POWERS_DBM) * level
 
-deck = corner.work / "p1db.sp"
-lines = deck_head(corner, "Input compression at 4 GHz, one power sweep")
-lines += macro()
-lines[lines.index("Vsupply supply 0 {vdd}")] = "Vsupply supply 0 PWL(0 0 100n {vdd})"
-lines += pulse_pins(code, rise_at=PINS_AT, en_at=EN_AT)
-lines += ["* SOURCE AND LOAD"]
-lines += tone("Vtone", "tone", FREQUENCY, bursts)
-lines += ["Rsource tone rfin 50", "Rload rfout 0 50"]
-lines += control([f"tran 100p {stop}",
-                  "wrdata out.dat v(rfout) v(tone)"])
-write(deck, lines)
-run(deck)
-
-rows = read_columns(corner.work / "out.dat", 4)
-times = [row[0] for row in rows]
-output = [row[1] for row in rows]
-source = [row[3] for row in rows]
+sources = tone("Vtone", "tone", FREQUENCY, bursts) + ["Rsource tone rfin 50", "Rload rfout 0 50"]
+times, (output, source) = transient(corner, "p1db", "Input compression at 4 GHz, one power sweep",
+                                    pulse_pins(code, rise_at=PINS_AT, en_at=EN_AT), sources, stop,
+                                    ["v(rfout)", "v(tone)"])
 gains = []
 for start, cycles, amplitude in bursts:
     window = (start + SETTLE_CYCLES / FREQUENCY, start + cycles / FREQUENCY)
@@ -43,4 +30,4 @@ for start, cycles, amplitude in bursts:
                          tone_amplitude(times, source, FREQUENCY, *window)))
 report("gain_small_db", gains[0])
 report("p1db_dbm", p1db_dbm(POWERS_DBM, gains))
-report("steps", len(rows))
+report("steps", len(times))

@@ -1,5 +1,5 @@
-from lna_bench import Corner, control, deck_head, macro, pulse_pins, report, run, tone, trim, write
-from measure import gain_db, read_columns, ring_ratio_db, tone_amplitude
+from lna_bench import Corner, pulse_pins, report, tone, transient, trim
+from measure import gain_db, ring_ratio_db, tone_amplitude
 
 FREQUENCY = 4e9
 SOURCE_AMPLITUDE = 1e-3  # -50 dBm available, well inside the linear range
@@ -24,26 +24,15 @@ report("code", code)
 
 # The kick is one short pulse once the tone is off, so the late window holds only what
 # the amplifier rings on its own.
-deck = corner.work / "whole.sp"
-lines = deck_head(corner, "Whole macro from power-up to a 4 GHz tone and a kick")
-lines += macro()
-lines[lines.index("Vsupply supply 0 {vdd}")] = "Vsupply supply 0 PWL(0 0 100n {vdd})"
-lines += pulse_pins(code, rise_at=PINS_AT, en_at=EN_AT)
-lines += ["* SOURCE AND LOAD"]
-lines += tone("Vtone", "tone", FREQUENCY, [(TONE_FROM, TONE_CYCLES, SOURCE_AMPLITUDE)])
-lines += [f"Vkick kick tone PULSE(0 {KICK_AMPLITUDE} {KICK_AT} 20p 20p {KICK_WIDTH} 1)",
-          "Rsource kick rfin 50",
-          "Rload rfout 0 50"]
-lines += control([f"tran 100p {STOP}",
-                  "wrdata out.dat v(rfout) v(tone)"])
-write(deck, lines)
-run(deck)
+sources = tone("Vtone", "tone", FREQUENCY, [(TONE_FROM, TONE_CYCLES, SOURCE_AMPLITUDE)])
+sources += [f"Vkick kick tone PULSE(0 {KICK_AMPLITUDE} {KICK_AT} 20p 20p {KICK_WIDTH} 1)",
+            "Rsource kick rfin 50",
+            "Rload rfout 0 50"]
+times, (output, source) = transient(corner, "whole", "Whole macro from power-up to a 4 GHz tone and a kick",
+                                    pulse_pins(code, rise_at=PINS_AT, en_at=EN_AT), sources, STOP,
+                                    ["v(rfout)", "v(tone)"])
 
-rows = read_columns(corner.work / "out.dat", 4)
-times = [row[0] for row in rows]
-output = [row[1] for row in rows]
-source = [row[3] for row in rows]
 report("gain_db", gain_db(tone_amplitude(times, output, FREQUENCY, MEASURE_FROM, TONE_TO),
                           tone_amplitude(times, source, FREQUENCY, MEASURE_FROM, TONE_TO)))
 report("ring_db", ring_ratio_db(times, output, KICK_AT, RING_DELAY, RING_WINDOW))
-report("steps", len(rows))
+report("steps", len(times))

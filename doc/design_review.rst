@@ -48,7 +48,7 @@ run, but it is on the pending list because its part is not built or its figure i
        times at the ends of the code range.
      - serious
      - step budget of 1.0 dB (0.6 dB from code 8 up), residual after trim within 0.6 dB.
-     - gain_trimmed over 3 corners by 20 samples; ``make codes`` sweeps all 16 codes per sample
+     - gain_trimmed over 3 corners by 20 samples; ``make codes`` sweeps all 16 codes per sample and records them in runs/
    * - R6
      - An ss sample predicted beyond code 15 asks for code 16, a fast one for code -1, and a dead
        part for code 76.
@@ -71,9 +71,10 @@ run, but it is on the pending list because its part is not built or its figure i
      - The start-up row has only a floor, so a start-up branch that never lets go passes, and only
        a slow ramp is tried.
      - minor
-     - startup deck with a 1 us and a 100 us ramp and en cycled; settled start-up branch current
-       and supply current with en low as rows of our own.
-     - startup bench (off_ua row; the branch-current row is pending)
+     - startup deck with a 1 us and a 100 us ramp and en cycled; the kick device of the start-up
+       branch must be off by 100 mV once settled, and the supply current with en low is bounded,
+       both as rows of our own.
+     - startup bench (kick_release, power_down and bias_current rows)
    * - R10
      - No bench turns the test mux on, and at slow_cold the transmission gate passes vbn near
        threshold into a 1 Mohm tester.

@@ -17,7 +17,7 @@ cascode, Cgd of M1 sees the
 d1 load.} 1240 -60 0 0 0.3 0.3 {}
 T {AC ground between coils} -60 390 0 0 0.3 0.3 {}
 T {d1 to M2 gate via Lc} 260 390 0 0 0.3 0.3 {}
-T {25 mS, 50 ohm output} 600 390 0 0 0.3 0.3 {}
+T {50 ohm output with Rf} 600 390 0 0 0.3 0.3 {}
 T {d2 DC level, stage gain} 920 390 0 0 0.3 0.3 {}
 T {output DC block} 1240 390 0 0 0.3 0.3 {}
 T {Supply decoupling beside M2.

@@ -93,8 +93,8 @@ sign-off run, with the pending list printed at the end):
 
     make test
 
-`make codes` sweeps all 16 trim codes for each mismatch sample at three corners. It takes longer
-than CI allows and runs outside it.
+`make codes` sweeps all 16 trim codes for each of 20 mismatch samples at three corners. It runs
+outside CI and records its figures in runs/.
 
 ## Files
 
@@ -107,3 +107,4 @@ than CI allows and runs outside it.
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
 | tests/ | unit tests; tests/cases holds the inputs we wrote |
 | doc/ | design notes and the design review |
+| runs/ | figures recorded by `make codes` |
