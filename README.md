@@ -33,9 +33,9 @@ copy of M1 that biases the M1 gate. A transmission-gate test mux brings that bia
 
 ## Results
 
-The figures below come from one `signoff run signoff/lna.toml` on the schematic with wire-load
-estimates (the bench named in the last column). The code is chosen at 27 C and 1.2 V for each
-process corner and sample, then held. The rows that the specification sets on extracted
+The figures below come from the CI run of `signoff run signoff/lna.toml` on 2026-12-23, on
+the schematic with wire-load estimates (the bench named in the last column). The code is chosen
+at 27 C and 1.2 V for each process corner and sample, then held. The rows that the specification sets on extracted
 transistors are still judged on the schematic, because the core is not drawn yet, and no figure
 comes from the model yet.
 
@@ -54,7 +54,7 @@ comes from the model yet.
 | whole macro from power-up, 4 GHz tone gain | 13 to 15 dB at typical | 13.90 dB | typical | whole, schematic |
 | the same at every corner | at least 10 dB | 13.05 dB | slow_cold | whole, schematic |
 | stack current 10 us after each start event | at least 1 mA | 2.39 mA | slow_cold | startup, schematic |
-| output 5 to 15 ns after the kick | at most -40 dB | -77.4 dB | slow_cold | whole, schematic |
+| output 5 to 15 ns after the kick | at most -40 dB | -77.8 dB | slow_cold | whole, schematic |
 | supply current with en low | at most 5 uA | 0.92 uA | fast_hot | startup, schematic |
 | start-up kick device once settled | at most -100 mV | -431 mV | fast_cold | startup, schematic |
 | bias branches at code 8 | at most 300 uA | 180 uA | typical | startup, schematic |
@@ -100,7 +100,7 @@ outside CI and records its figures in runs/.
 
 | path | holds |
 |---|---|
-| xschem/ | leaf schematics lna_amp, lna_bias, lna_dac, lna_mux |
+| xschem/ | leaf schematics lna_amp, lna_bias, lna_dac, lna_mux; lna_amp.sch is typed out by lna_amp.tcl |
 | cells/ | hand-written SPICE: lna_core, lna_top, the coil model and the wire-load estimates |
 | trim/ | the production trim procedure and its ngspice measurement |
 | benches/ | the testbenches that signoff runs |
