@@ -10,6 +10,8 @@ sys.path.insert(0, str(ROOT))
 from trim.lna_trim import find_trim_code  # noqa: E402
 from trim.ngspice_measure import NgspiceMeasure  # noqa: E402
 
+from measure import read_columns  # noqa: E402
+
 # Slope around code 8 and reach of the trim at typical, from make codes (runs/)
 TRIM_SLOPE_DB = 0.3
 TRIM_REACH_UP_DB = 1.4
@@ -52,15 +54,15 @@ def deck_head(corner, title, trim_conditions=False):
     return lines
 
 
-def macro(atest_load=True, ramp=False):
+def macro(ramp=False):
     lines = ["* SUPPLY AND MACRO",
              "Vsupply supply 0 PWL(0 0 100n {vdd})" if ramp else "Vsupply supply 0 {vdd}",
              "Lsupply supply supply_l 1n",
              "Rsupply supply_l vdd 0.5",
              "xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout lna_top",
-             "Cpad rfin 0 100f"]
-    if atest_load:
-        lines += ["Rtester atest 0 1meg", "Ctester atest 0 50p"]
+             "Cpad rfin 0 100f",
+             "Rtester atest 0 1meg",
+             "Ctester atest 0 50p"]
     return lines
 
 
@@ -156,8 +158,6 @@ def run(deck, log=None):
 
 def transient(corner, name, title, pins, sources, stop, probes):
     """One transient from a 100 ns supply ramp; returns the time points and each probe's values."""
-    from measure import read_columns
-
     deck = corner.work / f"{name}.sp"
     lines = deck_head(corner, title) + macro(ramp=True) + pins + ["* SOURCE AND LOAD"] + sources
     lines += control([f"tran 1n {stop}", f"wrdata {name}.dat {' '.join(probes)}"])

@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Each note is a failure met while designing, with its cause and the fix. Figures name the run that
-gave them; all are schematic with wire-load estimates unless a note says otherwise.
+Each note is a failure met while designing, with its cause and the fix. All figures are
+schematic. Those of the amplifier come from S-parameter sweeps of the amplifier alone, with an
+ideal reference current in place of the bias (sizing runs that are not kept), unless a signoff
+run is named.
 
 Amplifier
 ---------
