@@ -55,6 +55,12 @@ Benches and tools
 - **One-point S-parameter sweep.** ``sp lin 1 4e9 4e9`` gives scalars, so ``s_2_1[0]`` is an error
   that ngspice reports but still exits 0. The trim adapter treats a missing ``gain_db`` line as a
   failed measurement, which is how it was caught.
+- **Transient benches too slow.** With a SIN tone and a 4 ps step limit the atest bench ran
+  4 minutes at one corner, and with the limit removed but ``tran 2p`` the whole bench took 289k
+  steps, because ngspice caps the step at tstep when no limit is given. The tones are now PWL
+  bursts (40 points a period) that set time points only where they move, and tstep is 1 ns:
+  the whole bench fell to 30k steps at typical, and its gain moved from 13.95 to 13.90 dB, with
+  the source's own fundamental measured the same way as the output's.
 - **xschem subcircuit netlists.** The Tcl variable is ``top_is_subckt``. ``top_subckt`` is ignored
   silently and the ``.subckt`` lines come out commented. The Makefile also sets PDK, because a
   PDK of another kit in the environment loads the wrong rc file.
