@@ -25,7 +25,6 @@ Its return is placed next to
 Cx to give the M2 source an
 AC ground that does not depend
 on the package inductance.} 1560 390 0 0 0.3 0.3 {}
-T {Typed out by lna_amp.tcl. Edit the script, not this file.} -400 -480 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -320 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=vbn sim_pinnumber=3}

@@ -100,7 +100,7 @@ outside CI and records its figures in runs/.
 
 | path | holds |
 |---|---|
-| xschem/ | leaf schematics lna_amp, lna_bias, lna_dac, lna_mux; lna_amp.sch is typed out by lna_amp.tcl |
+| xschem/ | leaf schematics lna_amp, lna_bias, lna_dac, lna_mux, each edited in xschem as its own source |
 | cells/ | hand-written SPICE: lna_core, lna_top, the coil model and the wire-load estimates |
 | trim/ | the production trim procedure and its ngspice measurement |
 | benches/ | the testbenches that signoff runs |
