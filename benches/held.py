@@ -1,5 +1,5 @@
-from lna_bench import (Corner, control, deck_head, macro, noise_analysis, noise_source_and_load,
-                       ports, report, run, static_pins, trim, write)
+from lna_bench import (Corner, control, deck_head, device_size, echoed, macro, noise_analysis,
+                       noise_source_and_load, ports, report, run, static_pins, trim, write)
 from measure import band, db, noise_figure_db, read_columns, rollett, s_parameters
 
 corner = Corner()
@@ -38,21 +38,81 @@ run(deck)
 report("nf_max_db", max(noise_figure_db(row[1])
                         for row in read_columns(corner.work / "noise.dat", 2)))
 
-# SUPPLY POWER
+# SUPPLY POWER AND BIAS POINT
 # Idle current comes from a transient, because a failed operating point would
 # silently leave the bias in its zero state.
-deck = corner.work / "held_power.sp"
-lines = deck_head(corner, "Supply power with the trim code held")
-lines += macro(ramp=True) + static_pins(code)
-lines += ["Rsource rfin 0 50", "Rload rfout 0 50"]
-lines += control(["tran 1n 3u",
-                  "let supply_power = -i(Vsupply) * v(supply)",
-                  "meas tran power_w avg supply_power from=2u to=3u",
-                  "let power_mw = power_w * 1e3",
-                  'echo "power_mw = $&power_mw"'])
-write(deck, lines)
-output = run(deck)
-power = [line.split("=")[1] for line in output.splitlines() if line.startswith("power_mw =")]
-if len(power) != 1:
-    raise SystemExit("held: no power figure in the transient")
-report("power_mw", float(power[0]))
+BIAS_NETS = {"vdd": "v(vdd)", "d1": "v(xdut.d1)", "g1": "v(xdut.g1)", "src": "v(xdut.src)",
+             "d2": "v(xdut.d2)"}
+
+
+def bias_point(code, name):
+    deck = corner.work / f"{name}.sp"
+    lines = deck_head(corner, "Supply power and bias point with the trim code held")
+    lines += macro(ramp=True) + static_pins(code)
+    lines += ["Rsource rfin 0 50", "Rload rfout 0 50"]
+    measures = ["tran 1n 3u",
+                "let supply_power = -i(Vsupply) * v(supply)",
+                "meas tran power_w avg supply_power from=2u to=3u",
+                "meas tran stack avg i(l.xdut.xls.l1) from=2u to=3u",
+                'echo "power_w = $&power_w"',
+                'echo "stack = $&stack"']
+    for net, probe in BIAS_NETS.items():
+        measures += [f"meas tran {net}_v avg {probe} from=2u to=3u", f'echo "{net}_v = $&{net}_v"']
+    lines += control(measures)
+    write(deck, lines)
+    return echoed(run(deck), ["power_w", "stack"] + [f"{net}_v" for net in BIAS_NETS])
+
+
+# M1 and M2 are rebuilt from their schematic sizes at the measured terminal voltages, because
+# the extracted core renumbers its devices. The drain current must come back as the stack
+# current, which checks the nets and the sizes.
+def operating_point(point, name):
+    m1 = device_size("lna_amp", "M1")
+    m2 = device_size("lna_amp", "M2")
+    deck = corner.work / f"{name}.sp"
+    lines = ["Operating point of M1 and M2 at the bias measured in the macro",
+             f".include {corner.header}",
+             f"XM1 d1 g1 src 0 {m1['model']} w={m1['w']} l={m1['l']} ng={m1['ng']}",
+             f"XM2 d2 d2 vdd vdd {m2['model']} w={m2['w']} l={m2['l']} ng={m2['ng']}",
+             f"Vd1 d1 0 {point['d1_v']:.6f}",
+             f"Vg1 g1 0 {point['g1_v']:.6f}",
+             f"Vsrc src 0 {point['src_v']:.6f}",
+             f"Vvdd vdd 0 {point['vdd_v']:.6f}",
+             f"Vd2 d2 0 {point['d2_v']:.6f}"]
+    quantities = {"m1_id": "-i(Vd1)", "m1_vdsat": "@n.xm1.nsg13_lv_nmos[vdss]",
+                  "m1_gm": "@n.xm1.nsg13_lv_nmos[gm]",
+                  "m2_id": "-i(Vd2)", "m2_vdsat": "@n.xm2.nsg13_lv_pmos[vdss]",
+                  "m2_gm": "@n.xm2.nsg13_lv_pmos[gm]"}
+    measures = ["op"]
+    for quantity, probe in quantities.items():
+        measures += [f"let {quantity} = {probe}", f'echo "{quantity} = $&{quantity}"']
+    lines += control(measures)
+    write(deck, lines)
+    values = echoed(run(deck), list(quantities))
+    stack = point["stack"]
+    for device in ("m1", "m2"):
+        current = abs(values[f"{device}_id"])
+        if not 0.97 * stack <= current <= 1.03 * stack:
+            raise SystemExit(f"held: {device.upper()} rebuilt at the measured bias draws "
+                             f"{current * 1e3:.3f} mA against a stack of {stack * 1e3:.3f} mA")
+    return values
+
+
+point = bias_point(code, "held_power")
+device = operating_point(point, "held_devices")
+m1_vds = point["d1_v"] - point["src_v"]
+m2_vsd = point["vdd_v"] - point["d2_v"]
+report("power_mw", point["power_w"] * 1e3)
+report("stack_ma", point["stack"] * 1e3)
+report("m1_vds_v", m1_vds)
+report("m1_vdsat_v", device["m1_vdsat"])
+report("m1_headroom_v", m1_vds - device["m1_vdsat"])
+report("m1_gm_id", device["m1_gm"] / abs(device["m1_id"]))
+report("m2_vsd_v", m2_vsd)
+report("m2_headroom_v", m2_vsd - abs(device["m2_vdsat"]))
+report("m2_gm_id", device["m2_gm"] / abs(device["m2_id"]))
+
+# The highest code leaves M1 the least drain voltage.
+top = bias_point(15, "held_power_top")
+top_device = operating_point(top, "held_devices_top")
+report("m1_headroom_top_v", top["d1_v"] - top["src_v"] - top_device["m1_vdsat"])

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -189,3 +190,37 @@ def trim(corner):
 
 def report(name, value):
     print(f"{name} = {value:.6g}")
+
+
+ECHOED_LINE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
+
+
+def echoed(output, names):
+    """Values of 'name = number' lines that a deck echoed; a missing one stops the bench."""
+    values = {}
+    for line in output.splitlines():
+        match = ECHOED_LINE.match(line)
+        if match and match.group(1) in names:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise SystemExit(f"bench: cannot read {line.strip()!r}") from None
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise SystemExit(f"bench: no {', '.join(missing)} in the deck's output")
+    return values
+
+
+# DEVICE SIZES
+
+def device_size(cell, name):
+    """w, l and ng of one transistor as drawn in its leaf schematic, the source of its sizes."""
+    text = (ROOT / "xschem" / f"{cell}.sch").read_text()
+    match = re.search(r"\{name=" + re.escape(name) + r"\n([^}]*)\}", text)
+    if not match:
+        raise SystemExit(f"bench: no device {name} in xschem/{cell}.sch")
+    attributes = dict(line.split("=", 1) for line in match.group(1).splitlines() if "=" in line)
+    try:
+        return {key: attributes[key] for key in ("w", "l", "ng", "model")}
+    except KeyError as error:
+        raise SystemExit(f"bench: {name} in xschem/{cell}.sch has no {error.args[0]}") from None
