@@ -202,9 +202,12 @@ def echoed(output, names):
         match = ECHOED_LINE.match(line)
         if match and match.group(1) in names:
             try:
-                values[match.group(1)] = float(match.group(2))
+                value = float(match.group(2))
             except ValueError:
                 raise SystemExit(f"bench: cannot read {line.strip()!r}") from None
+            if not math.isfinite(value):
+                raise SystemExit(f"bench: {line.strip()!r} is not a number")
+            values[match.group(1)] = value
     missing = [name for name in names if name not in values]
     if missing:
         raise SystemExit(f"bench: no {', '.join(missing)} in the deck's output")
@@ -213,14 +216,15 @@ def echoed(output, names):
 
 # DEVICE SIZES
 
-def device_size(cell, name):
+def device_size(cell, name, folder=ROOT / "xschem"):
     """w, l and ng of one transistor as drawn in its leaf schematic, the source of its sizes."""
-    text = (ROOT / "xschem" / f"{cell}.sch").read_text()
+    path = Path(folder) / f"{cell}.sch"
+    text = path.read_text()
     match = re.search(r"\{name=" + re.escape(name) + r"\n([^}]*)\}", text)
     if not match:
-        raise SystemExit(f"bench: no device {name} in xschem/{cell}.sch")
+        raise SystemExit(f"bench: no device {name} in {path}")
     attributes = dict(line.split("=", 1) for line in match.group(1).splitlines() if "=" in line)
     try:
         return {key: attributes[key] for key in ("w", "l", "ng", "model")}
     except KeyError as error:
-        raise SystemExit(f"bench: {name} in xschem/{cell}.sch has no {error.args[0]}") from None
+        raise SystemExit(f"bench: {name} in {path} has no {error.args[0]}") from None

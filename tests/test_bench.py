@@ -1,0 +1,50 @@
+import sys
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import lna_bench  # noqa: E402
+
+
+class DeviceSizeTest(unittest.TestCase):
+    def test_sizes_of_the_amplifier_devices(self):
+        m1 = lna_bench.device_size("lna_amp", "M1")
+        m2 = lna_bench.device_size("lna_amp", "M2")
+        self.assertEqual(m1["model"], "sg13_lv_nmos")
+        self.assertEqual(m2["model"], "sg13_lv_pmos")
+        for size in (m1, m2):
+            self.assertTrue(size["w"].endswith("u") and size["l"].endswith("u"))
+            self.assertGreater(int(size["ng"]), 1)
+
+    def test_name_is_matched_whole(self):
+        # M10 must not be taken for M1, nor M1 for M10
+        size = lna_bench.device_size("amp_no_fingers", "M10", ROOT / "tests/cases")
+        self.assertEqual((size["w"], size["l"], size["ng"]), ("1u", "0.5u", "1"))
+
+    def test_missing_device_or_size_fails(self):
+        with self.assertRaises(SystemExit):
+            lna_bench.device_size("lna_amp", "M9")
+        with self.assertRaises(SystemExit):
+            lna_bench.device_size("amp_no_fingers", "M1", ROOT / "tests/cases")
+
+
+class EchoedTest(unittest.TestCase):
+    def test_values_and_meas_lines(self):
+        output = ("power_w             =  5.699687e-03 from=  2.000000e-06 to=  3.000000e-06\n"
+                  "power_w = 0.0056997\nstack = -0.004\n")
+        self.assertEqual(lna_bench.echoed(output, ["power_w", "stack"]),
+                         {"power_w": 0.0056997, "stack": -0.004})
+
+    def test_missing_or_garbled_value_fails(self):
+        with self.assertRaises(SystemExit):
+            lna_bench.echoed("power_w = 1e-3\n", ["power_w", "stack"])
+        with self.assertRaises(SystemExit):
+            lna_bench.echoed("stack = nan(ind)x\n", ["stack"])
+        with self.assertRaises(SystemExit):
+            lna_bench.echoed("stack = nan\n", ["stack"])
+
+
+if __name__ == "__main__":
+    unittest.main()
