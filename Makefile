@@ -10,6 +10,9 @@ XSCHEM ?= xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 NETLIST_DIR := build/netlist
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 
+# The *.limits.toml files are included by the configurations, never run alone.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 .PHONY: netlists typical test check codes clean
 .DELETE_ON_ERROR:
 
@@ -34,7 +37,9 @@ typical: netlists
 # TESTS
 test: netlists
 	python3 -m unittest discover -s tests -v
-	signoff run signoff/lna.toml; status=$$?; \
+	status=0; \
+	if [ -z "$(CONFIGS)" ]; then echo "no configuration in signoff/"; status=1; fi; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ALL 16 CODES FOR EACH MISMATCH SAMPLE, OUTSIDE CI

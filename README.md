@@ -88,8 +88,8 @@ The main job at typical (netlists, then the whole and held benches, printing the
 
     make typical
 
-The tests (netlists, the unit tests of the trim procedure and the measurements, and the whole
-sign-off run, with the pending list printed at the end):
+The tests (netlists, the unit tests of the trim procedure and the measurements, and a whole
+sign-off run of each configuration in signoff/ in turn, with the pending list printed at the end):
 
     make test
 
