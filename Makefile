@@ -13,7 +13,11 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 # The *.limits.toml files are included by the configurations, never run alone.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: netlists typical test check codes clean
+CROSSING_CONFIG := crossings/lna_crossings.toml
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSING_CONFIG))
+CROSSING_BENCHES := held whole startup
+
+.PHONY: netlists typical test check codes crossings $(CROSSINGS:%=crossing-%) clean
 .DELETE_ON_ERROR:
 
 # NETLISTS
@@ -53,6 +57,31 @@ codes: netlists
 	    awk -v sample=$$(basename $$run) -F' = ' 'NF == 2 {print sample "," $$1 "," $$2}' $$run/command.log; \
 	  done >> runs/codes_$$corner.csv; \
 	done
+
+# CROSSINGS OF THE RANGES, OUTSIDE CI
+# Two crossings at a time, each running its benches in turn on one core. Each crossing's
+# figures and log are kept in runs/, failures too.
+crossings: netlists
+	mkdir -p runs
+	$(MAKE) -j 2 -k $(CROSSINGS:%=crossing-%)
+
+# signoff judges every row at a crossing, the typical-only ones too, and exits 1 on any miss.
+# A miss is a finding to read in the log, so only a bench that gave no figure (not measured)
+# or a configuration error (exit 2) fails the target. Figures are the "name = number" lines of
+# each bench's own log: the deck's run.log or the command's command.log.
+$(CROSSINGS:%=crossing-%): crossing-%:
+	rm -rf build/crossings/$*
+	status=0; : > runs/crossing_$*.log; echo "bench,figure,value" > runs/crossing_$*.csv; \
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim $(CROSSING_CONFIG) $$bench --corner $* -j 1 --out build/crossings/$*/$$bench \
+	    >> runs/crossing_$*.log 2>&1; [ $$? -lt 2 ] || status=1; \
+	  run=build/crossings/$*/$$bench/spec/$$bench/$*; \
+	  cat $$run/run.log $$run/command.log 2>/dev/null | \
+	    awk -v bench=$$bench '/^[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[.0-9]/ { \
+	      split($$0, side, "="); name = side[1]; gsub(/ /, "", name); \
+	      split(side[2], word, " "); print bench "," name "," word[1] }' >> runs/crossing_$*.csv; \
+	done; \
+	if grep -q 'not measured' runs/crossing_$*.log; then status=1; fi; exit $$status
 
 # CLEAN
 clean:

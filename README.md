@@ -96,6 +96,13 @@ sign-off run of each configuration in signoff/ in turn, with the pending list pr
 `make codes` sweeps all 16 trim codes for each of 20 mismatch samples at three corners. It runs
 outside CI and records its figures in runs/.
 
+`make crossings` runs the held, whole and startup benches at the crossings of the ranges: sf and fs
+MOS at 1.14 V at both temperature ends, ss MOS with bcs passives and ff MOS with wcs passives
+(each at 105 C and its own supply), and ff at 105 C and 1.14 V. The crossings are the corners of
+crossings/lna_crossings.toml, which includes signoff/lna.toml and stays outside signoff/ so that
+CI does not run it. It takes about a quarter of an hour on two cores and records every figure in
+runs/, failures too.
+
 ## Files
 
 | path | holds |
@@ -105,6 +112,7 @@ outside CI and records its figures in runs/.
 | trim/ | the production trim procedure and its ngspice measurement |
 | benches/ | the testbenches that signoff runs |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
-| tests/ | unit tests; tests/cases holds the inputs we wrote |
+| crossings/ | the configuration of the crossings run outside CI |
+| tests/ | unit tests; tests/cases holds the inputs we wrote; tests/faults holds the planted faults |
 | doc/ | design notes and the design review |
-| runs/ | figures recorded by `make codes` |
+| runs/ | figures recorded by `make codes` and `make crossings` |
