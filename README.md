@@ -100,7 +100,7 @@ outside CI and records its figures in runs/.
 MOS at 1.14 V at both temperature ends, ss MOS with bcs passives and ff MOS with wcs passives
 (each at 105 C and its own supply), and ff at 105 C and 1.14 V. The crossings are the corners of
 crossings/lna_crossings.toml, which includes signoff/lna.toml and stays outside signoff/ so that
-CI does not run it. It takes about a quarter of an hour on two cores and records every figure in
+CI does not run it. It takes about three minutes on two cores and records every figure in
 runs/, failures too.
 
 ## Files
