@@ -45,8 +45,8 @@ echo "stack_ma = $&stack_ma"
 
 * START-UP BRANCH AND BIAS ONCE SETTLED
 * The kick device (gate start, source ngate) must be off by a margin once the bias runs.
-meas tran start_settled find v(xdut.xcore.xbias.start) at=145u
-meas tran ngate_settled find v(xdut.xcore.xbias.ngate) at=145u
+meas tran start_settled find v(xdut.xcore.start) at=145u
+meas tran ngate_settled find v(xdut.xcore.ngate) at=145u
 let kick_vgs_mv = (start_settled - ngate_settled) * 1e3
 echo "kick_vgs_mv = $&kick_vgs_mv"
 meas tran supply_on avg i(Vsupply) from=144u to=145u

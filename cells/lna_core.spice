@@ -1,9 +1,10 @@
 * LNA core: amplifier, bias, trim DAC and test mux. This is the cell that will be drawn.
-* Coil terminals are pins, and g2 is brought out for its wire-load estimate.
+* Coil terminals are pins, and g2 is brought out for its wire-load estimate. start and ngate
+* are nets of this level, so benches can probe them once the core is drawn and extracted.
 .subckt lna_core vdd vss en trim0 trim1 trim2 trim3 atest_en atest rfin rfout
 + lg_a g1 src d1 x lc_b d2 g2
 xamp vdd vss vbn rfin rfout lg_a g1 src d1 x lc_b d2 g2 lna_amp
-xbias vdd vss en vbp vbn lna_bias
+xbias vdd vss en vbp vbn start ngate lna_bias
 xdac vdd vss vbp trim0 trim1 trim2 trim3 vbn lna_dac
 xmux vdd vss atest_en vbn atest lna_mux
 .ends lna_core

@@ -10,6 +10,8 @@ C {iopin.sym} -300 -310 0 0 {name=p2 lab=vss}
 C {ipin.sym} -300 -280 0 0 {name=p3 lab=en}
 C {opin.sym} -300 -250 0 0 {name=p4 lab=vbp}
 C {iopin.sym} -300 -220 0 0 {name=p5 lab=vbn}
+C {iopin.sym} -300 -190 0 0 {name=p6 lab=start}
+C {iopin.sym} -300 -160 0 0 {name=p7 lab=ngate}
 
 T {ENABLE INVERTER} -60 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPI
