@@ -1,3 +1,4 @@
+import bisect
 import cmath
 import math
 
@@ -48,6 +49,17 @@ def value_at(times, values, moment):
     raise MeasureError(f"the waveform does not cover {moment:.4g} s")
 
 
+def rising_edge(times, values, level):
+    """Time at which the waveform first rises through the level, interpolated."""
+    if len(times) != len(values) or len(times) < 2:
+        raise MeasureError("an edge needs two or more matched samples")
+    values = [finite(value, "waveform value") for value in values]
+    for (t1, v1), (t2, v2) in zip(zip(times, values), zip(times[1:], values[1:])):
+        if v1 < level <= v2:
+            return t1 + (level - v1) * (t2 - t1) / (v2 - v1)
+    raise MeasureError(f"the waveform never rises through {level:.4g}")
+
+
 # TONE
 
 def tone_amplitude(times, values, frequency, start, stop):
@@ -82,6 +94,71 @@ def available_power_dbm(source_amplitude):
 
 def source_amplitude(power_dbm):
     return math.sqrt(8 * Z0 * 1e-3 * 10 ** (power_dbm / 10))
+
+
+# SETTLING
+
+def window_gains(times, output, source, frequency, start, stop, width):
+    """Tone gain in back-to-back windows of one width from start to stop: window ends, gains."""
+    start, stop, width = (finite(value, "window time") for value in (start, stop, width))
+    if width <= 0:
+        raise MeasureError("the window width must be positive")
+    count = int((stop - start) / width + 1e-6)
+    if count < 1:
+        raise MeasureError(f"no {width:.3g} s window fits between {start:.4g} and {stop:.4g} s")
+    if not times or times[0] > start or times[-1] < start + count * width - 1e-3 * width:
+        covered = f"{times[0]:.4g} to {times[-1]:.4g} s" if times else "nothing"
+        raise MeasureError(f"the waveform covers {covered}, the windows need {start:.4g} "
+                           f"to {stop:.4g} s")
+    ends, gains = [], []
+    for index in range(count):
+        # Widened by a hair, so that a time point on a window's edge is not lost to rounding
+        low = start + index * width - 1e-6 * width
+        high = start + (index + 1) * width + 1e-6 * width
+        first = bisect.bisect_left(times, low)
+        last = bisect.bisect_right(times, high)
+        piece = times[first:last]
+        gains.append(gain_db(tone_amplitude(piece, output[first:last], frequency, low, high),
+                             tone_amplitude(piece, source[first:last], frequency, low, high)))
+        ends.append(start + (index + 1) * width)
+    return ends, gains
+
+
+def settling_time(ends, gains, tolerance_db, settled_from):
+    """End of the last window whose gain lies outside the tolerance of the settled gain.
+
+    The settled gain is the mean of the windows that end after settled_from; returns the time
+    and the settled gain.
+    """
+    if len(ends) != len(gains):
+        raise MeasureError("window ends and gains must match")
+    ends = [finite(end, "window end") for end in ends]
+    gains = [finite(gain, "window gain") for gain in gains]
+    if any(later <= earlier for earlier, later in zip(ends, ends[1:])):
+        raise MeasureError("window ends must rise")
+    settled = [gain for end, gain in zip(ends, gains) if end > settled_from]
+    if len(settled) < 4:
+        raise MeasureError(f"{len(settled)} windows end after {settled_from:.4g} s, "
+                           "4 or more are needed")
+    if len(settled) == len(gains):
+        raise MeasureError("no window ends before the settled span")
+    settled_db = sum(settled) / len(settled)
+
+    # A slow drift can stay inside the tolerance over the settled span and still pass
+    # for settled, so the two halves of that span must agree.
+    half = len(settled) // 2
+    drift = sum(settled[half:]) / (len(settled) - half) - sum(settled[:half]) / half
+    if abs(drift) > tolerance_db / 4:
+        raise MeasureError(f"the gain still moves {drift:+.3f} dB across the settled span")
+
+    outside = [end for end, gain in zip(ends, gains) if abs(gain - settled_db) > tolerance_db]
+    if not outside:
+        raise MeasureError(f"the gain is within {tolerance_db} dB of {settled_db:.2f} dB in every "
+                           "window, so the waveform does not show it settling")
+    if outside[-1] > settled_from:
+        raise MeasureError(f"the gain is still {tolerance_db} dB away from {settled_db:.2f} dB "
+                           f"at {outside[-1]:.4g} s, in the settled span")
+    return outside[-1], settled_db
 
 
 # RINGING

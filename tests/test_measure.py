@@ -84,6 +84,98 @@ class CompressionTest(unittest.TestCase):
             measure.p1db_dbm(powers[:2], gains[:2])
 
 
+class SettlingTest(unittest.TestCase):
+    EN_AT = 10e-9
+    TAU = 20e-9
+    WINDOW = 2e-9
+
+    def run_envelope(self, envelope, stop=310e-9):
+        # 1 mV source; the output carries the envelope as a voltage gain into the load
+        def source(t):
+            return 1e-3 * math.sin(2 * math.pi * 4e9 * t)
+        times, sources = sampled(source, 0, stop, int(stop * 160e9))
+        outputs = [0.5 * envelope(t - self.EN_AT) * value for t, value in zip(times, sources)]
+        return measure.window_gains(times, outputs, sources, 4e9, 0, stop, self.WINDOW)
+
+    def rising(self, t):
+        return 5 * (0.01 if t < 0 else max(0.01, 1 - math.exp(-t / self.TAU)))
+
+    def test_exponential_from_below(self):
+        # 20 log10(1 - exp(-t / tau)) reaches -0.2 dB at 3.78 tau
+        ends, gains = self.run_envelope(self.rising)
+        settled_at, settled_db = measure.settling_time(ends, gains, 0.2, 250e-9)
+        expected = self.TAU * math.log(1 / (1 - 10 ** (-0.2 / 20)))
+        self.assertAlmostEqual(settled_at - self.EN_AT, expected, delta=self.WINDOW)
+        self.assertAlmostEqual(settled_db, 20 * math.log10(5), delta=0.01)
+
+    def test_overshoot_from_above(self):
+        # 20 log10(1 + 2 exp(-t / tau)) falls to 0.2 dB at 4.45 tau
+        def falling(t):
+            return 5 * (0.01 if t < 0 else 1 + 2 * math.exp(-t / self.TAU))
+        ends, gains = self.run_envelope(falling)
+        settled_at, settled_db = measure.settling_time(ends, gains, 0.2, 250e-9)
+        expected = self.TAU * math.log(2 / (10 ** (0.2 / 20) - 1))
+        self.assertAlmostEqual(settled_at - self.EN_AT, expected, delta=self.WINDOW)
+
+    def test_last_exit_not_first_entry(self):
+        # A ringing envelope passes through the band early and leaves it again until about 90 ns
+        def ringing(t):
+            if t < 0:
+                return 0.05
+            return 5 * (1 + 0.3 * math.exp(-t / 40e-9) * math.cos(2 * math.pi * t / 30e-9))
+        ends, gains = self.run_envelope(ringing)
+        settled_at, settled_db = measure.settling_time(ends, gains, 0.2, 250e-9)
+        fine = [index * 0.1e-9 for index in range(2500)]
+        expected = max(t for t in fine if abs(20 * math.log10(ringing(t) / 5)) > 0.2)
+        self.assertGreater(expected, 80e-9)
+        self.assertAlmostEqual(settled_at - self.EN_AT, expected, delta=self.WINDOW)
+
+    def test_edge(self):
+        times = [0, 10e-9, 10.1e-9, 30e-9, 30.1e-9, 40e-9]
+        values = [0, 0, 1.2, 1.2, 0, 0]
+        self.assertAlmostEqual(measure.rising_edge(times, values, 0.6), 10.05e-9, delta=1e-15)
+        with self.assertRaises(MeasureError):
+            measure.rising_edge(times, [0] * len(times), 0.6)
+
+    def test_short_waveform_fails(self):
+        ends, gains = self.run_envelope(self.rising, stop=100e-9)
+        with self.assertRaises(MeasureError):
+            measure.settling_time(ends, gains, 0.2, 250e-9)
+        times, values = sampled(lambda t: math.sin(2 * math.pi * 4e9 * t), 0, 100e-9, 16000)
+        with self.assertRaises(MeasureError):
+            measure.window_gains(times, values, values, 4e9, 0, 200e-9, self.WINDOW)
+
+    def test_drift_fails(self):
+        # 3 dB a microsecond keeps every window of the last 60 ns within 0.2 dB of their mean
+        ends, gains = self.run_envelope(lambda t: self.rising(t) * 10 ** (3 * t / 1e-6 / 20))
+        with self.assertRaises(MeasureError):
+            measure.settling_time(ends, gains, 0.2, 250e-9)
+
+    def test_ringing_fails(self):
+        ends, gains = self.run_envelope(
+            lambda t: self.rising(t) * (1 + 0.1 * math.sin(2 * math.pi * t / 40e-9)))
+        with self.assertRaises(MeasureError):
+            measure.settling_time(ends, gains, 0.2, 250e-9)
+
+    def test_no_turn_on_seen_fails(self):
+        ends, gains = self.run_envelope(lambda t: 5.0)
+        with self.assertRaises(MeasureError):
+            measure.settling_time(ends, gains, 0.2, 250e-9)
+
+    def test_garbled_input_fails(self):
+        ends, gains = self.run_envelope(self.rising)
+        broken = list(gains)
+        broken[40] = float("nan")
+        with self.assertRaises(MeasureError):
+            measure.settling_time(ends, broken, 0.2, 250e-9)
+        with self.assertRaises(MeasureError):
+            measure.settling_time(ends[:-1], gains, 0.2, 250e-9)
+        times, values = sampled(lambda t: math.sin(2 * math.pi * 4e9 * t), 0, 20e-9, 3200)
+        values[500] = float("nan")
+        with self.assertRaises(MeasureError):
+            measure.window_gains(times, values, values, 4e9, 0, 20e-9, self.WINDOW)
+
+
 class RingTest(unittest.TestCase):
     def test_decay_ratio(self):
         # decays by e every nanosecond after a kick at 1 ns: 5 ns later it is 43.4 dB down
