@@ -77,13 +77,19 @@ def static_pins(code, en=1, atest_en=0):
 
 
 def pulse_pins(code, rise_at, en_at, atest_en_at=None):
-    """Pins that rise once, through the pin resistance with 100 ps edges."""
+    """Pins that rise once, through the pin resistance with 100 ps edges.
+
+    With rise_at None the trim pins hold the code from the start.
+    """
     lines = ["* PINS"]
-    timings = {f"trim{index}": (rise_at if bit else None) for index, bit in enumerate(bits(code))}
+    trims = {f"trim{index}": bit for index, bit in enumerate(bits(code))}
+    timings = {pin: (rise_at if bit else None) for pin, bit in trims.items()}
     timings["en"] = en_at
     timings["atest_en"] = atest_en_at
     for pin, at in timings.items():
-        if at is None:
+        if rise_at is None and trims.get(pin):
+            lines.append(f"V{pin} {pin}_drive 0 {{vdd}}")
+        elif at is None:
             lines.append(f"V{pin} {pin}_drive 0 0")
         else:
             lines.append(f"V{pin} {pin}_drive 0 PULSE(0 {{vdd}} {at} {EDGE} {EDGE} 1 2)")
@@ -156,11 +162,13 @@ def run(deck, log=None):
     return result.stdout
 
 
-def transient(corner, name, title, pins, sources, stop, probes):
-    """One transient from a 100 ns supply ramp; returns the time points and each probe's values."""
+def transient(corner, name, title, pins, sources, stop, probes, ramp=True):
+    """One transient, from a 100 ns supply ramp unless ramp is False; returns the time points
+    and each probe's values."""
     deck = corner.work / f"{name}.sp"
-    lines = deck_head(corner, title) + macro(ramp=True) + pins + ["* SOURCE AND LOAD"] + sources
-    lines += control([f"tran 1n {stop}", f"wrdata {name}.dat {' '.join(probes)}"])
+    lines = deck_head(corner, title) + macro(ramp=ramp) + pins + ["* SOURCE AND LOAD"] + sources
+    lines += control([f"save {' '.join(probes)}", f"tran 1n {stop}",
+                      f"wrdata {name}.dat {' '.join(probes)}"])
     write(deck, lines)
     run(deck)
     rows = read_columns(corner.work / f"{name}.dat", 2 * len(probes))
