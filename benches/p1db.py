@@ -5,13 +5,16 @@ FREQUENCY = 4e9
 POWERS_DBM = list(range(-40, -9))
 PINS_AT = 150e-9
 EN_AT = 200e-9
-SWEEP_FROM = 400e-9
+# The sweep starts the turn_on row's full 1 us after en, nearly four times the slowest
+# turn-on measured (0.26 us at slow_cold). With no tone the simulator takes 1 ns steps,
+# so the wait costs about a thousand steps.
+SWEEP_FROM = EN_AT + 1e-6
 LEVEL_CYCLES = 20
 SETTLE_CYCLES = 4
+SETTLED_DB = 0.05  # largest gain step between the two lowest levels
 
 corner = Corner()
 code = trim(corner).code
-report("code", code)
 
 # One amplitude level each 5 ns, levels back to back; the first cycles of a level settle.
 level = LEVEL_CYCLES / FREQUENCY
@@ -28,6 +31,17 @@ for start, cycles, amplitude in bursts:
     window = (start + SETTLE_CYCLES / FREQUENCY, start + cycles / FREQUENCY)
     gains.append(gain_db(tone_amplitude(times, output, FREQUENCY, *window),
                          tone_amplitude(times, source, FREQUENCY, *window)))
+
+# The lowest levels must read one small-signal gain, or the bias was still moving
+# and the 1 dB point would be read against a gain that is not the settled one.
+settle_db = gains[1] - gains[0]
+if abs(settle_db) > SETTLED_DB:
+    raise SystemExit(f"p1db: the gain moved {settle_db:+.3f} dB from {POWERS_DBM[0]} to "
+                     f"{POWERS_DBM[1]} dBm, more than {SETTLED_DB} dB: the sweep began before "
+                     "the bias settled")
+
+report("code", code)
 report("gain_small_db", gains[0])
+report("settle_db", settle_db)
 report("p1db_dbm", p1db_dbm(POWERS_DBM, gains))
 report("steps", len(times))
