@@ -61,6 +61,19 @@ Benches and tools
   bursts (40 points a period) that set time points only where they move, and tstep is 1 ns:
   the whole bench fell to 30k steps at typical, and its gain moved from 13.95 to 13.90 dB, with
   the source's own fundamental measured the same way as the output's.
+- **Compression read while the bias settled.** The p1db sweep began 200 ns after en. At
+  slow_hot its lowest levels read 12.76, 12.84 and 12.91 dB against a settled 13.19 dB, and
+  P1dB read -16.4 dBm. The turn_on bench (tone gain in 2 ns windows after en, supply up) gave
+  0.18 us at fast_hot, 0.22 us at typical and slow_hot and 0.26 us at slow_cold, so the sweep
+  now starts 1 us after en, and the bench stops with an error when its two lowest levels differ
+  by more than 0.05 dB (the old start differed by 0.085 dB). ``signoff sim`` then gave -17.8 dBm
+  at slow_hot and -20.4 dBm at slow_cold, where -17.2 dBm had been read before.
+- **PWL points cost steps.** After each PWL point ngspice restarts with a step below a
+  picosecond and needs six or seven steps to reach the next point. A tone held for the whole
+  1.4 us of the turn_on bench would take about a million steps at 40 points a period, so that
+  bench uses 10 points a period: 345k steps and 4.5 minutes at typical. A SIN tone with a 10 ps
+  step limit took 197k steps but read the settled gain 0.16 dB lower, an integration error at
+  that step, while the turn-on time moved by 2 ns.
 - **xschem subcircuit netlists.** The Tcl variable is ``top_is_subckt``. ``top_subckt`` is ignored
   silently and the ``.subckt`` lines come out commented. The Makefile also sets PDK, because a
   PDK of another kit in the environment loads the wrong rc file.
