@@ -6,10 +6,10 @@ SOURCE_AMPLITUDE = 1e-3
 CYCLES = 80
 PINS_AT = 150e-9
 EN_AT = 200e-9
-OFF_BURST = 500e-9
-MUX_ON_AT = 600e-9
+OFF_BURST = 1.2e-6  # 1 us after en, the turn-on limit
+MUX_ON_AT = 1.3e-6
 # The tester's 50 pF settles through the mux on-resistance, about 8 time constants at 10 kohm.
-ON_BURST = 4.6e-6
+ON_BURST = MUX_ON_AT + 4e-6
 STOP = ON_BURST + CYCLES / FREQUENCY + 1e-9
 
 corner = Corner()

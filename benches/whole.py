@@ -7,9 +7,9 @@ SOURCE_AMPLITUDE = 1e-3  # -50 dBm available, well inside the linear range
 # TIMELINE
 PINS_AT = 150e-9
 EN_AT = 200e-9
-TONE_FROM = 500e-9
+TONE_FROM = 1.2e-6  # 1 us after en, the turn-on limit
 TONE_CYCLES = 160
-MEASURE_FROM = 520e-9
+MEASURE_FROM = TONE_FROM + 20e-9
 TONE_TO = TONE_FROM + TONE_CYCLES / FREQUENCY
 KICK_AT = TONE_TO + 5e-9
 KICK_WIDTH = 100e-12
