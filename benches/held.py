@@ -25,6 +25,10 @@ report("delta_max", max(delta for k, delta in stability))
 in_band = band(s_parameters(corner.work / "band.dat"), 3.1e9, 4.8e9)
 report("s21_min_db", min(db(s21) for f, s11, s12, s21, s22 in in_band))
 report("s21_max_db", max(db(s21) for f, s11, s12, s21, s22 in in_band))
+centre = [db(s21) for f, s11, s12, s21, s22 in in_band if abs(f - 4e9) < 1e6]
+if len(centre) != 1:
+    raise SystemExit("held: the band sweep has no point at 4 GHz")
+report("s21_ripple_db", max(abs(db(s21) - centre[0]) for f, s11, s12, s21, s22 in in_band))
 report("s11_max_db", max(db(s11) for f, s11, s12, s21, s22 in in_band))
 report("s22_max_db", max(db(s22) for f, s11, s12, s21, s22 in in_band))
 
