@@ -70,10 +70,11 @@ Benches and tools
   at slow_hot and -20.4 dBm at slow_cold, where -17.2 dBm had been read before.
 - **PWL points cost steps.** After each PWL point ngspice restarts with a step below a
   picosecond and needs six or seven steps to reach the next point. A tone held for the whole
-  1.4 us of the turn_on bench would take about a million steps at 40 points a period, so that
-  bench uses 10 points a period: 345k steps and 4.5 minutes at typical. A SIN tone with a 10 ps
-  step limit took 197k steps but read the settled gain 0.16 dB lower, an integration error at
-  that step, while the turn-on time moved by 2 ns.
+  1.4 us of the turn_on bench took 345k steps and 4.5 minutes at typical at 10 points a period,
+  and would take about a million at 40. A SIN tone with a 10 ps step limit took 197k steps but
+  read the settled gain 0.16 dB lower, an integration error at that step. The bench now samples
+  the gain with 3 ns bursts every 20 ns (the first nanosecond of each burst left out): 59k steps
+  and 49 s at typical, with a turn-on time of 0.213 us against the 0.216 us of the held tone.
 - **xschem subcircuit netlists.** The Tcl variable is ``top_is_subckt``. ``top_subckt`` is ignored
   silently and the ``.subckt`` lines come out commented. The Makefile also sets PDK, because a
   PDK of another kit in the environment loads the wrong rc file.

@@ -69,8 +69,8 @@ C {lab_pin.sym} 620 -270 2 0 {name=l15 lab=vbp}
 C {lab_pin.sym} 620 -300 2 0 {name=l16 lab=vdd}
 T {DAC unit size, diode} 540 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN1
-l=1u
-w=1u
+l=4u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -82,8 +82,8 @@ C {lab_pin.sym} 320 30 2 0 {name=l19 lab=vss}
 C {lab_pin.sym} 320 0 2 0 {name=l20 lab=vss}
 T {moderate inversion at 7.6 uA} 240 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN2[3:0]
-l=1u
-w=1u
+l=4u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -113,7 +113,7 @@ T {7.6 uA per branch at tt} 540 300 0 0 0.2 0.2 {}
 T {BASE MIRROR AND MREF} 840 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MB[8:0]
 l=1u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -126,7 +126,7 @@ C {lab_pin.sym} 920 -300 2 0 {name=l30 lab=vdd}
 T {9 DAC units, 0.53 of code 8} 840 -240 0 0 0.2 0.2 {}
 T {Change the vector range to
 retune the base to unit ratio.} 840 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MREF
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 0 0 0 {name=MREF[1:0]
 l=0.13u
 w=5u
 ng=1

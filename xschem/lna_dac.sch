@@ -119,7 +119,7 @@ T {bit 3, minimum size} 840 310 0 0 0.2 0.2 {}
 T {UNIT CURRENT SOURCES} -60 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MU0
 l=1u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -132,7 +132,7 @@ C {lab_pin.sym} 20 -300 2 0 {name=l36 lab=vdd}
 T {bit 0, 1 unit} -60 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MU1[1:0]
 l=1u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -145,7 +145,7 @@ C {lab_pin.sym} 320 -300 2 0 {name=l40 lab=vdd}
 T {bit 1, 2 units} 240 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MU2[3:0]
 l=1u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -158,7 +158,7 @@ C {lab_pin.sym} 620 -300 2 0 {name=l44 lab=vdd}
 T {bit 2, 4 units} 540 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MU3[7:0]
 l=1u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -176,7 +176,7 @@ unit has its own mismatch draw. Do not use m= here.} 1140 -330 0 0 0.2 0.2 {}
 T {SERIES SWITCHES} -60 -200 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MS0
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -188,7 +188,7 @@ C {lab_pin.sym} 20 -90 2 0 {name=l51 lab=iout}
 C {lab_pin.sym} 20 -120 2 0 {name=l52 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -120 0 0 {name=MS1[1:0]
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -200,7 +200,7 @@ C {lab_pin.sym} 320 -90 2 0 {name=l55 lab=iout}
 C {lab_pin.sym} 320 -120 2 0 {name=l56 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -120 0 0 {name=MS2[3:0]
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -212,7 +212,7 @@ C {lab_pin.sym} 620 -90 2 0 {name=l59 lab=iout}
 C {lab_pin.sym} 620 -120 2 0 {name=l60 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -120 0 0 {name=MS3[7:0]
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
