@@ -17,7 +17,7 @@ CROSSING_CONFIG := crossings/lna_crossings.toml
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSING_CONFIG))
 CROSSING_BENCHES := held whole startup
 
-.PHONY: netlists typical test check codes crossings $(CROSSINGS:%=crossing-%) clean
+.PHONY: netlists typical test codes crossings $(CROSSINGS:%=crossing-%) clean
 .DELETE_ON_ERROR:
 
 # NETLISTS
@@ -47,11 +47,15 @@ test: netlists
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # ALL 16 CODES FOR EACH MISMATCH SAMPLE, OUTSIDE CI
-# Each corner's figures are kept in runs/, failures too.
+# Each corner's figures are kept in runs/, failures too. The process ends take 60 samples,
+# since the trim must reach 14 dB on every sample there.
+CODES_SAMPLES := typical:20 slow_cold:60 fast_hot:60
+
 codes: netlists
 	mkdir -p runs
-	for corner in typical slow_cold fast_hot; do \
-	  signoff sim signoff/lna.toml codes --corner $$corner --samples 20 > runs/codes_$$corner.log 2>&1; \
+	for entry in $(CODES_SAMPLES); do \
+	  corner=$${entry%%:*}; samples=$${entry##*:}; \
+	  signoff sim signoff/lna.toml codes --corner $$corner --samples $$samples > runs/codes_$$corner.log 2>&1; \
 	  echo "sample,figure,value" > runs/codes_$$corner.csv; \
 	  for run in build/signoff/lna.sim.codes/spec/codes/*/; do \
 	    awk -v sample=$$(basename $$run) -F' = ' 'NF == 2 {print sample "," $$1 "," $$2}' $$run/command.log; \

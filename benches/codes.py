@@ -10,3 +10,5 @@ for code, gain in enumerate(gains):
 report("step_max_db", max(steps))
 report("step_min_db", min(steps))
 report("step_max_upper_db", max(steps[8:]))
+report("gain_top_db", gains[15])
+report("gain_bottom_db", gains[0])

@@ -2,10 +2,16 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the
-plan. They worked concrete cases through it by hand and reported faults they could show. A second
-reading of the plan added cases C1 to C4. The table keeps each finding, what was done about it and
-the run or test that covers it. "Pending" in the last column means the covering row exists and is
-run, but it is on the pending list because its part is not built or its figure is not yet met.
+plan. They worked by calculation from the plan's figures, with no simulation, and reported faults
+they could show (R1 to R10). A second reading of the plan added cases C1 to C4. The first cut on
+schematic was then reviewed by running its netlists and benches again at the corners, the
+crossings of the ranges and 60 mismatch samples at each process end (D1 to D7), and the work after
+it was read against the plan and the sign-off tool's own help pages (E1 to E5).
+
+The table keeps each finding, what was done about it and the run or test that covers it.
+"Pending" in the last column means the covering row exists and is run, but it is on the pending
+list because its part is not built or its figure is not yet met. "Not built yet" means the part
+that brings the cover is a later step.
 
 .. list-table::
    :header-rows: 1
@@ -109,3 +115,84 @@ run, but it is on the pending list because its part is not built or its figure i
      - rf_in is half the open-circuit source voltage and rf_out the voltage across a 50 ohm load;
        the model's port table, its bench and the datasheet must state it.
      - not built yet: the model and its bench are pending
+   * - D1
+     - M1 sat at the edge of triode at slow_hot (23 mV over its saturation voltage with the code
+       picked at ss), because M2 took 0.79 V and the constant-gm bias raises the stack current
+       when hot.
+     - serious
+     - M2 widened to moderate inversion, M1 widened to a lower overdrive with a small gate-source
+       MIM, and the stack brought back to 3.5 mA; M1's margin is a row of our own, measured from
+       the nets d1 and src and a one-device deck of the kit's NMOS at the measured bias.
+     - m1_headroom at every corner (held); M2's source-drain voltage is printed by held
+       (m2_vsd_v)
+   * - D2
+     - The trim had no reach left at ss: the slowest of 60 samples ended at code 15 with 13.79 dB.
+     - serious
+     - a reach budget of 14.5 dB at code 15 on every ss sample and 13.5 dB at code 0 on every ff
+       sample; the bias devices enlarged against mismatch, Mref drawn as two instances, and the
+       base mirror and DAC units resized.
+     - gain_trimmed; ``make codes`` records each sample's reach at ss and ff in runs/
+   * - D3
+     - The passband was centred near 3.1 GHz, with 3.5 dB of ripple and a lowest in-band S21 of
+       10.79 dB at a crossing.
+     - serious
+     - the stages' resonances staggered across the band and the lowest in-band S21 held at
+       11.0 dB or more at every corner and crossing on the schematic.
+     - s21_band and main_corners; ``make crossings``; the ripple budget is pending
+   * - D4
+     - The noise figure had 0.27 dB of margin at slow_hot.
+     - serious
+     - M1 out of triode and wider, Rb raised to 10 kohm, M1's gate contacted at both ends in the
+       layout; at most 4.3 dB at every corner and crossing on the schematic.
+     - nf_band; ``make crossings``
+   * - D5
+     - The compression sweep started while the bias was still settling, so P1dB read 1.4 dB high
+       at slow_hot.
+     - serious
+     - the sweep starts 1 us after en and the bench fails when its two lowest levels differ by
+       more than 0.05 dB; a row of our own for the turn-on time.
+     - p1db (settle_db); turn_on at every corner
+   * - D6
+     - K was 1.17 at fast_hot, and raising Rb or widening M2 alone made it worse.
+     - serious
+     - the node x, shared by both loads, held at AC ground by a larger Cx, which broke the loop
+       from d2 back to d1 that had limited K; K at least 1.2 at every corner and crossing.
+     - rollett_k; ``make crossings``
+   * - D7
+     - The amplifier schematic was written by a script while the other leaves were edited in
+       xschem, so an edit in xschem would be lost.
+     - minor
+     - every leaf's .sch is its own source; the writer and its test were removed.
+     - none needed
+   * - E1
+     - Once the core is drawn, a circuit fault that patches only a schematic leaves the extracted
+       netlist unchanged, and under a layout fault only nets labelled in the top cell can be
+       probed.
+     - serious
+     - each circuit fault patches the schematic and the layout script alike, with a build that
+       remakes both; start, ngate and vbn are nets of the core's own level.
+     - not built yet: the start-up fault patches the bias schematic until the layout script
+       exists
+   * - E2
+     - The extracted core renumbers its devices, so an @-probe of M1 voids the run.
+     - serious
+     - figures from nets and terminal currents; device quantities from a one-device deck at the
+       measured bias.
+     - held (m1_headroom); the model bench is not built yet
+   * - E3
+     - CI ran sign-off on one configuration only, so a second one would never be judged.
+     - serious
+     - ``make test`` runs every configuration in signoff/ in turn.
+     - .ci/run
+   * - E4
+     - A common shift of the code-8 gain cannot give both process ends reach against a 1.46 dB
+       mismatch spread.
+     - serious
+     - reach budget of 14.5 dB at code 15 (ss) and 13.5 dB at code 0 (ff), with the Mref to M1
+       ratio and the DAC units as levers against the spread.
+     - gain_trimmed; ``make codes`` at ss and ff
+   * - E5
+     - The repairs, the drawn core and the faults did not fit one piece of work.
+     - minor
+     - the repairs and the drawn core are separate steps, in that order.
+     - none needed

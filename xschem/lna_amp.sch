@@ -5,21 +5,36 @@ V {}
 S {}
 E {}
 T {input DC block, 8.4 pF} -60 -60 0 0 0.3 0.3 {}
-T {bias feed, 2.1 kohm} 260 -60 0 0 0.3 0.3 {}
-T {Gate-source MIM sets the input
-resonance with a small M1,
-which keeps Cgd low for the
-same match.} 580 -60 0 0 0.3 0.3 {}
-T {30 fingers of Mref} 920 -60 0 0 0.3 0.3 {}
-T {Damps d1 to keep the M1 gate
-conductance positive. With no
-cascode, Cgd of M1 sees the
-d1 load.} 1240 -60 0 0 0.3 0.3 {}
-T {AC ground between coils} -60 390 0 0 0.3 0.3 {}
+T {bias feed, 10.4 kohm,
+high for noise} 260 -60 0 0 0.3 0.3 {}
+T {76 fF trims the input
+resonance. M1's own width
+gives most of the gate
+capacitance, which buys gm
+where a MIM would not.} 580 -60 0 0 0.3 0.3 {}
+T {27 times Mref in 5 um
+fingers. Wide for a low
+saturation voltage at
+slow_hot.} 920 -60 0 0 0.3 0.3 {}
+T {146 ohm damps d1 to keep the
+M1 gate conductance positive.
+With no cascode, Cgd of M1
+sees the d1 load.} 1240 -60 0 0 0.3 0.3 {}
+T {43 pF. Both loads return
+through x, so a weak AC
+ground here closes a loop
+from d2 back to d1. 9.6 pF
+left K below zero with a
+wide M2.} -60 390 0 0 0.3 0.3 {}
 T {d1 to M2 gate via Lc} 260 390 0 0 0.3 0.3 {}
-T {50 ohm output with Rf} 600 390 0 0 0.3 0.3 {}
-T {d2 DC level, stage gain} 920 390 0 0 0.3 0.3 {}
-T {output DC block} 1240 390 0 0 0.3 0.3 {}
+T {Wide for moderate
+inversion, so it takes
+about 0.67 V at slow_cold
+and leaves M1 its margin.} 600 390 0 0 0.3 0.3 {}
+T {800 ohm: 50 ohm output,
+d2 DC level, stage gain} 920 390 0 0 0.3 0.3 {}
+T {output DC block and
+part of the output match} 1240 390 0 0 0.3 0.3 {}
 T {Supply decoupling beside M2.
 Its return is placed next to
 Cx to give the M2 source an
@@ -51,7 +66,7 @@ N 0 -170 0 -140 {lab=lg_a}
 C {lab_pin.sym} 0 -140 3 0 {name=l2 sig_type=std_logic lab=lg_a}
 C {sg13g2_pr/rppd.sym} 320 -200 0 0 {name=Rb
 w=1u
-l=8u
+l=40u
 model=rppd
 body=vss
 spiceprefix=X
@@ -64,8 +79,8 @@ N 320 -170 320 -140 {lab=g1}
 C {lab_pin.sym} 320 -140 3 0 {name=l4 sig_type=std_logic lab=g1}
 C {sg13g2_pr/cap_cmim.sym} 640 -200 0 0 {name=Cgs
 model=cap_cmim
-w=14u
-l=14u
+w=7.1u
+l=7.1u
 m=1
 spiceprefix=X
 }
@@ -75,8 +90,8 @@ N 640 -170 640 -140 {lab=src}
 C {lab_pin.sym} 640 -140 3 0 {name=l6 sig_type=std_logic lab=src}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -200 0 0 {name=M1
 l=0.13u
-w=150u
-ng=30
+w=270u
+ng=54
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -91,7 +106,7 @@ N 1000 -200 1080 -200 {lab=vss}
 C {lab_pin.sym} 1080 -200 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=Rd
 w=5u
-l=6u
+l=2.8u
 model=rppd
 body=vss
 spiceprefix=X
@@ -104,8 +119,8 @@ N 1300 -170 1300 -140 {lab=x}
 C {lab_pin.sym} 1300 -140 3 0 {name=l12 sig_type=std_logic lab=x}
 C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=Cx
 model=cap_cmim
-w=80u
-l=80u
+w=170u
+l=170u
 m=1
 spiceprefix=X
 }
@@ -115,8 +130,8 @@ N 0 280 0 310 {lab=vss}
 C {lab_pin.sym} 0 310 3 0 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 320 250 0 0 {name=Cc
 model=cap_cmim
-w=40u
-l=40u
+w=34u
+l=34u
 m=1
 spiceprefix=X
 }
@@ -126,8 +141,8 @@ N 320 280 320 310 {lab=g2}
 C {lab_pin.sym} 320 310 3 0 {name=l16 sig_type=std_logic lab=g2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 250 0 0 {name=M2
 l=0.13u
-w=130u
-ng=13
+w=230u
+ng=23
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -142,7 +157,7 @@ N 680 250 760 250 {lab=vdd}
 C {lab_pin.sym} 760 250 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 980 250 0 0 {name=Rf
 w=4u
-l=10.4u
+l=12.3u
 model=rppd
 body=vss
 spiceprefix=X
@@ -155,8 +170,8 @@ N 980 280 980 310 {lab=g2}
 C {lab_pin.sym} 980 310 3 0 {name=l22 sig_type=std_logic lab=g2}
 C {sg13g2_pr/cap_cmim.sym} 1300 250 0 0 {name=Cout
 model=cap_cmim
-w=45u
-l=45u
+w=26u
+l=26u
 m=1
 spiceprefix=X
 }
@@ -166,8 +181,8 @@ N 1300 280 1300 310 {lab=rfout}
 C {lab_pin.sym} 1300 310 3 0 {name=l24 sig_type=std_logic lab=rfout}
 C {sg13g2_pr/cap_cmim.sym} 1620 250 0 0 {name=Cd
 model=cap_cmim
-w=100u
-l=100u
+w=112u
+l=112u
 m=1
 spiceprefix=X
 }

@@ -54,7 +54,7 @@ C {lab_pin.sym} 320 -330 2 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 280 -300 0 0 {name=l10 lab=vbp}
 C {lab_pin.sym} 320 -270 2 0 {name=l11 lab=ngate}
 C {lab_pin.sym} 320 -300 2 0 {name=l12 lab=vdd}
-T {DAC unit size} 240 -240 0 0 0.2 0.2 {}
+T {half a DAC unit} 240 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MP2
 l=1u
 w=2u
@@ -67,7 +67,7 @@ C {lab_pin.sym} 620 -330 2 0 {name=l13 lab=vdd}
 C {lab_pin.sym} 580 -300 0 0 {name=l14 lab=vbp}
 C {lab_pin.sym} 620 -270 2 0 {name=l15 lab=vbp}
 C {lab_pin.sym} 620 -300 2 0 {name=l16 lab=vdd}
-T {DAC unit size, diode} 540 -240 0 0 0.2 0.2 {}
+T {half a DAC unit, diode} 540 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN1
 l=4u
 w=4u
@@ -80,7 +80,9 @@ C {lab_pin.sym} 320 -30 2 0 {name=l17 lab=ngate}
 C {lab_pin.sym} 280 0 0 0 {name=l18 lab=ngate}
 C {lab_pin.sym} 320 30 2 0 {name=l19 lab=vss}
 C {lab_pin.sym} 320 0 2 0 {name=l20 lab=vss}
-T {moderate inversion at 7.6 uA} 240 60 0 0 0.2 0.2 {}
+T {4u/4u against Vth mismatch,
+the largest share of the
+trim spread} 240 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN2[3:0]
 l=4u
 w=4u
@@ -99,7 +101,7 @@ instances, because m= copies
 share one mismatch draw.} 540 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 620 240 0 0 {name=RS
 w=1u
-l=48u
+l=80u
 model=rppd
 body=vss
 spiceprefix=X
@@ -108,7 +110,7 @@ m=1
 }
 C {lab_pin.sym} 620 210 2 0 {name=l25 lab=degen}
 C {lab_pin.sym} 620 270 2 0 {name=l26 lab=vss}
-T {7.6 uA per branch at tt} 540 300 0 0 0.2 0.2 {}
+T {4.5 uA per branch at tt} 540 300 0 0 0.2 0.2 {}
 
 T {BASE MIRROR AND MREF} 840 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MB[8:0]
@@ -138,7 +140,10 @@ C {lab_pin.sym} 920 -30 2 0 {name=l31 lab=vbn}
 C {lab_pin.sym} 880 0 0 0 {name=l32 lab=vbn}
 C {lab_pin.sym} 920 30 2 0 {name=l33 lab=vss}
 C {lab_pin.sym} 920 0 2 0 {name=l34 lab=vss}
-T {one 5 um finger of M1, ratio 30} 840 60 0 0 0.2 0.2 {}
+T {two 5 um fingers of M1, ratio 27.
+The kit draws an L and W error for
+each instance, so two instances
+average the short-channel spread.} 840 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 920 240 0 0 {name=CD
 model=cap_cmim
 w=36u

@@ -169,7 +169,7 @@ C {lab_pin.sym} 880 -300 0 0 {name=l46 lab=vbp}
 C {lab_pin.sym} 920 -270 2 0 {name=l47 lab=drain3[7:0]}
 C {lab_pin.sym} 920 -300 2 0 {name=l48 lab=vdd}
 T {bit 3, 8 units} 840 -240 0 0 0.2 0.2 {}
-T {Every unit is the beta-multiplier PMOS, 7.6 uA at tt.
+T {Every unit is twice the beta-multiplier PMOS, 9 uA at tt.
 The vectors expand to 15 separate instances, so each
 unit has its own mismatch draw. Do not use m= here.} 1140 -330 0 0 0.2 0.2 {}
 
@@ -222,7 +222,7 @@ C {lab_pin.sym} 920 -150 2 0 {name=l61 lab=drain3[7:0]}
 C {lab_pin.sym} 880 -120 0 0 {name=l62 lab=trim3_n}
 C {lab_pin.sym} 920 -90 2 0 {name=l63 lab=iout}
 C {lab_pin.sym} 920 -120 2 0 {name=l64 lab=vdd}
-T {about 0.1 V drop at slow_cold} -60 -60 0 0 0.2 0.2 {}
+T {4 um for the unit current} -60 -60 0 0 0.2 0.2 {}
 T {bit 1 switches} 240 -60 0 0 0.2 0.2 {}
 T {bit 2 switches} 540 -60 0 0 0.2 0.2 {}
 T {bit 3 switches} 840 -60 0 0 0.2 0.2 {}
