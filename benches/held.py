@@ -28,6 +28,7 @@ report("s21_max_db", max(db(s21) for f, s11, s12, s21, s22 in in_band))
 centre = [db(s21) for f, s11, s12, s21, s22 in in_band if abs(f - 4e9) < 1e6]
 if len(centre) != 1:
     raise SystemExit("held: the band sweep has no point at 4 GHz")
+report("s21_centre_db", centre[0])
 report("s21_ripple_db", max(abs(db(s21) - centre[0]) for f, s11, s12, s21, s22 in in_band))
 report("s11_max_db", max(db(s11) for f, s11, s12, s21, s22 in in_band))
 report("s22_max_db", max(db(s22) for f, s11, s12, s21, s22 in in_band))
@@ -120,3 +121,4 @@ report("m2_gm_id", device["m2_gm"] / abs(device["m2_id"]))
 top = bias_point(15, "held_power_top")
 top_device = operating_point(top, "held_devices_top")
 report("m1_headroom_top_v", top["d1_v"] - top["src_v"] - top_device["m1_vdsat"])
+report("power_top_mw", top["power_w"] * 1e3)

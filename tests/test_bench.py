@@ -30,6 +30,17 @@ class DeviceSizeTest(unittest.TestCase):
             lna_bench.device_size("amp_no_fingers", "M1", ROOT / "tests/cases")
 
 
+class GateDeckTest(unittest.TestCase):
+    def test_gate_deck_uses_the_macro_coils(self):
+        # The gate deck wires the core itself, without Lg, so its other coils must be lna_top's.
+        top = (ROOT / "cells/lna_top.spice").read_text().splitlines()
+        deck = (ROOT / "benches/gate.sp").read_text()
+        coils = [line for line in top if line.startswith(("xls ", "xld1 ", "xld2 ", "xlc "))]
+        self.assertEqual(len(coils), 4)
+        for line in coils:
+            self.assertIn(line.replace(" vss ", " 0 "), deck)
+
+
 class EchoedTest(unittest.TestCase):
     def test_values_and_meas_lines(self):
         output = ("power_w             =  5.699687e-03 from=  2.000000e-06 to=  3.000000e-06\n"

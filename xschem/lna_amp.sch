@@ -5,8 +5,11 @@ V {}
 S {}
 E {}
 T {input DC block, 8.4 pF} -60 -60 0 0 0.3 0.3 {}
-T {bias feed, 10.4 kohm,
-high for noise} 260 -60 0 0 0.3 0.3 {}
+T {bias feed, 3.9 kohm. Its
+conductance keeps the M1
+gate's positive below the
+band with Lg lossless;
+10.4 kohm did not.} 260 -60 0 0 0.3 0.3 {}
 T {76 fF trims the input
 resonance. M1's own width
 gives most of the gate
@@ -66,7 +69,7 @@ N 0 -170 0 -140 {lab=lg_a}
 C {lab_pin.sym} 0 -140 3 0 {name=l2 sig_type=std_logic lab=lg_a}
 C {sg13g2_pr/rppd.sym} 320 -200 0 0 {name=Rb
 w=1u
-l=40u
+l=15u
 model=rppd
 body=vss
 spiceprefix=X

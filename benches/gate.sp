@@ -1,0 +1,48 @@
+M1 gate resistance below and above the band, Lg lossless, highest code
+.include cells/lna_top.spice
+
+* SUPPLY AND CORE
+* The core is wired as in lna_top but without Lg, so the test current sees the gate alone.
+Vsupply supply 0 {vdd}
+Lsupply supply supply_l 1n
+Rsupply supply_l vdd 0.5
+xcore vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout
++ lg_a g1 src d1 x lc_b d2 g2 lna_core
+xls src_lead 0 coil l=0.76n
+xld1 d1 x coil l=3.28n
+xld2 x d2 coil l=2.11n
+xlc d1 lc_b coil l=2.81n
+xwires g1_lead g1 src src_lead d1 g2 d2 0 lna_wires
+Cpad rfin 0 100f
+Rsource rfin 0 50
+Rload rfout 0 50
+Rtester atest 0 1meg
+Ctester atest 0 50p
+
+* PINS: code 15, the most gm
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Vtrim0 trim0_drive 0 {vdd}
+Rtrim0 trim0_drive trim0 1k
+Vtrim1 trim1_drive 0 {vdd}
+Rtrim1 trim1_drive trim1 1k
+Vtrim2 trim2_drive 0 {vdd}
+Rtrim2 trim2_drive trim2 1k
+Vtrim3 trim3_drive 0 {vdd}
+Rtrim3 trim3_drive trim3 1k
+Vatest atest_en_drive 0 0
+Ratest atest_en_drive atest_en 1k
+
+* TEST CURRENT AT THE GATE
+Itest 0 g1 dc 0 ac 1
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save g1
+ac dec 40 1e8 2e10
+let gate_re = real(v(g1))
+meas ac re_min min gate_re
+echo "gate_re_min_ohm = $&re_min"
+.endc
+.end
