@@ -212,7 +212,7 @@ C {lab_pin.sym} 1520 -300 2 0 {name=l52 lab=vdd}
 T {weak pull-up, about 1 uA} 1440 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 0 0 0 {name=MSN
 l=0.5u
-w=1u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -222,7 +222,10 @@ C {lab_pin.sym} 1520 -30 2 0 {name=l53 lab=start}
 C {lab_pin.sym} 1480 0 0 0 {name=l54 lab=ngate}
 C {lab_pin.sym} 1520 30 2 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1520 0 2 0 {name=l56 lab=vss}
-T {releases once ngate rises} 1440 60 0 0 0.2 0.2 {}
+T {releases once ngate rises.
+4 um, so it overcomes the
+pull-up at the low ngate
+of slow_cold.} 1440 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 240 0 0 {name=MSD
 l=0.13u
 w=0.5u
