@@ -70,7 +70,7 @@ C {lab_pin.sym} 620 -300 2 0 {name=l16 lab=vdd}
 T {half a DAC unit, diode} 540 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN1
 l=4u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -80,12 +80,14 @@ C {lab_pin.sym} 320 -30 2 0 {name=l17 lab=ngate}
 C {lab_pin.sym} 280 0 0 0 {name=l18 lab=ngate}
 C {lab_pin.sym} 320 30 2 0 {name=l19 lab=vss}
 C {lab_pin.sym} 320 0 2 0 {name=l20 lab=vss}
-T {4u/4u against Vth mismatch,
-the largest share of the
-trim spread} 240 60 0 0 0.2 0.2 {}
+T {6u/4u: large against Vth
+mismatch, the largest share of
+the trim spread, and near weak
+inversion, so the current falls
+less when cold} 240 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN2[3:0]
 l=4u
-w=4u
+w=6u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -101,7 +103,7 @@ instances, because m= copies
 share one mismatch draw.} 540 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 620 240 0 0 {name=RS
 w=1u
-l=80u
+l=70u
 model=rppd
 body=vss
 spiceprefix=X

@@ -42,7 +42,7 @@ T {minimum inverter} -60 60 0 0 0.2 0.2 {}
 T {TRANSMISSION GATE} 240 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MTN
 l=0.13u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -52,10 +52,11 @@ C {lab_pin.sym} 320 -30 2 0 {name=l9 lab=atest}
 C {lab_pin.sym} 280 0 0 0 {name=l10 lab=atest_en}
 C {lab_pin.sym} 320 30 2 0 {name=l11 lab=vbn}
 C {lab_pin.sym} 320 0 2 0 {name=l12 lab=vss}
-T {6 kohm at 0.55 V, slow_cold} 240 60 0 0 0.2 0.2 {}
+T {vbn sits near 0.6 V at slow_cold,
+where the PMOS hardly conducts} 240 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -300 0 0 {name=MTP
 l=0.13u
-w=8u
+w=16u
 ng=1
 m=1
 model=sg13_lv_pmos
