@@ -70,7 +70,7 @@ C {lab_pin.sym} 620 -300 2 0 {name=l16 lab=vdd}
 T {half a DAC unit, diode} 540 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=MN1
 l=4u
-w=6u
+w=16u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -80,14 +80,15 @@ C {lab_pin.sym} 320 -30 2 0 {name=l17 lab=ngate}
 C {lab_pin.sym} 280 0 0 0 {name=l18 lab=ngate}
 C {lab_pin.sym} 320 30 2 0 {name=l19 lab=vss}
 C {lab_pin.sym} 320 0 2 0 {name=l20 lab=vss}
-T {6u/4u: large against Vth
+T {16u/4u: large against Vth
 mismatch, the largest share of
 the trim spread, and near weak
-inversion, so the current falls
-less when cold} 240 60 0 0 0.2 0.2 {}
+inversion, where the current
+follows temperature and process
+more gently than 1/(mu R^2)} 240 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=MN2[3:0]
 l=4u
-w=6u
+w=16u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -103,7 +104,7 @@ instances, because m= copies
 share one mismatch draw.} 540 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 620 240 0 0 {name=RS
 w=1u
-l=70u
+l=54u
 model=rppd
 body=vss
 spiceprefix=X
@@ -221,13 +222,14 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1520 -30 2 0 {name=l53 lab=start}
-C {lab_pin.sym} 1480 0 0 0 {name=l54 lab=ngate}
+C {lab_pin.sym} 1480 0 0 0 {name=l54 lab=vbn}
 C {lab_pin.sym} 1520 30 2 0 {name=l55 lab=vss}
 C {lab_pin.sym} 1520 0 2 0 {name=l56 lab=vss}
-T {releases once ngate rises.
-4 um, so it overcomes the
-pull-up at the low ngate
-of slow_cold.} 1440 60 0 0 0.2 0.2 {}
+T {Releases once Mref carries
+current. It senses vbn, not
+ngate, because the pair runs
+near weak inversion and ngate
+settles at only 0.2 to 0.3 V.} 1440 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 240 0 0 {name=MSD
 l=0.13u
 w=0.5u
