@@ -104,7 +104,7 @@ instances, because m= copies
 share one mismatch draw.} 540 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 620 240 0 0 {name=RS
 w=1u
-l=54u
+l=30u
 model=rppd
 body=vss
 spiceprefix=X
@@ -112,8 +112,23 @@ b=0
 m=1
 }
 C {lab_pin.sym} 620 210 2 0 {name=l25 lab=degen}
-C {lab_pin.sym} 620 270 2 0 {name=l26 lab=vss}
-T {4.5 uA per branch at tt} 540 300 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 270 2 0 {name=l26 lab=rsmid}
+T {5 uA per branch at tt} 540 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 620 400 0 0 {name=RSIL
+w=0.5u
+l=400u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 620 370 2 0 {name=l70 lab=rsmid}
+C {lab_pin.sym} 620 430 2 0 {name=l71 lab=vss}
+T {Two fifths of the resistance is silicided
+poly, whose positive temperature coefficient
+holds the stack current down when hot, so the
+gain drifts less from -40 to 105 C.} 540 460 0 0 0.2 0.2 {}
 
 T {BASE MIRROR AND MREF} 840 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 -300 0 0 {name=MB[8:0]

@@ -169,7 +169,7 @@ C {lab_pin.sym} 880 -300 0 0 {name=l46 lab=vbp}
 C {lab_pin.sym} 920 -270 2 0 {name=l47 lab=drain3[7:0]}
 C {lab_pin.sym} 920 -300 2 0 {name=l48 lab=vdd}
 T {bit 3, 8 units} 840 -240 0 0 0.2 0.2 {}
-T {Every unit is twice the beta-multiplier PMOS, 9 uA at tt.
+T {Every unit is twice the beta-multiplier PMOS, 10 uA at tt.
 The vectors expand to 15 separate instances, so each
 unit has its own mismatch draw. Do not use m= here.} 1140 -330 0 0 0.2 0.2 {}
 
