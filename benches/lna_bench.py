@@ -14,9 +14,9 @@ from trim.ngspice_measure import NgspiceMeasure  # noqa: E402
 from measure import read_columns  # noqa: E402
 
 # Slope around code 8 and reach of the trim at typical, from make codes (runs/)
-TRIM_SLOPE_DB = 0.26
-TRIM_REACH_UP_DB = 1.45
-TRIM_REACH_DOWN_DB = 3.0
+TRIM_SLOPE_DB = 0.25
+TRIM_REACH_UP_DB = 1.4
+TRIM_REACH_DOWN_DB = 2.95
 
 PIN_RESISTANCE = "1k"
 EDGE = "100p"

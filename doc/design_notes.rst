@@ -46,6 +46,112 @@ Bias, DAC and mux
 - **Mirror ratio against M1.** A one-finger Mref of 10 um against a 16-finger M1 would have
   needed 220 uA of reference current. M1 is drawn with 5 um fingers, and Mref is one of them.
 
+Corners, margins and trim
+-------------------------
+
+These notes come from the repair of the first cut at the corners. Figures marked "sizing run"
+come from sweeps of the whole macro schematic with its wire loads, at the five corners with the
+code each process would pick, run outside the project and not kept; every other figure names its
+``signoff`` run, on the schematic.
+
+- **M1 at the edge of triode at slow_hot.** ``signoff sim signoff/lna.toml held --corner
+  slow_hot`` on the first cut gave M1 a drain-source voltage of 0.256 V against a saturation
+  voltage of 0.233 V at code 13, and 0.000 V of margin at code 15. M2 (130 um) took 0.79 V as a
+  diode at DC, the coils and supply dropped about 0.1 V at 5 mA, and the constant-gm bias raises
+  the stack current when hot. Fix: M2 widened to 230 um, M1 to 270 um (54 fingers) at a lower
+  overdrive with only a 76 fF gate-source MIM, and the stack held near 3.5 mA at the code picked
+  at typical. The margin is now a row of our own, measured from the nets d1 and src and a
+  one-device deck of the kit's NMOS at M1's size and measured bias.
+- **A wider M2 made K negative.** In a sizing run at fast_hot, M2 at 300 um took K from 1.18 to
+  -0.17, and the gain peaked near 2 GHz. Both loads return through x, and Cx of 9.6 pF (80 um)
+  left enough impedance there to close a loop from d2 through Ld2 and Ld1 back to d1. With Cx at
+  38 pF the same sizing run gave K of 1.58. Fix: Cx is 43 pF (170 um square).
+- **Rb of 10 kohm hid a negative gate conductance.** With Rb at 10.4 kohm (for noise) the real
+  part looking into the M1 gate, Lg lossless and the gate-path estimate left out, fell to
+  -4.2 ohm near 1.5 GHz at slow_hot, and K with Lg lossless was 0.28 (sizing runs). Only the
+  loss of the Lg model kept K above 1. Fix: Rb is 3.9 kohm, whose conductance keeps that real part
+  positive. The gate bench now measures it at code 15 at every corner (0.61 ohm at slow_cold in the
+  run below), and the noise figure rose by about 0.1 dB.
+- **Trim spread from the bias.** Over 40 ss samples at 27 C (sizing runs) the code-8 gain spread
+  by 0.333 dB (sigma). The kit draws Vth from the area and also an absolute L and W error for each
+  instance, so small and short devices dominate. The 1u/1u beta-multiplier NMOS were the largest
+  share: 4u/4u gave 0.273 dB, and Mref as two separate 5 um instances with DAC units of twice the
+  width gave 0.237 dB. Fix: the pair is 16u/4u, Mref two instances, the units 4u/1u.
+- **Trim reach at ss.** The first cut had no reach left at ss (13.79 dB at code 15 on the slowest
+  of 60 samples). With the bias above and the stack centred higher, ``make codes`` gives at least
+  14.94 dB at code 15 on every ss sample and at most 13.19 dB at code 0 on every ff sample, with
+  steps of at most 0.61 dB (0.28 dB from code 8 up).
+- **Start-up kick held on at slow_cold.** After the bias resize the branch current fell to about
+  3 uA at slow_cold and ngate settled at 0.39 V, where the 1 um release device could not pull
+  start below the pull-up: kick_release read +389 mV in ``signoff run signoff/lna.toml``. A 4 um
+  device fixed that, but once the pair ran near weak inversion ngate settled at only 0.19 to 0.32 V
+  and the kick stayed on at typical too, adding current that a sizing run then read as extra gain
+  at the cold corners. Fix: the release device senses vbn, which rises only once Mref carries
+  current. The kick now sits at least 189 mV below threshold at every corner.
+- **Gain drift over temperature.** With rppd alone in the beta multiplier the gain at 4 GHz rose
+  by 1.3 dB from slow_cold to slow_hot at the same code, and the lowest in-band S21 sat at
+  11.09 dB at slow_cold (``signoff run``). Fix: two fifths of the resistor is rsil, whose
+  positive temperature coefficient holds the stack current down when hot. The same code now gives
+  13.37 dB at slow_cold and 13.71 dB at slow_hot.
+- **Test mux too resistive at a higher vbn.** The resized bias puts vbn near 0.6 V at slow_cold,
+  where the PMOS of the transmission gate hardly conducts, and atest_vbn_error read 5.07 mV against
+  5 mV. Fix: the gate is twice as wide (8 um NMOS, 16 um PMOS).
+
+Operating points
+----------------
+
+From ``signoff run signoff/lna.toml`` on 2026-12-24 (held bench, schematic with wire loads), at
+the code picked for each process at 27 C and 1.2 V and held. The saturation voltages and gm/Id
+come from the one-device deck at the measured terminal voltages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - stack (mA)
+     - M1 VDS - Vdsat (V)
+     - M1 gm/Id (1/V)
+     - M2 VSD (V)
+     - M2 VSD - Vdsat (V)
+     - M2 gm/Id (1/V)
+     - M1 VDS - Vdsat at code 15 (V)
+@@OPTABLE@@
+
+Budgets still missed
+--------------------
+
+Each budget below was tried three times, and the design keeps the best balance against the
+rows. Each stays in signoff/pending with its figure.
+
+- **M2 source-drain voltage at slow_cold, at most 0.65 V.** (1) M2 of 230 um, kept: 0.672 V.
+  (2) M2 of 330 um with the passives sized again (sizing run): 0.653 V, but S22 rose to -8.6 dB
+  at slow_hot, the ripple to 2.1 dB and the stack by 0.45 mA. (3) M2 of 390 um sized again
+  (sizing run): 0.634 V, but S22 -6.0 dB, K 1.02 at slow_hot and the lowest in-band S21 10.47 dB
+  at slow_cold. A wide M2 in moderate inversion has a gm near 50 mS, so its output sits near
+  1/gm, well below 50 ohm. M1 keeps at least 0.246 V of margin with the M2 kept.
+- **S21 ripple about the 4 GHz value, at most 1.0 dB.** (1) First cut: 3.5 dB. (2) Kept: 1.72 to
+  1.82 dB. (3) A sizing run that weighted the ripple ten times harder: 1.45 to 1.60 dB, but K
+  fell to 0.71 at slow_hot. The gain of the inductively degenerated stage falls as 1/f across the
+  band, about 3.8 dB from 3.1 to 4.8 GHz, and the peaking that would cancel it costs K.
+- **S22, at most -10 dB.** (1) First cut: -6.0 dB. (2) A sizing run with S22 in its cost, before
+  Rb and the bias changed: -9.7 dB. (3) Kept: -9.21 dB at slow_hot. The stretch row (-8 dB) is met.
+- **Series resistance of Ld1, Ld2 and Ls, at most 15 ohm.** (1) First cut: 20 ohm. (2) Ld1 cut to
+  3.08 nH for 15.0 ohm (sizing run): S11 rose to -8.8 dB at slow_cold and the ripple to 1.96 dB.
+  (3) Kept: 6.15 nH, 15.5 ohm. The headroom this budget protects is met directly by m1_headroom.
+- **Stack current at code 8, typical, 3.5 mA.** (1) First cut: 3.9 mA. (2) Centred on 14.05 dB
+  at code 8 with a 10 % longer bias resistor (sizing run): 3.48 mA, but the slowest of 30 ss
+  samples reached only 14.52 dB at code 15, with no margin left for 60. (3) Kept, centred for
+  reach: 3.82 mA at code 8 (startup bench), while typical picks code 6 and runs at 3.46 mA.
+- **Trim reach at the process ends, 15.0 dB at code 15 (ss) and 13.0 dB at code 0 (ff).** The
+  plan's table asks for these, and the review's reach budget for 14.5 and 13.5 dB. ``make codes``
+  over 60 samples gives 14.94 dB at worst at ss and 13.19 dB at worst at ff, which meets the
+  review's budget and misses the plan's by 0.06 and 0.19 dB. (1) Kept, as above. (2) Centred
+  lower, as in attempt 2 above: the ss end falls to 14.52 dB over 30 samples. (3) A base mirror
+  of 8 units in place of 9 (sizing run, no mismatch): 15.29 dB at ss code 15 against 15.47 dB for
+  the kept design, and 11.87 dB at ff code 0. The spread of 0.28 dB (sigma) at ss leaves no
+  room for both ends of the plan's budget.
+
 Benches and tools
 -----------------
 
