@@ -71,7 +71,7 @@ code each process would pick, run outside the project and not kept; every other 
   -4.2 ohm near 1.5 GHz at slow_hot, and K with Lg lossless was 0.28 (sizing runs). Only the
   loss of the Lg model kept K above 1. Fix: Rb is 3.9 kohm, whose conductance keeps that real part
   positive. The gate bench now measures it at code 15 at every corner (0.61 ohm at slow_cold in the
-  run below), and the noise figure rose by about 0.1 dB.
+  signoff run of the operating points below), and the noise figure rose by about 0.1 dB.
 - **Trim spread from the bias.** Over 40 ss samples at 27 C (sizing runs) the code-8 gain spread
   by 0.333 dB (sigma). The kit draws Vth from the area and also an absolute L and W error for each
   instance, so small and short devices dominate. The 1u/1u beta-multiplier NMOS were the largest
@@ -87,7 +87,7 @@ code each process would pick, run outside the project and not kept; every other 
   device fixed that, but once the pair ran near weak inversion ngate settled at only 0.19 to 0.32 V
   and the kick stayed on at typical too, adding current that a sizing run then read as extra gain
   at the cold corners. Fix: the release device senses vbn, which rises only once Mref carries
-  current. The kick now sits at least 189 mV below threshold at every corner.
+  current. The kick device's gate-source voltage is now -189 mV or lower at every corner.
 - **Gain drift over temperature.** With rppd alone in the beta multiplier the gain at 4 GHz rose
   by 1.3 dB from slow_cold to slow_hot at the same code, and the lowest in-band S21 sat at
   11.09 dB at slow_cold (``signoff run``). Fix: two fifths of the resistor is rsil, whose
@@ -116,7 +116,51 @@ come from the one-device deck at the measured terminal voltages.
      - M2 VSD - Vdsat (V)
      - M2 gm/Id (1/V)
      - M1 VDS - Vdsat at code 15 (V)
-@@OPTABLE@@
+   * - typical
+     - 6
+     - 3.46
+     - 0.364
+     - 12.1
+     - 0.615
+     - 0.393
+     - 8.5
+     - 0.278
+   * - slow_cold
+     - 8
+     - 2.50
+     - 0.293
+     - 14.8
+     - 0.672
+     - 0.500
+     - 10.7
+     - 0.240
+   * - slow_hot
+     - 8
+     - 3.56
+     - 0.246
+     - 11.1
+     - 0.654
+     - 0.403
+     - 7.5
+     - 0.178
+   * - fast_cold
+     - 4
+     - 3.35
+     - 0.485
+     - 13.0
+     - 0.573
+     - 0.378
+     - 9.6
+     - 0.377
+   * - fast_hot
+     - 4
+     - 4.74
+     - 0.436
+     - 9.9
+     - 0.549
+     - 0.274
+     - 7.0
+     - 0.302
 
 Budgets still missed
 --------------------

@@ -26,16 +26,17 @@ that brings the cover is a later step.
      - A gate coil sized for the first noise share resonates too little gate capacitance, so the
        input Q is near 1.5 and S11 is near -5 dB at both band edges.
      - serious
-     - Lg plus Ls at most 3.6 nH, about 0.5 pF of gate series capacitance (a gate-source MIM
-       beside a 160 um M1), Cin well above 3 pF.
+     - Lg plus Ls at most 3.6 nH (3.53 nH), about 0.5 pF of gate series capacitance (a 270 um
+       M1 with a 76 fF gate-source MIM), Cin well above 3 pF.
      - s11_band at every corner
    * - R2
      - Without a cascode, the inductive d1 load below its resonance and Cgd of M1 give the gate a
        negative conductance, which only the loss of Lg hides, so K and delta can fail.
      - serious
-     - d1 damped by a kit resistor across Ld1, a small M1 with a gate-source MIM for less Cgd, and
-       a kick at the end of the whole transient.
-     - rollett_k and rollett_delta at every corner, whole.ring_db at every corner
+     - d1 damped by a kit resistor across Ld1, Rb low enough (3.9 kohm) to keep the gate's real
+       part positive with Lg lossless, and a kick at the end of the whole transient.
+     - rollett_k and rollett_delta at every corner, gate_conductance (gate bench) at every
+       corner, whole.ring_db at every corner
    * - R3
      - Nothing bypasses vdd, so 1 nH of package inductance degenerates M2 by about 25 ohm and
        supply ripple reaches the bias.
@@ -120,11 +121,12 @@ that brings the cover is a later step.
        picked at ss), because M2 took 0.79 V and the constant-gm bias raises the stack current
        when hot.
      - serious
-     - M2 widened to moderate inversion, M1 widened to a lower overdrive with a small gate-source
-       MIM, and the stack brought back to 3.5 mA; M1's margin is a row of our own, measured from
-       the nets d1 and src and a one-device deck of the kit's NMOS at the measured bias.
-     - m1_headroom at every corner (held); M2's source-drain voltage is printed by held
-       (m2_vsd_v)
+     - M2 widened to 230 um, M1 to 270 um at a lower overdrive with a small gate-source MIM, and
+       less bias current rise when hot; M1's margin is a row of our own, measured from the nets d1
+       and src and a one-device deck of the kit's NMOS at the measured bias. M2 still takes
+       0.672 V at slow_cold after three attempts (design notes), so its budget is pending.
+     - m1_headroom and m1_headroom_top at every corner (held); M2's source-drain voltage is
+       printed by held (m2_vsd_v)
    * - D2
      - The trim had no reach left at ss: the slowest of 60 samples ended at code 15 with 13.79 dB.
      - serious
@@ -142,8 +144,10 @@ that brings the cover is a later step.
    * - D4
      - The noise figure had 0.27 dB of margin at slow_hot.
      - serious
-     - M1 out of triode and wider, Rb raised to 10 kohm, M1's gate contacted at both ends in the
-       layout; at most 4.3 dB at every corner and crossing on the schematic.
+     - M1 out of triode and wider, and its gate contacted at both ends in the layout; at most
+       4.3 dB at every corner and crossing on the schematic. Rb at 10 kohm was tried and left the
+       gate with a negative real part when Lg is lossless (R2), so it is 3.9 kohm, which costs
+       about 0.1 dB.
      - nf_band; ``make crossings``
    * - D5
      - The compression sweep started while the bias was still settling, so P1dB read 1.4 dB high
@@ -155,8 +159,9 @@ that brings the cover is a later step.
    * - D6
      - K was 1.17 at fast_hot, and raising Rb or widening M2 alone made it worse.
      - serious
-     - the node x, shared by both loads, held at AC ground by a larger Cx, which broke the loop
-       from d2 back to d1 that had limited K; K at least 1.2 at every corner and crossing.
+     - the node x, shared by both loads, held at AC ground by a larger Cx (43 pF), which broke
+       the loop from d2 back to d1 that had limited K; K at least 1.2 at every corner and
+       crossing.
      - rollett_k; ``make crossings``
    * - D7
      - The amplifier schematic was written by a script while the other leaves were edited in

@@ -10,8 +10,8 @@ and x is held at AC ground by a MIM capacitor. M2, a PMOS common-source stage wi
 vdd, carries the same current down through Ld2 into x. The signal reaches the M2 gate through the
 series coil Lc and a coupling capacitor, and a feedback resistor from the M2 drain to its gate
 holds M2 saturated and sets the 50 ohm output. A constant-gm beta multiplier with start-up feeds a
-base mirror and a 4-bit binary-weighted PMOS trim DAC, whose currents flow into Mref, a one-finger
-copy of M1 that biases the M1 gate. A transmission-gate test mux brings that bias node to a pin.
+base mirror and a 4-bit binary-weighted PMOS trim DAC, whose currents flow into Mref, two fingers
+of M1 drawn as separate devices, which biases the M1 gate. A transmission-gate test mux brings that bias node to a pin.
 
 ```
              vdd ─┬────────────── Cd ── vss
@@ -33,38 +33,44 @@ copy of M1 that biases the M1 gate. A transmission-gate test mux brings that bia
 
 ## Results
 
-The figures below come from the CI run of `signoff run signoff/lna.toml` on 2026-12-23, on
-the schematic with wire-load estimates (the bench named in the last column). The code is chosen
-at 27 C and 1.2 V for each process corner and sample, then held. The rows that the specification sets on extracted
+The figures below come from `signoff run signoff/lna.toml` on 2026-12-24, on the schematic with
+wire-load estimates (the bench named in the last column). The code is chosen at 27 C and 1.2 V
+for each process corner and sample, then held. The rows that the specification sets on extracted
 transistors are still judged on the schematic, because the core is not drawn yet, and no figure
 comes from the model yet.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| gain at 4 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.84 dB (13.84 to 14.15) | fast_hot sample 8 | trim, schematic |
-| gain at code 8 before trim (reported) | none | 12.31 to 15.36 dB | | trim, schematic |
-| lowest S21, 3.1 to 4.8 GHz, code held | at least 10 dB | 10.89 dB | slow_cold | held, schematic |
-| highest noise figure, 3.1 to 4.8 GHz | at most 5 dB | 4.73 dB (3.15 at fast_cold) | slow_hot | held, schematic |
-| highest S11, 3.1 to 4.8 GHz | at most -6 dB | -9.94 dB | slow_hot | held, schematic |
-| lowest Rollett K, 0.1 to 20 GHz | above 1 | 1.17 | fast_hot | held, schematic |
-| highest abs(delta), 0.1 to 20 GHz | below 1 | 0.955 | fast_hot | held, schematic |
-| supply power, trimmed code | at most 10 mW | 5.13 mW | typical | held, schematic |
-| highest S22, 3.1 to 4.8 GHz (stretch) | at most -8 dB | -6.00 dB, missed | slow_hot | held, schematic |
-| input P1dB at 4 GHz | at least -29 dBm | -17.2 dBm | slow_cold | p1db, schematic |
-| whole macro from power-up, 4 GHz tone gain | 13 to 15 dB at typical | 13.90 dB | typical | whole, schematic |
-| the same at every corner | at least 10 dB | 13.05 dB | slow_cold | whole, schematic |
-| stack current 10 us after each start event | at least 1 mA | 2.39 mA | slow_cold | startup, schematic |
-| output 5 to 15 ns after the kick | at most -40 dB | -77.8 dB | slow_cold | whole, schematic |
-| supply current with en low | at most 5 uA | 0.92 uA | fast_hot | startup, schematic |
-| start-up kick device once settled | at most -100 mV | -431 mV | fast_cold | startup, schematic |
-| bias branches at code 8 | at most 300 uA | 180 uA | typical | startup, schematic |
-| test mux on-resistance | at most 10 kohm | 3.11 kohm | slow_cold | atest, schematic |
-| atest against vbn | at most 5 mV | 2.56 mV | slow_cold | atest, schematic |
-| gain change with the mux on | at most 0.2 dB | 0.06 dB | slow_cold | atest, schematic |
+| gain at 4 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.83 dB (13.83 to 14.15) | fast_hot sample 18 | trim, schematic |
+| gain at code 8 before trim (reported) | none | 13.69 to 15.64 dB | | trim, schematic |
+| lowest S21, 3.1 to 4.8 GHz, code held | at least 10 dB | 11.56 dB | slow_cold | held, schematic |
+| highest noise figure, 3.1 to 4.8 GHz | at most 5 dB | 3.78 dB (2.74 at fast_cold) | slow_hot | held, schematic |
+| highest S11, 3.1 to 4.8 GHz | at most -6 dB | -9.73 dB | slow_hot | held, schematic |
+| lowest Rollett K, 0.1 to 20 GHz | above 1 | 2.16 | fast_hot | held, schematic |
+| highest abs(delta), 0.1 to 20 GHz | below 1 | 0.976 | slow_hot | held, schematic |
+| supply power, trimmed code | at most 10 mW | 4.35 mW | typical | held, schematic |
+| highest S22, 3.1 to 4.8 GHz (stretch) | at most -8 dB | -9.21 dB | slow_hot | held, schematic |
+| input P1dB at 4 GHz | at least -29 dBm | -20.0 dBm | slow_cold | p1db, schematic |
+| whole macro from power-up, 4 GHz tone gain | 13 to 15 dB at typical | 13.94 dB | typical | whole, schematic |
+| the same at every corner | at least 10 dB | 13.31 dB | slow_cold | whole, schematic |
+| stack current 10 us after each start event | at least 1 mA | 2.50 mA | slow_cold | startup, schematic |
+| output 5 to 15 ns after the kick | at most -40 dB | -73.5 dB | slow_hot | whole, schematic |
+| supply current with en low | at most 5 uA | 2.46 uA | fast_hot | startup, schematic |
+| start-up kick device once settled | at most -100 mV | -189 mV | fast_hot | startup, schematic |
+| bias branches at code 8 | at most 300 uA | 176 uA | typical | startup, schematic |
+| test mux on-resistance | at most 10 kohm | 3.66 kohm | slow_cold | atest, schematic |
+| atest against vbn | at most 5 mV | 2.62 mV | slow_cold | atest, schematic |
+| gain change with the mux on | at most 0.2 dB | 0.02 dB | slow_cold | atest, schematic |
+| M1 drain-source voltage over its saturation voltage, held code | at least 0.15 V | 0.246 V | slow_hot | held, schematic |
+| the same at code 15 | at least 0.10 V | 0.178 V | slow_hot | held, schematic |
+| real part into the M1 gate, Lg lossless, code 15 | at least 0 ohm | 0.61 ohm | slow_cold | gate, schematic |
+| turn-on time from en to the 4 GHz gain within 0.2 dB | at most 1 us | 0.25 us | slow_hot | turn_on, schematic |
 | model against transistors at 4 GHz | at most 1 dB | not built | | |
 | IIP3 at 4 GHz (stretch) | at least -16 dBm | not built | | |
 
-Misses and parts not built yet are listed in signoff/pending, which CI prints.
+Misses and parts not built yet are listed in signoff/pending, which CI prints. The operating
+point of M1 and M2 at each corner is in the design notes, and the crossings of the ranges and
+the trim reach over 60 samples are recorded in runs/.
 
 ## Pins
 
@@ -93,15 +99,16 @@ sign-off run of each configuration in signoff/ in turn, with the pending list pr
 
     make test
 
-`make codes` sweeps all 16 trim codes for each of 20 mismatch samples at three corners. It runs
+`make codes` sweeps all 16 trim codes for 20 mismatch samples at typical and 60 at each process
+end (slow_cold and fast_hot, at 27 C and 1.2 V), where every sample must reach 14 dB. It runs
 outside CI and records its figures in runs/.
 
 `make crossings` runs the held, whole and startup benches at the crossings of the ranges: sf and fs
 MOS at 1.14 V at both temperature ends, ss MOS with bcs passives and ff MOS with wcs passives
-(each at 105 C and its own supply), and ff at 105 C and 1.14 V. The crossings are the corners of
-crossings/lna_crossings.toml, which includes signoff/lna.toml and stays outside signoff/ so that
-CI does not run it. It takes about three minutes on two cores and records every figure in
-runs/, failures too.
+(each at 105 C and its own supply), ff at 105 C and 1.14 V, and ss at 105 C and 1.26 V. The
+crossings are the corners of crossings/lna_crossings.toml, which includes signoff/lna.toml and
+stays outside signoff/ so that CI does not run it. It takes about five minutes on two cores and
+records every figure in runs/, failures too.
 
 ## Files
 
