@@ -169,8 +169,8 @@ Each budget below was tried three times, and the design keeps the best balance a
 rows. Each stays in signoff/pending with its figure.
 
 - **M2 source-drain voltage at slow_cold, at most 0.65 V.** (1) M2 of 230 um, kept: 0.672 V.
-  (2) M2 of 330 um with the passives sized again (sizing run): 0.653 V, but S22 rose to -8.6 dB
-  at slow_hot, the ripple to 2.1 dB and the stack by 0.45 mA. (3) M2 of 390 um sized again
+  (2) M2 of 330 um with the passives sized again (sizing run): 0.653 V, but S22 rose to -8.5 dB
+  at slow_hot, the ripple to 2.1 dB and the supply current at typical by 0.47 mA. (3) M2 of 390 um sized again
   (sizing run): 0.634 V, but S22 -6.0 dB, K 1.02 at slow_hot and the lowest in-band S21 10.47 dB
   at slow_cold. A wide M2 in moderate inversion has a gm near 50 mS, so its output sits near
   1/gm, well below 50 ohm. M1 keeps at least 0.246 V of margin with the M2 kept.
@@ -178,8 +178,8 @@ rows. Each stays in signoff/pending with its figure.
   1.82 dB. (3) A sizing run that weighted the ripple ten times harder: 1.45 to 1.60 dB, but K
   fell to 0.71 at slow_hot. The gain of the inductively degenerated stage falls as 1/f across the
   band, about 3.8 dB from 3.1 to 4.8 GHz, and the peaking that would cancel it costs K.
-- **S22, at most -10 dB.** (1) First cut: -6.0 dB. (2) A sizing run with S22 in its cost, before
-  Rb and the bias changed: -9.7 dB. (3) Kept: -9.21 dB at slow_hot. The stretch row (-8 dB) is met.
+- **S22, at most -10 dB.** (1) First cut: -6.0 dB. (2) Sizing runs with S22 in their cost, before
+  Rb and the bias changed: -9.6 to -9.9 dB at the worst corner. (3) Kept: -9.21 dB at slow_hot. The stretch row (-8 dB) is met.
 - **Series resistance of Ld1, Ld2 and Ls, at most 15 ohm.** (1) First cut: 20 ohm. (2) Ld1 cut to
   3.08 nH for 15.0 ohm (sizing run): S11 rose to -8.8 dB at slow_cold and the ripple to 1.96 dB.
   (3) Kept: 6.15 nH, 15.5 ohm. The headroom this budget protects is met directly by m1_headroom.
