@@ -15,6 +15,8 @@ xlc d1 lc_b coil l=2.81n
 xwires g1_lead g1 src src_lead d1 g2 d2 0 lna_wires
 Cpad rfin 0 100f
 Rsource rfin 0 50
+* lg_a only meets Cin with Lg gone; this keeps the operating point from going singular.
+Rlg_a lg_a 0 1g
 Rload rfout 0 50
 Rtester atest 0 1meg
 Ctester atest 0 50p
@@ -39,7 +41,10 @@ Itest 0 g1 dc 0 ac 1
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save g1
+save g1 l.xls.l1#branch
+op
+let stack_ma = i(l.xls.l1) * 1e3
+echo "stack_ma = $&stack_ma"
 ac dec 40 1e8 2e10
 let gate_re = real(v(g1))
 meas ac re_min min gate_re

@@ -225,6 +225,11 @@ Benches and tools
   read the settled gain 0.16 dB lower, an integration error at that step. The bench now samples
   the gain with 3 ns bursts every 20 ns (the first nanosecond of each burst left out): 59k steps
   and 49 s at typical, with a turn-on time of 0.213 us against the 0.216 us of the held tone.
+- **Singular operating point in the gate deck.** With Lg taken away, lg_a met only Cin, so the
+  operating point was singular and ngspice fell back to a transient one, which signoff noted. A
+  1 Gohm tie from lg_a to ground fixed it, and the deck now prints the stack current from its
+  operating point (3.36 mA at slow_cold at code 15), which shows the bias running. The gate
+  figures did not move.
 - **xschem subcircuit netlists.** The Tcl variable is ``top_is_subckt``. ``top_subckt`` is ignored
   silently and the ``.subckt`` lines come out commented. The Makefile also sets PDK, because a
   PDK of another kit in the environment loads the wrong rc file.
