@@ -56,7 +56,7 @@ code each process would pick, run outside the project and not kept; every other 
 
 - **M1 at the edge of triode at slow_hot.** ``signoff sim signoff/lna.toml held --corner
   slow_hot`` on the first cut gave M1 a drain-source voltage of 0.256 V against a saturation
-  voltage of 0.233 V at code 13, and 0.000 V of margin at code 15. M2 (130 um) took 0.79 V as a
+  voltage of 0.233 V at code 13, and -0.001 V of margin at code 15. M2 (130 um) took 0.79 V as a
   diode at DC, the coils and supply dropped about 0.1 V at 5 mA, and the constant-gm bias raises
   the stack current when hot. Fix: M2 widened to 230 um, M1 to 270 um (54 fingers) at a lower
   overdrive with only a 76 fF gate-source MIM, and the stack held near 3.5 mA at the code picked
@@ -78,7 +78,7 @@ code each process would pick, run outside the project and not kept; every other 
   share: 4u/4u gave 0.273 dB, and Mref as two separate 5 um instances with DAC units of twice the
   width gave 0.237 dB. Fix: the pair is 16u/4u, Mref two instances, the units 4u/1u.
 - **Trim reach at ss.** The first cut had no reach left at ss (13.79 dB at code 15 on the slowest
-  of 60 samples). With the bias above and the stack centred higher, ``make codes`` gives at least
+  of 60 samples, in the design review of the first cut). With the bias above and the stack centred higher, ``make codes`` gives at least
   14.94 dB at code 15 on every ss sample and at most 13.19 dB at code 0 on every ff sample, with
   steps of at most 0.61 dB (0.28 dB from code 8 up).
 - **Start-up kick held on at slow_cold.** After the bias resize the branch current fell to about
@@ -92,7 +92,8 @@ code each process would pick, run outside the project and not kept; every other 
   by 1.3 dB from slow_cold to slow_hot at the same code, and the lowest in-band S21 sat at
   11.09 dB at slow_cold (``signoff run``). Fix: two fifths of the resistor is rsil, whose
   positive temperature coefficient holds the stack current down when hot. The same code now gives
-  13.37 dB at slow_cold and 13.71 dB at slow_hot.
+  13.37 dB at slow_cold and 13.71 dB at slow_hot (held, in the signoff run of the operating points
+  below).
 - **Test mux too resistive at a higher vbn.** The resized bias puts vbn near 0.6 V at slow_cold,
   where the PMOS of the transmission gate hardly conducts, and atest_vbn_error read 5.07 mV against
   5 mV. Fix: the gate is twice as wide (8 um NMOS, 16 um PMOS).
