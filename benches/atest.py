@@ -1,12 +1,11 @@
-from lna_bench import Corner, pulse_pins, report, tone, transient
+from lna_bench import (EN_AT, PINS_AT, SETTLED_AFTER_EN, Corner, pulse_pins, report, tone,
+                       transient)
 from measure import gain_db, tone_amplitude, value_at
 
 FREQUENCY = 4e9
 SOURCE_AMPLITUDE = 1e-3
 CYCLES = 80
-PINS_AT = 150e-9
-EN_AT = 200e-9
-OFF_BURST = 1.2e-6  # 1 us after en, the turn-on limit
+OFF_BURST = EN_AT + SETTLED_AFTER_EN
 MUX_ON_AT = 1.3e-6
 # The tester's 50 pF settles through the mux on-resistance, about 8 time constants at 10 kohm.
 ON_BURST = MUX_ON_AT + 4e-6

@@ -21,6 +21,11 @@ TRIM_REACH_DOWN_DB = 2.95
 PIN_RESISTANCE = "1k"
 EDGE = "100p"
 
+# TIMELINE OF THE POWER-UP BENCHES
+PINS_AT = 150e-9
+EN_AT = 200e-9
+SETTLED_AFTER_EN = 1e-6  # the turn-on limit, so a tone from here sees a settled bias
+
 
 class Corner:
     def __init__(self):

@@ -1,14 +1,13 @@
-from lna_bench import Corner, pulse_pins, report, tone, transient, trim
+from lna_bench import (EN_AT, PINS_AT, SETTLED_AFTER_EN, Corner, pulse_pins, report, tone,
+                       transient, trim)
 from measure import gain_db, p1db_dbm, source_amplitude, tone_amplitude
 
 FREQUENCY = 4e9
 POWERS_DBM = list(range(-40, -9))
-PINS_AT = 150e-9
-EN_AT = 200e-9
-# The sweep starts the turn_on row's full 1 us after en, nearly four times the slowest
-# turn-on measured (0.26 us at slow_cold). With no tone the simulator takes 1 ns steps,
+# The sweep starts the turn_on row's full 1 us after en, four times the slowest
+# turn-on measured (0.25 us at slow_hot). With no tone the simulator takes 1 ns steps,
 # so the wait costs about a thousand steps.
-SWEEP_FROM = EN_AT + 1e-6
+SWEEP_FROM = EN_AT + SETTLED_AFTER_EN
 LEVEL_CYCLES = 20
 SETTLE_CYCLES = 4
 SETTLED_DB = 0.05  # largest gain step between the two lowest levels

@@ -1,13 +1,12 @@
-from lna_bench import Corner, pulse_pins, report, tone, transient, trim
+from lna_bench import (EN_AT, PINS_AT, SETTLED_AFTER_EN, Corner, pulse_pins, report, tone,
+                       transient, trim)
 from measure import gain_db, ring_ratio_db, tone_amplitude
 
 FREQUENCY = 4e9
 SOURCE_AMPLITUDE = 1e-3  # -50 dBm available, well inside the linear range
 
 # TIMELINE
-PINS_AT = 150e-9
-EN_AT = 200e-9
-TONE_FROM = 1.2e-6  # 1 us after en, the turn-on limit
+TONE_FROM = EN_AT + SETTLED_AFTER_EN
 TONE_CYCLES = 160
 MEASURE_FROM = TONE_FROM + 20e-9
 TONE_TO = TONE_FROM + TONE_CYCLES / FREQUENCY
