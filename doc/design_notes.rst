@@ -94,6 +94,10 @@ code each process would pick, run outside the project and not kept; every other 
   positive temperature coefficient holds the stack current down when hot. The same code now gives
   13.37 dB at slow_cold and 13.71 dB at slow_hot (held, in the signoff run of the operating points
   below).
+- **Bench read a measure line as a value.** The first bias-point deck of the held bench took the
+  line that ``meas`` prints (``power_w = 5.699687e-03 from= ...``) for its own echo and stopped
+  on it. The reader now takes only lines of exactly ``name = number`` and refuses a value that
+  is not a finite number, with unit tests for both.
 - **Test mux too resistive at a higher vbn.** The resized bias puts vbn near 0.6 V at slow_cold,
   where the PMOS of the transmission gate hardly conducts, and atest_vbn_error read 5.07 mV against
   5 mV. Fix: the gate is twice as wide (8 um NMOS, 16 um PMOS).
@@ -166,8 +170,9 @@ come from the one-device deck at the measured terminal voltages.
 Budgets still missed
 --------------------
 
-Each budget below was tried three times, and the design keeps the best balance against the
-rows. Each stays in signoff/pending with its figure.
+Each budget below was tried three times, but for the drift, which has had two attempts, and the
+design keeps the best balance against the rows. Each stays in signoff/pending with its figure.
+All figures are schematic.
 
 - **M2 source-drain voltage at slow_cold, at most 0.65 V.** (1) M2 of 230 um, kept: 0.672 V.
   (2) M2 of 330 um with the passives sized again (sizing run): 0.653 V, but S22 rose to -8.5 dB
@@ -184,6 +189,11 @@ rows. Each stays in signoff/pending with its figure.
 - **Series resistance of Ld1, Ld2 and Ls, at most 15 ohm.** (1) First cut: 20 ohm. (2) Ld1 cut to
   3.08 nH for 15.0 ohm (sizing run): S11 rose to -8.8 dB at slow_cold and the ripple to 1.96 dB.
   (3) Kept: 6.15 nH, 15.5 ohm. The headroom this budget protects is met directly by m1_headroom.
+- **S21 drift at 4 GHz with the code held, at most 1.0 dB.** Two attempts so far. (1) rppd alone
+  in the beta multiplier: 1.3 dB from slow_cold to slow_hot at the same code (``signoff run``).
+  (2) Kept, two fifths rsil: 0.34 dB over temperature, but 1.04 dB over supply and temperature
+  together, from 13.37 dB at slow_cold to 14.41 dB at the slow_hot_high crossing (ss, 105 C,
+  1.26 V, ``make crossings``). The fast end drifts 0.58 dB.
 - **Stack current at code 8, typical, 3.5 mA.** (1) First cut: 3.9 mA. (2) Centred on 14.05 dB
   at code 8 with a 10 % longer bias resistor (sizing run): 3.48 mA, but the slowest of 30 ss
   samples reached only 14.52 dB at code 15, with no margin left for 60. (3) Kept, centred for
@@ -225,7 +235,8 @@ Benches and tools
   and would take about a million at 40. A SIN tone with a 10 ps step limit took 197k steps but
   read the settled gain 0.16 dB lower, an integration error at that step. The bench now samples
   the gain with 3 ns bursts every 20 ns (the first nanosecond of each burst left out): 59k steps
-  and 49 s at typical, with a turn-on time of 0.213 us against the 0.216 us of the held tone.
+  and 49 s at typical, with a turn-on time of 0.213 us against the 0.216 us of the held tone
+  (``signoff sim signoff/lna.toml turn_on --corner typical``, schematic, on the first cut's sizes).
 - **Singular operating point in the gate deck.** With Lg taken away, lg_a met only Cin, so the
   operating point was singular and ngspice fell back to a transient one, which signoff noted. A
   1 Gohm tie from lg_a to ground fixed it, and the deck now prints the stack current from its

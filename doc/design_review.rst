@@ -124,7 +124,8 @@ that brings the cover is a later step.
      - M2 widened to 230 um, M1 to 270 um at a lower overdrive with a small gate-source MIM, and
        less bias current rise when hot; M1's margin is a row of our own, measured from the nets d1
        and src and a one-device deck of the kit's NMOS at the measured bias. M2 still takes
-       0.672 V at slow_cold after three attempts (design notes), so its budget is pending.
+       0.672 V at slow_cold (held, ``signoff run`` of 2026-12-24, schematic) after three
+       attempts in the design notes, so its budget is pending.
      - m1_headroom and m1_headroom_top at every corner (held); M2's source-drain voltage is
        printed by held (m2_vsd_v)
    * - D2
@@ -147,7 +148,7 @@ that brings the cover is a later step.
      - M1 out of triode and wider, and its gate contacted at both ends in the layout; at most
        4.3 dB at every corner and crossing on the schematic. Rb at 10 kohm was tried and left the
        gate with a negative real part when Lg is lossless (R2), so it is 3.9 kohm, which costs
-       about 0.1 dB.
+       about 0.1 dB of noise figure in a sizing run of the schematic.
      - nf_band; ``make crossings``
    * - D5
      - The compression sweep started while the bias was still settling, so P1dB read 1.4 dB high
