@@ -23,7 +23,9 @@ T {146 ohm damps d1 to keep the
 M1 gate conductance positive.
 With no cascode, Cgd of M1
 sees the d1 load.} 1240 -60 0 0 0.3 0.3 {}
-T {43 pF. Both loads return
+T {43 pF in six tiles, as one
+MIM may not pass 5625 um2.
+Both loads return
 through x, so a weak AC
 ground here closes a loop
 from d2 back to d1. 9.6 pF
@@ -120,10 +122,10 @@ N 1300 -230 1300 -260 {lab=d1}
 C {lab_pin.sym} 1300 -260 1 0 {name=l11 sig_type=std_logic lab=d1}
 N 1300 -170 1300 -140 {lab=x}
 C {lab_pin.sym} 1300 -140 3 0 {name=l12 sig_type=std_logic lab=x}
-C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=Cx
+C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=Cx[5:0]
 model=cap_cmim
-w=170u
-l=170u
+w=69.4u
+l=69.4u
 m=1
 spiceprefix=X
 }
@@ -182,10 +184,10 @@ N 1300 220 1300 190 {lab=d2}
 C {lab_pin.sym} 1300 190 1 0 {name=l23 sig_type=std_logic lab=d2}
 N 1300 280 1300 310 {lab=rfout}
 C {lab_pin.sym} 1300 310 3 0 {name=l24 sig_type=std_logic lab=rfout}
-C {sg13g2_pr/cap_cmim.sym} 1620 250 0 0 {name=Cd
+C {sg13g2_pr/cap_cmim.sym} 1620 250 0 0 {name=Cd[2:0]
 model=cap_cmim
-w=112u
-l=112u
+w=64.7u
+l=64.7u
 m=1
 spiceprefix=X
 }
