@@ -1,0 +1,196 @@
+proc draw_lna_amp {} {
+    load lna_amp
+
+    # Via stack from level lo to hi with a pad on every level. Cuts snap to a grid and
+    # can land 5 nm from their rectangle, so each via is inset to keep the enclosures
+    # (0.05 um for Via1 to Via4, 0.42 um of TopMetal1 around TopVia1).
+    set stack {{lo hi x1 y1 x2 y2} {
+        global metal_name
+        for {set k $lo} {$k <= $hi} {incr k} {
+            rect [lindex $metal_name $k] $x1 $y1 $x2 $y2
+        }
+        for {set k $lo} {$k < $hi} {incr k} {
+            set d [expr {$k == 5 ? 0.32 : ($k == 6 ? 0.0 : 0.06)}]
+            rect via$k [expr {$x1 + $d}] [expr {$y1 + $d}] [expr {$x2 - $d}] [expr {$y2 - $d}]
+        }
+    }}
+
+    # DEVICES
+    dev CIN cap_cmim 8 18 w 75 l 75 lmax 75 wmax 75
+    dev CGS cap_cmim 95 8 w 7.1 l 7.1
+    dev M1 sg13_lv_nmos 110 16 w 5 l 0.13 nf 54 conn_gates 1 guard 1
+    # Mref rings share M1's right ring side, as both are copies of the same finger
+    dev MREF1 sg13_lv_nmos 138.56 16 w 5 l 0.13 nf 1 guard 1 viagate 0
+    dev MREF0 sg13_lv_nmos 140.09 16 w 5 l 0.13 nf 1 guard 1 viagate 0
+    dev RB rppd 105 25 w 1 l 15 bar 0
+    dev RD rppd 141.5 1.5 w 5 l 2.8 bar 0
+    dev CC cap_cmim 170 14 w 34 l 34 lmax 75 wmax 75
+    dev M2 sg13_lv_pmos 213.625 84.41 w 10 l 0.13 nf 23 conn_gates 1 guard 1
+    dev RF rppd 233 80 w 4 l 12.3 bar 0
+    dev COUT cap_cmim 245 55 w 26 l 26
+
+    # INPUT
+    pin rfin 7 0 45 10 55
+    rect metal7 10 45 22 55
+    rect via6 10 45 22 55
+    pin lg_a 7 36 0 46 10
+    rect metal5 36 0 46 18.5
+    apply $stack 5 7 36 0 46 10
+
+    # M1 SOURCE AND DRAIN STRAPS
+    # Columns sit at 110.51 + 0.51 k. Even columns are sources, so the outer
+    # diffusion is on src and d1 gets the smaller drain area.
+    for {set k 0} {$k <= 54} {incr k} {
+        set x [expr {110.41 + 0.51 * $k}]
+        set x2 [expr {$x + 0.2}]
+        if {$k % 2 == 0} {
+            rect via2 $x 16.84 $x2 18.64
+        } else {
+            rect via2 $x 19.54 $x2 21.34
+        }
+    }
+    rect metal3 110.3 16.79 138.25 18.69
+    rect metal4 110.3 16.79 138.25 18.69
+    rect via3 110.36 16.85 138.19 18.63
+    rect metal3 110.3 19.49 138.25 21.39
+    rect metal4 110.3 19.49 138.25 21.39
+    rect metal5 110.3 19.49 138.25 21.39
+    rect via3 110.36 19.55 138.19 21.33
+    rect via4 110.36 19.55 138.19 21.33
+
+    # SOURCE
+    rwire src 4 10 117 13.69 117 5
+    pin src 7 112 0 122 10
+    apply $stack 4 7 112 0 122 10
+    # Cgs bottom plate
+    rect metal5 103 8 112.5 10.5
+
+    # DRAIN
+    rwire d1 5 10 133 14.6 133 5
+    pin d1 7 128 0 138 10
+    apply $stack 5 7 128 0 138 10
+
+    # GATE
+    # Both gate straps are carried out on Metal2 plates above and below the ring and
+    # joined at the left, where g1 arrives halfway between them.
+    rect metal2 105.8 21.71 138.05 23.2
+    rect metal2 105.8 14.98 138.05 16.47
+    pin g1 7 94 0 104 10
+    rwire g1 7 4 99 10 99 19.09 107 19.09
+    apply $stack 2 7 105.8 17.89 108.2 20.29
+    rwire g1 2 2.4 107 19.09 107 22.0
+    rwire g1 2 2.4 107 19.09 107 16.18
+    # Cgs top plate under the g1 trunk
+    rect via6 97 9.3 101 15.0
+
+    # BIAS
+    # Rb runs from vbn down into the top gate plate
+    rect metal2 105.63 23.0 106.49 25.9
+    rect metal2 105.56 41.05 106.56 44.0
+    apply $stack 2 3 105.56 43.0 106.56 44.0
+    wire 3 2 140.5 20.5 140.5 43.5 106.06 43.5 106.06 107
+    pin vbn 3 105.06 104 107.06 110
+
+    # Mref: drain and gate tied by Metal1 at both gate straps
+    foreach cx {139.325 140.855} {
+        set xd1 [expr {$cx - 0.405}]
+        set xd2 [expr {$cx - 0.105}]
+        rect metal1 $xd1 21.5 $xd2 21.89
+        rect metal1 $xd1 16.29 $xd2 16.68
+        rect via2 [expr {$cx - 0.355}] 19.54 [expr {$cx - 0.155}] 21.34
+        rect via2 [expr {$cx + 0.155}] 16.84 [expr {$cx + 0.355}] 18.64
+    }
+    rect metal3 138.85 19.49 141.33 21.39
+
+    # GROUND
+    # Mref sources, then the shared ring, feed the vss trunk
+    rect metal3 138.85 16.79 149 18.69
+    apply $stack 1 3 141.6 16.85 143.6 18.65
+    rect metal3 143 16.79 149 104
+    pin vss 3 143 104 149 110
+    # Rb and Rd rings tie into the M1 and Mref rings
+    rect metal1 107.0 24.92 110.3 25.4
+    rect metal1 109.9 22.1 110.3 25.4
+    rect metal1 141.3 6.0 141.7 16.08
+    # Ground bus to the second vss pin
+    rect metal2 143 99.5 276 103.5
+    apply $stack 2 3 143 99.5 149 103.5
+    apply $stack 2 3 268 99.5 276 103.5
+    rect metal3 268 99.5 276 104
+    pin vss 3 268 104 276 110
+
+    # NODE X
+    # TopMetal1 spine from the coil pin at the bottom to the Cx tiles at the top
+    rect metal6 146 0 166 110
+    pin x 6 146 104 166 110
+    pin x 7 150 0 160 10
+    rect via6 150 0 160 10
+    # Rd: d1 at the bottom terminal, x at the top
+    rect metal2 139.0 2.065 146.99 2.435
+    apply $stack 2 5 139.0 1.5 141.0 3.0
+    rect metal5 137.5 1.5 141 3.0
+    rect metal2 142.13 5.345 151 5.715
+    apply $stack 2 6 148 4 151 7
+
+    # COUPLING
+    pin lc_b 7 172 0 182 10
+    rect metal7 172 10 182 22
+    rect via6 172 15.3 182 22
+
+    # M2 SOURCE AND DRAIN STRAPS
+    # Columns sit at 214.135 + 0.51 k: even ones to vdd, odd ones to d2
+    for {set k 0} {$k <= 23} {incr k} {
+        set x [expr {214.035 + 0.51 * $k}]
+        set x2 [expr {$x + 0.2}]
+        if {$k % 2 == 0} {
+            rect via2 $x 90.45 $x2 94.75
+        } else {
+            rect via2 $x 85.25 $x2 89.55
+        }
+    }
+    rect metal3 214 85.2 226 89.6
+    rect metal4 214 85.2 226 89.6
+    rect via3 214.06 85.26 225.94 89.54
+
+    # SUPPLY
+    rect metal3 211.6 90.4 226 94.8
+    apply $stack 1 3 211.6 86.0 213.7 90.0
+    rect metal3 211.6 86.0 213.7 94.8
+    rwire vdd 3 12 220 103 220 96.4
+    pin vdd 3 214 104 226 110
+    pin vdd 3 60 104 68 110
+    rwire vdd 4 6 64 106 220 106
+    apply $stack 3 4 60 104 68 109
+    apply $stack 3 4 214 104 226 109
+
+    # OUTPUT
+    rwire d2 4 6 220 86.6 220 79 211 79
+    apply $stack 4 7 208 76 214 82
+    rwire d2 7 6 211 79 211 5
+    pin d2 7 206 0 216 10
+    # Rf bottom terminal and the Cout top plate
+    rect metal4 222 77 243 79
+    rect metal2 234.5 77 236.5 80.9
+    apply $stack 2 4 234.5 77 236.5 79
+    rect metal4 240 65 243 79
+    apply $stack 4 6 240 65 243 71
+    rect metal6 240 65 247 71
+    pin rfout 7 275 64 285 74
+    rect metal5 271 64 285 74
+    apply $stack 5 7 275 64 285 74
+
+    # M2 GATE
+    rect metal2 214.135 95.12 231 96.6
+    rect metal2 214.135 83.4 231 84.88
+    rect metal2 228.5 83.4 231 96.6
+    apply $stack 2 7 228.5 87.5 231 90.0
+    wire 7 6 231 5 231 90
+    pin g2 7 226 0 236 10
+    # Cc bottom plate
+    rect metal5 204 20 232 26
+    apply $stack 5 7 228 20 234 26
+    # Rf top terminal, and its ring to the ground bus
+    rect metal2 230 93.345 234 93.715
+    apply $stack 1 2 235.5 94.2 237.5 95.5
+    rect metal2 235.5 94.2 237.5 103.5
+}
