@@ -17,7 +17,7 @@ CROSSING_CONFIG := crossings/lna_crossings.toml
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSING_CONFIG))
 CROSSING_BENCHES := held whole startup
 
-.PHONY: netlists typical test codes crossings $(CROSSINGS:%=crossing-%) clean
+.PHONY: netlists gds layout-png typical test codes crossings $(CROSSINGS:%=crossing-%) clean
 .DELETE_ON_ERROR:
 
 # NETLISTS
@@ -33,13 +33,33 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	grep -q '^\.subckt $* ' $@
 
+# LAYOUT
+# Magic runs in build/layout, where it leaves its .mag files. It reads stdin after the script,
+# so /dev/null ends it there; a Tcl error shows as a missing completion line in the log.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_DIR := build/layout
+GDS := build/gds/lna_core.gds
+
+gds: $(GDS)
+
+$(GDS): $(wildcard layout/*.tcl)
+	rm -rf $(LAYOUT_DIR) && mkdir -p $(LAYOUT_DIR) $(@D)
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl \
+	  < /dev/null > magic.log 2>&1
+	grep -q '^layout written' $(LAYOUT_DIR)/magic.log || { tail -20 $(LAYOUT_DIR)/magic.log; exit 1; }
+	klayout -zz -r layout/extblock.py -rd gds=$@
+
+# The committed picture of the layout
+layout-png: $(GDS)
+	klayout -zz -r layout/png.py -rd gds=$(GDS) -rd png=doc/lna_core_layout.png -rd size=900
+
 # MAIN JOB AT TYPICAL
-typical: netlists
+typical: netlists gds
 	signoff sim signoff/lna.toml whole --corner typical
 	signoff sim signoff/lna.toml held --corner typical
 
 # TESTS
-test: netlists
+test: netlists gds
 	python3 -m unittest discover -s tests -v
 	status=0; \
 	if [ -z "$(CONFIGS)" ]; then echo "no configuration in signoff/"; status=1; fi; \
@@ -51,7 +71,7 @@ test: netlists
 # since the trim must reach 14 dB on every sample there.
 CODES_SAMPLES := typical:20 slow_cold:60 fast_hot:60
 
-codes: netlists
+codes: netlists gds
 	mkdir -p runs
 	for entry in $(CODES_SAMPLES); do \
 	  corner=$${entry%%:*}; samples=$${entry##*:}; \
@@ -65,7 +85,7 @@ codes: netlists
 # CROSSINGS OF THE RANGES, OUTSIDE CI
 # Two crossings at a time, each running its benches in turn on one core. Each crossing's
 # figures and log are kept in runs/, failures too.
-crossings: netlists
+crossings: netlists gds
 	mkdir -p runs
 	$(MAKE) -j 2 -k $(CROSSINGS:%=crossing-%)
 

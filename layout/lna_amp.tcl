@@ -75,11 +75,12 @@ proc draw_lna_amp {} {
     # joined at the left, where g1 arrives halfway between them.
     rect metal2 105.8 21.71 138.05 23.2
     rect metal2 105.8 14.98 138.05 16.47
+    set ::m1_gate {fingers 54 width 5 length 0.13 plate_level 2 plate_width 1.49 plate_length 32.25}
     pin g1 7 94 0 104 10
     rwire g1 7 4 99 10 99 19.09 107 19.09
     apply $stack 2 7 105.8 17.89 108.2 20.29
-    rwire g1 2 2.4 107 19.09 107 22.0
-    rwire g1 2 2.4 107 19.09 107 16.18
+    rwire g1/top 2 2.4 107 19.09 107 22.0
+    rwire g1/bottom 2 2.4 107 19.09 107 16.18
     # Cgs top plate under the g1 trunk
     rect via6 97 9.3 101 15.0
 
@@ -122,7 +123,7 @@ proc draw_lna_amp {} {
     # NODE X
     # TopMetal1 spine from the coil pin at the bottom to the Cx tiles at the top
     rect metal6 146 0 166 110
-    pin x 6 146 104 166 110
+    rect metal6 146 104 166 110
     pin x 7 150 0 160 10
     rect via6 150 0 160 10
     # Rd: d1 at the bottom terminal, x at the top
@@ -159,7 +160,7 @@ proc draw_lna_amp {} {
     rwire vdd 3 12 220 103 220 96.4
     pin vdd 3 214 104 226 110
     pin vdd 3 60 104 68 110
-    rwire vdd 4 6 64 106 220 106
+    wire 4 6 64 106 220 106
     apply $stack 3 4 60 104 68 109
     apply $stack 3 4 214 104 226 109
 

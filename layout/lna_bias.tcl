@@ -208,8 +208,12 @@ proc draw_lna_bias {} {
 
         set left [expr {$x1 - 0.5}]
         set right [expr {$x2 + 0.5}]
-        wire 2 0.2 $dx $dy $left $dy $left [dict get $track $drain]
-        lappend taps($drain) $left
+        if {$drain in {vdd vss}} {
+            wire 2 0.2 $dx $dy $left $dy $left $rail_y
+        } else {
+            wire 2 0.2 $dx $dy $left $dy $left [dict get $track $drain]
+            lappend taps($drain) $left
+        }
         wire 2 0.2 $gx $gy $gx [dict get $track $gate]
         lappend taps($gate) $gx
         if {$source in {vdd vss}} {

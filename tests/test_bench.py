@@ -32,11 +32,12 @@ class DeviceSizeTest(unittest.TestCase):
 
 class GateDeckTest(unittest.TestCase):
     def test_gate_deck_uses_the_macro_coils(self):
-        # The gate deck wires the core itself, without Lg, so its other coils must be lna_top's.
+        # The gate deck wires the core itself, without Lg, so its other coils and the core's
+        # wire resistance must be lna_top's.
         top = (ROOT / "cells/lna_top.spice").read_text().splitlines()
         deck = (ROOT / "benches/gate.sp").read_text()
-        coils = [line for line in top if line.startswith(("xls ", "xld1 ", "xld2 ", "xlc "))]
-        self.assertEqual(len(coils), 4)
+        coils = [line for line in top if line.startswith(("xls ", "xld1 ", "xld2 ", "xlc ", "xres "))]
+        self.assertEqual(len(coils), 5)
         for line in coils:
             self.assertIn(line.replace(" vss ", " 0 "), deck)
 

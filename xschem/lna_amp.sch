@@ -40,11 +40,12 @@ T {800 ohm: 50 ohm output,
 d2 DC level, stage gain} 920 390 0 0 0.3 0.3 {}
 T {output DC block and
 part of the output match} 1240 390 0 0 0.3 0.3 {}
-T {Supply decoupling beside M2.
-Its return is placed next to
-Cx to give the M2 source an
-AC ground that does not depend
-on the package inductance.} 1560 390 0 0 0.3 0.3 {}
+T {Supply decoupling, 19 pF in
+four tiles. Its bottom plate is
+one vss plate with the Cx tiles,
+so the M2 source has an AC
+ground that does not depend on
+the package inductance.} 1560 390 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -320 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=vbn sim_pinnumber=3}
@@ -184,10 +185,10 @@ N 1300 220 1300 190 {lab=d2}
 C {lab_pin.sym} 1300 190 1 0 {name=l23 sig_type=std_logic lab=d2}
 N 1300 280 1300 310 {lab=rfout}
 C {lab_pin.sym} 1300 310 3 0 {name=l24 sig_type=std_logic lab=rfout}
-C {sg13g2_pr/cap_cmim.sym} 1620 250 0 0 {name=Cd[2:0]
+C {sg13g2_pr/cap_cmim.sym} 1620 250 0 0 {name=Cd[3:0]
 model=cap_cmim
-w=64.7u
-l=64.7u
+w=56u
+l=56u
 m=1
 spiceprefix=X
 }

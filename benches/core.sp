@@ -1,0 +1,36 @@
+S21 of the drawn core at 4 GHz with the coil models, highest code
+.include cells/lna_top.spice
+
+* SUPPLY AND MACRO
+Vsupply supply 0 {vdd}
+Lsupply supply supply_l 1n
+Rsupply supply_l vdd 0.5
+xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout lna_top
+Cpad rfin 0 100f
+Rtester atest 0 1meg
+Ctester atest 0 50p
+V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+V2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+* PINS: code 15
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Vtrim0 trim0_drive 0 {vdd}
+Rtrim0 trim0_drive trim0 1k
+Vtrim1 trim1_drive 0 {vdd}
+Rtrim1 trim1_drive trim1 1k
+Vtrim2 trim2_drive 0 {vdd}
+Rtrim2 trim2_drive trim2 1k
+Vtrim3 trim3_drive 0 {vdd}
+Rtrim3 trim3_drive trim3 1k
+Vatest atest_en_drive 0 0
+Ratest atest_en_drive atest_en 1k
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+sp lin 1 4e9 4e9
+let s21_code15_db = db(s_2_1)
+echo "s21_code15_db = $&s21_code15_db"
+.endc
+.end
