@@ -46,7 +46,8 @@ report("nf_max_db", max(noise_figure_db(row[1])
 # SUPPLY POWER AND BIAS POINT
 # Idle current comes from a transient, because a failed operating point would
 # silently leave the bias in its zero state.
-BIAS_NETS = {"vdd": "v(vdd)", "d1": "v(xdut.d1)", "g1": "v(xdut.g1)", "src": "v(xdut.src)",
+# Core-side nets: the drawn core's supply strap drops some millivolts before M2's source.
+BIAS_NETS = {"vdd": "v(xdut.vdd_core)", "d1": "v(xdut.d1)", "g1": "v(xdut.g1)", "src": "v(xdut.src)",
              "d2": "v(xdut.d2)"}
 
 
