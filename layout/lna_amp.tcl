@@ -22,7 +22,7 @@ proc draw_lna_amp {} {
     # Mref rings share M1's right ring side, as both are copies of the same finger
     dev MREF1 sg13_lv_nmos 138.56 16 w 5 l 0.13 nf 1 guard 1 viagate 0
     dev MREF0 sg13_lv_nmos 140.09 16 w 5 l 0.13 nf 1 guard 1 viagate 0
-    dev RB rppd 105 25 w 1 l 10 bar 0
+    dev RB rppd 105 25 w 1 l 7 bar 0
     dev RD rppd 141.5 1.5 w 5 l 2.8 bar 0
     dev CC cap_cmim 170 14 w 34 l 34 lmax 75 wmax 75
     dev M2 sg13_lv_pmos 213.625 84.41 w 10 l 0.13 nf 23 conn_gates 1 guard 1
@@ -87,7 +87,7 @@ proc draw_lna_amp {} {
     # BIAS
     # Rb runs from vbn down into the top gate plate
     rect metal2 105.63 23.0 106.49 25.9
-    rect metal2 105.56 36.05 106.56 44.0
+    rect metal2 105.56 33.05 106.56 44.0
     apply $stack 2 3 105.56 43.0 106.56 44.0
     wire 3 2 140.5 20.5 140.5 43.5 106.06 43.5 106.06 107
     pin vbn 3 105.06 104 107.06 110

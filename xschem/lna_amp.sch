@@ -5,11 +5,12 @@ V {}
 S {}
 E {}
 T {input DC block, 8.4 pF} -60 -60 0 0 0.3 0.3 {}
-T {bias feed, 2.6 kohm. Its
+T {bias feed, 1.8 kohm. Its
 conductance damps the input
-below the band: at 3.9 kohm
-the drawn core left K at 1.02
-near 1.6 GHz at slow_cold.} 260 -60 0 0 0.3 0.3 {}
+below the band, where the drawn
+core left K at 1.02 (3.9 kohm)
+and the gate's real part at
+-1 ohm (2.6 kohm) near 1.7 GHz.} 260 -60 0 0 0.3 0.3 {}
 T {76 fF trims the input
 resonance. M1's own width
 gives most of the gate
@@ -72,7 +73,7 @@ N 0 -170 0 -140 {lab=lg_a}
 C {lab_pin.sym} 0 -140 3 0 {name=l2 sig_type=std_logic lab=lg_a}
 C {sg13g2_pr/rppd.sym} 320 -200 0 0 {name=Rb
 w=1u
-l=10u
+l=7u
 model=rppd
 body=vss
 spiceprefix=X
