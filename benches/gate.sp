@@ -10,7 +10,7 @@ xcore vdd_core 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout
 + lg_a g1 src d1 x lc_b d2 g2 lna_core
 xls src_lead 0 coil l=0.76n
 xld1 d1_lead x coil l=3.28n
-xld2 x d2_lead coil l=2.11n
+xld2 x d2_lead coil l=1.9n
 xlc d1_lead lc_b coil l=2.81n
 xres g1_lead g1 src src_lead d1_lead d1 d2_lead d2 vdd vdd_core lna_core_res
 Cpad rfin 0 100f
@@ -35,18 +35,18 @@ Rtrim3 trim3_drive trim3 1k
 Vatest atest_en_drive 0 0
 Ratest atest_en_drive atest_en 1k
 
-* TEST CURRENT WHERE LG MEETS THE CORE'S GATE PATH
-Itest 0 g1_lead dc 0 ac 1
+* TEST CURRENT AT THE GATE, PAST THE GATE PATH
+Itest 0 g1 dc 0 ac 1
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save g1_lead l.xls.l1#branch
+save g1 l.xls.l1#branch
 op
 let stack_ma = i(l.xls.l1) * 1e3
 echo "stack_ma = $&stack_ma"
 ac dec 40 1e8 2e10
-let gate_re = real(v(g1_lead))
+let gate_re = real(v(g1))
 meas ac re_min min gate_re
 echo "gate_re_min_ohm = $&re_min"
 .endc
