@@ -51,7 +51,7 @@ $(GDS): $(wildcard layout/*.tcl)
 
 # The committed picture of the layout
 layout-png: $(GDS)
-	klayout -zz -r layout/png.py -rd gds=$(GDS) -rd png=doc/lna_core_layout.png -rd size=900
+	klayout -zz -r layout/png.py -rd gds=$(GDS) -rd png=doc/lna_core_layout.png -rd size=700
 
 # MAIN JOB AT TYPICAL
 typical: netlists gds

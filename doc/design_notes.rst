@@ -1,10 +1,11 @@
 Design notes
 ============
 
-Each note is a failure met while designing, with its cause and the fix. All figures are
-schematic. Those of the amplifier come from S-parameter sweeps of the amplifier alone, with an
-ideal reference current in place of the bias (sizing runs that are not kept), unless a signoff
-run is named.
+Each note is a failure met while designing, with its cause and the fix. The figures of the
+first four sections are schematic. Those of the amplifier come from S-parameter sweeps of the
+amplifier alone, with an ideal reference current in place of the bias (sizing runs that are not
+kept), unless a signoff run is named. From the section on the drawn core on, each figure says
+whether it comes from the extracted core or the schematic.
 
 Amplifier
 ---------
@@ -102,12 +103,195 @@ code each process would pick, run outside the project and not kept; every other 
   where the PMOS of the transmission gate hardly conducts, and atest_vbn_error read 5.07 mV against
   5 mV. Fix: the gate is twice as wide (8 um NMOS, 16 um PMOS).
 
+Drawn core
+----------
+
+The core is drawn by layout/lna_core.tcl, which sources one script for each leaf
+(lna_amp.tcl, lna_bias.tcl, lna_dac.tcl) and places them: the amplifier along the bottom edge,
+where the coils attach, and the bias and the DAC above it with a channel between them. The DAC
+leaf also holds the base mirror and the test mux, so that the base units and the DAC units form
+one common-centroid array. The six Cx tiles and four Cd tiles lie over the bias and the DAC,
+whose own wiring stays on Metal3 and below there, and their vss bottom plates shield the leaves.
+The core is 299.8 by 300 um, DRC and LVS clean (``signoff run signoff/lna_core.toml``).
+
+- **Resistors not recognised by LVS.** Magic wrote no EXTBlock layer (111/0) over the rppd
+  bodies, and the kit's LVS deck then found no resistor. Fix: layout/extblock.py adds it over
+  every poly resistor body after Magic writes the GDS, as part of ``make gds``.
+- **Resistor rings against EXTBlock.** The generators' own tie rings around RS and RSIL sat
+  0.31 um from the EXTBlock, which failed EXTB.c, and RSIL's end vias left Metal2 pieces under the
+  minimum area. Fix: the two share one tie ring drawn 0.6 um clear, and RSIL has no end vias.
+- **Extraction that never ended.** An early DAC draft had two Metal1 pieces 0.05 um apart.
+  Magic's extraction gave them an infinite coupling capacitance and ext2spice ran for over
+  13 minutes at full load until it was stopped, so the sign-off's LVS hung with it. Fix: the gap
+  was closed. A stalled extraction is the first sign of such a gap.
+- **MIM tiles too large and too close.** The kit allows at most 5625 um2 in one MIM, so Cx is
+  six tiles of 69.4 um and Cd four tiles of 56 um, in the schematic as well. Abutting tiles left
+  their TopMetal1 pads 1.6 um apart, under the 1.64 um TopMetal1 space. Fix: one TopMetal1 sheet
+  over each group of tiles of one net.
+- **M2's side deck off by 3 %.** On the extracted core the held bench rebuilt M2 at 3.78 mA
+  against a stack of 3.66 mA, because the supply strap (0.94 ohm) drops 3.4 mV before M2's
+  source. Fix: the bench reads M2's source on the core side of that strap.
+- **K near 1 below the band.** The extracted core at typical gave K of 1.076 at 1.6 GHz
+  (``signoff sim signoff/lna.toml held``), and 1.022 at slow_cold, where the schematic gave 2.14
+  at 4.6 GHz and above 4 at 1.6 GHz. At 1.6 GHz S11 rose from 0.974 to 0.986 and S12 S21 by
+  4 dB. M1 is simulated finger by finger with less gate resistance, the gate path is now
+  0.83 ohm in place of the 5 ohm estimate, the wiring adds 10 fF from d1 to g1, and the trim picks
+  a code three steps higher to recover the 4 GHz gain. Fix: Rb from 3.9 to 2.6 kohm, which
+  damps the input below the band (K of 1.62 or more at every corner).
+- **Gate real part negative again.** With Rb at 2.6 kohm the gate bench gave -0.96 ohm near
+  1.8 GHz at slow_cold and -0.30 ohm at slow_hot on the extracted core. Fix: Rb is 1.8 kohm,
+  which gives 1.34 ohm at slow_cold and costs 0.11 dB of noise figure at slow_hot (3.57 to
+  3.68 dB, held, extracted).
+- **Output match lost.** The extracted core gave S22 of -6.8 to -7.3 dB against -9.85 dB on the
+  schematic at typical, because the drain and source straps of M2 couple 75 fF from d2 to vdd
+  (105 fF on d2 in all). Fix: Ld2 from 2.11 to 1.9 nH, which gave -8.11 dB at fast_hot and
+  slow_hot and lowered the ripple from 1.45 to 1.21 to 1.30 dB (held, extracted). An Ld2 of
+  1.6 nH gave 0.80 dB of ripple but S22 of -5.5 dB. Ld1, Ld2 and Ls now total 5.94 nH, 14.9 ohm
+  at Q = 10, which meets the 15 ohm budget on coil resistance that three attempts on the
+  schematic had missed.
+- **Drift budget met on the drawn core.** On the schematic with wire loads S21 at 4 GHz with
+  the code held moved 1.04 dB over supply and temperature at the slow process (two attempts,
+  rppd alone and then two fifths rsil). On the extracted core it spans 13.50 dB at slow_cold
+  (``signoff run``) to 14.35 dB at the ss, 105 C, 1.26 V crossing (``make crossings``), 0.86 dB
+  against the 1.0 dB budget, and 0.59 dB at the fast process.
+- **Wiring capacitance over its budget.** The extracted netlist carries 52 fF on g1, 108 fF on
+  d1 (88 fF of it to src, between the drain and source columns and straps of M1), 57 fF on g2
+  and 105 fF on d2, against the plan's 20 fF each. The column metal of a 54-finger device makes
+  most of it. S21 at 4 GHz at code 15 (core bench) is 0.60 to 0.93 dB lower extracted than on
+  the schematic at the five corners, against the plan's 0.5 dB.
+
+Schematic against extracted
+---------------------------
+
+The same design (Rb of 1.8 kohm, Ld2 of 1.9 nH, the wire resistance include in lna_top) run on
+the schematic core with no wire capacitance (``signoff sim signoff/lna.toml held --schematic``)
+and on the extracted core (``signoff run signoff/lna.toml``), both on 2026-12-24, each at the
+code it picks for itself. The extracted core picks two or three codes higher, since extraction
+costs 0.60 to 0.93 dB at 4 GHz at any one code (core bench at code 15). Its lower S11 and S22
+come from the extra capacitance at g1 and d2, which the input and the output were retuned for
+(Rb, Ld2), so the schematic now misses S22's stretch row that the extracted core meets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - netlist
+     - code
+     - lowest S21 (dB)
+     - ripple (dB)
+     - highest NF (dB)
+     - highest S11 (dB)
+     - highest S22 (dB)
+     - lowest K
+     - stack (mA)
+   * - typical
+     - schematic
+     - 5
+     - 12.51
+     - 1.58
+     - 3.04
+     - -9.25
+     - -7.64
+     - 2.19
+     - 3.33
+   * - typical
+     - extracted
+     - 7
+     - 12.63
+     - 1.26
+     - 3.13
+     - -12.49
+     - -8.46
+     - 1.78
+     - 3.67
+   * - slow_cold
+     - schematic
+     - 7
+     - 11.84
+     - 1.66
+     - 2.62
+     - -8.55
+     - -7.23
+     - 2.30
+     - 2.40
+   * - slow_cold
+     - extracted
+     - 10
+     - 12.22
+     - 1.28
+     - 2.66
+     - -12.00
+     - -8.46
+     - 1.87
+     - 2.77
+   * - slow_hot
+     - schematic
+     - 7
+     - 12.27
+     - 1.57
+     - 3.54
+     - -7.88
+     - -6.90
+     - 2.17
+     - 3.43
+   * - slow_hot
+     - extracted
+     - 10
+     - 12.45
+     - 1.21
+     - 3.66
+     - -11.31
+     - -8.12
+     - 1.74
+     - 3.90
+   * - fast_cold
+     - schematic
+     - 3
+     - 12.46
+     - 1.61
+     - 2.60
+     - -10.69
+     - -8.02
+     - 2.29
+     - 3.19
+   * - fast_cold
+     - extracted
+     - 5
+     - 12.79
+     - 1.33
+     - 2.63
+     - -14.02
+     - -8.46
+     - 1.84
+     - 3.57
+   * - fast_hot
+     - schematic
+     - 3
+     - 13.12
+     - 1.57
+     - 3.49
+     - -10.11
+     - -8.05
+     - 2.11
+     - 4.54
+   * - fast_hot
+     - extracted
+     - 5
+     - 13.25
+     - 1.30
+     - 3.58
+     - -13.62
+     - -8.11
+     - 1.69
+     - 5.04
+
 Operating points
 ----------------
 
-From ``signoff run signoff/lna.toml`` on 2026-12-24 (held bench, schematic with wire loads), at
-the code picked for each process at 27 C and 1.2 V and held. The saturation voltages and gm/Id
-come from the one-device deck at the measured terminal voltages.
+From ``signoff run signoff/lna.toml`` on 2026-12-24 (held bench, extracted core with the wire
+resistance include), at the code picked for each process at 27 C and 1.2 V and held. The
+saturation voltages and gm/Id come from the one-device deck of the schematic's M1 and M2 at the
+measured terminal voltages.
 
 .. list-table::
    :header-rows: 1
@@ -122,82 +306,84 @@ come from the one-device deck at the measured terminal voltages.
      - M2 gm/Id (1/V)
      - M1 VDS - Vdsat at code 15 (V)
    * - typical
-     - 6
-     - 3.46
-     - 0.364
-     - 12.1
-     - 0.615
-     - 0.393
-     - 8.5
-     - 0.278
+     - 7
+     - 3.67
+     - 0.350
+     - 11.9
+     - 0.621
+     - 0.396
+     - 8.3
+     - 0.273
    * - slow_cold
-     - 8
-     - 2.50
-     - 0.293
-     - 14.8
-     - 0.672
-     - 0.500
-     - 10.7
-     - 0.240
-   * - slow_hot
-     - 8
-     - 3.56
-     - 0.246
-     - 11.1
-     - 0.654
-     - 0.403
-     - 7.5
-     - 0.178
-   * - fast_cold
-     - 4
-     - 3.35
-     - 0.485
-     - 13.0
-     - 0.573
-     - 0.378
-     - 9.6
-     - 0.377
-   * - fast_hot
-     - 4
-     - 4.74
-     - 0.436
-     - 9.9
-     - 0.549
+     - 10
+     - 2.77
      - 0.274
-     - 7.0
-     - 0.302
+     - 14.3
+     - 0.681
+     - 0.504
+     - 10.2
+     - 0.236
+   * - slow_hot
+     - 10
+     - 3.90
+     - 0.223
+     - 10.7
+     - 0.665
+     - 0.408
+     - 7.2
+     - 0.175
+   * - fast_cold
+     - 5
+     - 3.57
+     - 0.470
+     - 12.8
+     - 0.579
+     - 0.380
+     - 9.4
+     - 0.371
+   * - fast_hot
+     - 5
+     - 5.04
+     - 0.418
+     - 9.7
+     - 0.558
+     - 0.278
+     - 6.8
+     - 0.295
 
 Budgets still missed
 --------------------
 
-Each budget below was tried three times, but for the drift, which has had two attempts, and the
-design keeps the best balance against the rows. Each stays in signoff/pending with its figure.
-All figures are schematic.
+Each budget below was tried three times, and the design keeps the best balance against the
+rows. Each stays in signoff/pending with its figure.
+The attempts were made on the schematic with wire-load estimates. The figure each budget now
+stands at on the extracted core is given last, from ``signoff run signoff/lna.toml`` of
+2026-12-24 unless another run is named.
 
 - **M2 source-drain voltage at slow_cold, at most 0.65 V.** (1) M2 of 230 um, kept: 0.672 V.
   (2) M2 of 330 um with the passives sized again (sizing run): 0.653 V, but S22 rose to -8.5 dB
   at slow_hot, the ripple to 2.1 dB and the supply current at typical by 0.47 mA. (3) M2 of 390 um sized again
   (sizing run): 0.634 V, but S22 -6.0 dB, K 1.02 at slow_hot and the lowest in-band S21 10.47 dB
   at slow_cold. A wide M2 in moderate inversion has a gm near 50 mS, so its output sits near
-  1/gm, well below 50 ohm. M1 keeps at least 0.246 V of margin with the M2 kept.
+  1/gm, well below 50 ohm. M1 keeps at least 0.246 V of margin with the M2 kept. Extracted: 0.681 V at slow_cold, and M1
+  keeps 0.223 V.
 - **S21 ripple about the 4 GHz value, at most 1.0 dB.** (1) First cut: 3.5 dB. (2) Kept: 1.72 to
   1.82 dB. (3) A sizing run that weighted the ripple ten times harder: 1.45 to 1.60 dB, but K
   fell to 0.71 at slow_hot. The gain of the inductively degenerated stage falls as 1/f across the
   band, about 3.8 dB from 3.1 to 4.8 GHz, and the peaking that would cancel it costs K.
+  (4) On the extracted core, Ld2 of 1.9 nH (kept): 1.21 to 1.33 dB; 1.6 nH gave 0.80 to 0.86 dB
+  at slow_hot and fast_hot but S22 of -5.5 dB (held, ``signoff sim``).
 - **S22, at most -10 dB.** (1) First cut: -6.0 dB. (2) Sizing runs with S22 in their cost, before
-  Rb and the bias changed: -9.6 to -9.9 dB at the worst corner. (3) Kept: -9.21 dB at slow_hot. The stretch row (-8 dB) is met.
-- **Series resistance of Ld1, Ld2 and Ls, at most 15 ohm.** (1) First cut: 20 ohm. (2) Ld1 cut to
-  3.08 nH for 15.0 ohm (sizing run): S11 rose to -8.8 dB at slow_cold and the ripple to 1.96 dB.
-  (3) Kept: 6.15 nH, 15.5 ohm. The headroom this budget protects is met directly by m1_headroom.
-- **S21 drift at 4 GHz with the code held, at most 1.0 dB.** Two attempts so far. (1) rppd alone
-  in the beta multiplier: 1.3 dB from slow_cold to slow_hot at the same code (``signoff run``).
-  (2) Kept, two fifths rsil: 0.34 dB over temperature, but 1.04 dB over supply and temperature
-  together, from 13.37 dB at slow_cold to 14.41 dB at the slow_hot_high crossing (ss, 105 C,
-  1.26 V, ``make crossings``). The fast end drifts 0.58 dB.
+  Rb and the bias changed: -9.6 to -9.9 dB at the worst corner. (3) -9.21 dB at slow_hot on the schematic with wire loads. (4) The extracted core gave -6.8 to
+  -7.3 dB with Ld2 of 2.11 nH; Ld2 of 1.9 nH (kept) gives -8.11 dB at worst (fast_hot), while
+  2.0 nH gave -7.57 dB and 1.75 nH -6.85 dB at slow_hot (held, ``signoff sim``). The stretch row
+  (-8 dB) is met.
 - **Stack current at code 8, typical, 3.5 mA.** (1) First cut: 3.9 mA. (2) Centred on 14.05 dB
   at code 8 with a 10 % longer bias resistor (sizing run): 3.48 mA, but the slowest of 30 ss
   samples reached only 14.52 dB at code 15, with no margin left for 60. (3) Kept, centred for
   reach: 3.82 mA at code 8 (startup bench), while typical picks code 6 and runs at 3.46 mA.
+  Extracted: 3.85 mA at code 8, where S21 averages 14.10 dB over 20 typical samples (trim
+  bench); typical picks code 7 and runs at 3.67 mA.
 - **Trim reach at the process ends, 15.0 dB at code 15 (ss) and 13.0 dB at code 0 (ff).** The
   plan's table asks for these, and the review's reach budget for 14.5 and 13.5 dB. ``make codes``
   over 60 samples gives 14.94 dB at worst at ss and 13.19 dB at worst at ff, which meets the

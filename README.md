@@ -33,38 +33,40 @@ of M1 drawn as separate devices, which biases the M1 gate. A transmission-gate t
 
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml` on 2026-12-24, on the schematic with
-wire-load estimates (the bench named in the last column). The code is chosen at 27 C and 1.2 V
-for each process corner and sample, then held. The rows that the specification sets on extracted
-transistors are still judged on the schematic, because the core is not drawn yet, and no figure
-comes from the model yet.
+The figures below come from `signoff run signoff/lna.toml` on 2026-12-24 (the bench is named in
+the last column). Every row runs on the drawn core after capacitance-only extraction, with the
+wire resistance of its RF and stack paths from cells/lna_core_res.spice, the coils and the pad
+lumped outside it; "extracted" marks those figures. The code is chosen at 27 C and 1.2 V for
+each process corner and sample, then held. No figure comes from the model yet. The drawn core
+itself is DRC and LVS clean and meets its own row (S21 at 4 GHz at code 15, at least 14 dB:
+14.65 dB at worst, slow_cold) in `signoff run signoff/lna_core.toml`, which signs it off.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| gain at 4 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.83 dB (13.83 to 14.15) | fast_hot sample 18 | trim, schematic |
-| gain at code 8 before trim (reported) | none | 13.69 to 15.64 dB | | trim, schematic |
-| lowest S21, 3.1 to 4.8 GHz, code held | at least 10 dB | 11.56 dB | slow_cold | held, schematic |
-| highest noise figure, 3.1 to 4.8 GHz | at most 5 dB | 3.78 dB (2.74 at fast_cold) | slow_hot | held, schematic |
-| highest S11, 3.1 to 4.8 GHz | at most -6 dB | -9.73 dB | slow_hot | held, schematic |
-| lowest Rollett K, 0.1 to 20 GHz | above 1 | 2.16 | fast_hot | held, schematic |
-| highest abs(delta), 0.1 to 20 GHz | below 1 | 0.976 | slow_hot | held, schematic |
-| supply power, trimmed code | at most 10 mW | 4.35 mW | typical | held, schematic |
-| highest S22, 3.1 to 4.8 GHz (stretch) | at most -8 dB | -9.21 dB | slow_hot | held, schematic |
-| input P1dB at 4 GHz | at least -29 dBm | -20.0 dBm | slow_cold | p1db, schematic |
-| whole macro from power-up, 4 GHz tone gain | 13 to 15 dB at typical | 13.94 dB | typical | whole, schematic |
-| the same at every corner | at least 10 dB | 13.31 dB | slow_cold | whole, schematic |
-| stack current 10 us after each start event | at least 1 mA | 2.50 mA | slow_cold | startup, schematic |
-| output 5 to 15 ns after the kick | at most -40 dB | -73.5 dB | slow_hot | whole, schematic |
-| supply current with en low | at most 5 uA | 2.46 uA | fast_hot | startup, schematic |
-| start-up kick device once settled | at most -100 mV | -189 mV | fast_hot | startup, schematic |
-| bias branches at code 8 | at most 300 uA | 176 uA | typical | startup, schematic |
-| test mux on-resistance | at most 10 kohm | 3.66 kohm | slow_cold | atest, schematic |
-| atest against vbn | at most 5 mV | 2.62 mV | slow_cold | atest, schematic |
-| gain change with the mux on | at most 0.2 dB | 0.02 dB | slow_cold | atest, schematic |
-| M1 drain-source voltage over its saturation voltage, held code | at least 0.15 V | 0.246 V | slow_hot | held, schematic |
-| the same at code 15 | at least 0.10 V | 0.178 V | slow_hot | held, schematic |
-| real part into the M1 gate, Lg lossless, code 15 | at least 0 ohm | 0.61 ohm | slow_cold | gate, schematic |
-| turn-on time from en to the 4 GHz gain within 0.2 dB | at most 1 us | 0.25 us | slow_hot | turn_on, schematic |
+| gain at 4 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.84 dB (13.84 to 14.14) | fast_hot sample 7 | trim, extracted |
+| gain at code 8 before trim (reported) | none | 12.64 to 15.20 dB | | trim, extracted |
+| lowest S21, 3.1 to 4.8 GHz, code held | at least 10 dB | 12.22 dB | slow_cold | held, extracted |
+| highest noise figure, 3.1 to 4.8 GHz | at most 5 dB | 3.66 dB (2.63 at fast_cold) | slow_hot | held, extracted |
+| highest S11, 3.1 to 4.8 GHz | at most -6 dB | -11.31 dB | slow_hot | held, extracted |
+| lowest Rollett K, 0.1 to 20 GHz | above 1 | 1.69 | fast_hot | held, extracted |
+| highest abs(delta), 0.1 to 20 GHz | below 1 | 0.959 | slow_hot | held, extracted |
+| supply power, trimmed code | at most 10 mW | 4.59 mW | typical | held, extracted |
+| highest S22, 3.1 to 4.8 GHz (stretch) | at most -8 dB | -8.11 dB | fast_hot | held, extracted |
+| input P1dB at 4 GHz | at least -29 dBm | -19.8 dBm | slow_cold | p1db, extracted |
+| whole macro from power-up, 4 GHz tone gain | 13 to 15 dB at typical | 13.83 dB | typical | whole, extracted |
+| the same at every corner | at least 10 dB | 13.44 dB | slow_cold | whole, extracted |
+| stack current 10 us after each start event | at least 1 mA | 2.51 mA | slow_cold | startup, extracted |
+| output 5 to 15 ns after the kick | at most -40 dB | -79.6 dB | slow_hot | whole, extracted |
+| supply current with en low | at most 5 uA | 2.45 uA | fast_hot | startup, extracted |
+| start-up kick device once settled | at most -100 mV | -188 mV | fast_hot | startup, extracted |
+| bias branches at code 8 | at most 300 uA | 174 uA | typical | startup, extracted |
+| test mux on-resistance | at most 10 kohm | 3.67 kohm | slow_cold | atest, extracted |
+| atest against vbn | at most 5 mV | 2.62 mV | slow_cold | atest, extracted |
+| gain change with the mux on | at most 0.2 dB | 0.03 dB | slow_cold | atest, extracted |
+| M1 drain-source voltage over its saturation voltage, held code | at least 0.15 V | 0.223 V | slow_hot | held, extracted |
+| the same at code 15 | at least 0.10 V | 0.175 V | slow_hot | held, extracted |
+| real part into the M1 gate, Lg lossless, code 15 | at least 0 ohm | 1.40 ohm | slow_cold | gate, extracted |
+| turn-on time from en to the 4 GHz gain within 0.2 dB | at most 1 us | 0.29 us | slow_cold | turn_on, extracted |
 | model against transistors at 4 GHz | at most 1 dB | not built | | |
 | IIP3 at 4 GHz (stretch) | at least -16 dBm | not built | | |
 
@@ -86,15 +88,22 @@ the trim reach over 60 samples are recorded in runs/.
 
 ## Using it
 
-The tools needed are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Python 3 and
-`signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff is
+The tools needed are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic,
+KLayout, Python 3 and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff is
 signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
-The main job at typical (netlists, then the whole and held benches, printing their results):
+The drawn core's GDS (build/gds/lna_core.gds, from the layout scripts in layout/, never
+committed) and the committed picture of it, doc/lna_core_layout.png:
+
+    make gds
+    make layout-png
+
+The main job at typical (netlists and the GDS, then the whole and held benches on the extracted
+core, printing their results):
 
     make typical
 
-The tests (netlists, the unit tests of the trim procedure and the measurements, and a whole
+The tests (netlists and the GDS, the unit tests of the trim procedure and the measurements, and a whole
 sign-off run of each configuration in signoff/ in turn, with the pending list printed at the end):
 
     make test
@@ -115,11 +124,12 @@ records every figure in runs/, failures too.
 | path | holds |
 |---|---|
 | xschem/ | leaf schematics lna_amp, lna_bias, lna_dac, lna_mux, each edited in xschem as its own source |
-| cells/ | hand-written SPICE: lna_core, lna_top, the coil model and the wire-load estimates |
+| cells/ | hand-written SPICE: lna_core, lna_top and the coil model; lna_core_res.spice, the drawn core's wire resistance, written by layout/lna_core.tcl |
+| layout/ | the Magic scripts that draw the core (lna_core.tcl and one script for each leaf), the EXTBlock step and the picture script |
 | trim/ | the production trim procedure and its ngspice measurement |
 | benches/ | the testbenches that signoff runs |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
 | crossings/ | the configuration of the crossings run outside CI |
 | tests/ | unit tests; tests/cases holds the inputs we wrote; tests/faults holds the planted faults |
-| doc/ | design notes and the design review |
+| doc/ | design notes, the design review and the picture of the layout |
 | runs/ | figures recorded by `make codes` and `make crossings` |

@@ -7,7 +7,7 @@ committed as the record of those runs, failures too.
 |---|---|
 | codes_CORNER.csv | S21 at 4 GHz at every trim code for each mismatch sample at 27 C and 1.2 V (20 at typical, 60 at slow_cold and fast_hot), schematic, with the largest and smallest step, the largest step from code 8 up, and the gain at codes 15 and 0 |
 | codes_CORNER.log | what signoff printed for that run: the range and sigma of each figure over the samples |
-| crossing_CROSSING.csv | every figure that the held, whole and startup benches printed at one crossing of the ranges, schematic, as bench, figure and value |
+| crossing_CROSSING.csv | every figure that the held, whole and startup benches printed at one crossing of the ranges (extracted core since 2026-12-24), as bench, figure and value |
 | crossing_CROSSING.log | what signoff printed for those benches there, with each row met or missed |
 
 Last run of `make codes` (schematic, 2026-12-24): every ss sample reaches at least 14.94 dB at
@@ -17,11 +17,12 @@ reach budget. The largest step is 0.61 dB (slow_cold) and the largest step from 
 against the 3 dB of the plan, and code 8 to 0 takes off about 2.9 dB. The code-8 gain spreads
 by 0.20 dB (sigma) at typical and 0.28 dB at slow_cold.
 
-Last run of `make crossings` (schematic, 2026-12-24): every row that the three benches feed was
-met at all eight crossings, the typical-only main_typical and the S22 stretch row included.
-Against the design review's budgets, the lowest in-band S21 is 11.53 dB (fs_cold, budget 11.0 dB),
-the highest noise figure 3.83 dB (fs_hot, budget 4.3 dB) and the lowest K 2.12 (fast_wcs_hot,
-budget 1.2). M1 keeps at least 0.204 V over its saturation voltage at the held code and 0.114 V
-at code 15 (slow_bcs_hot), and the bias starts with at least 3.02 mA of stack current
-(fs_cold). S22 is above the plan's budget of -10 dB at three crossings, at worst -9.50 dB
-(slow_bcs_hot).
+Last run of `make crossings` (extracted core, 2026-12-24): every row that the three benches feed
+was met at all eight crossings, the typical-only main_typical and the S22 stretch row included.
+Against the design review's budgets, the lowest in-band S21 is 12.17 dB (sf_cold, budget 11.0 dB),
+the highest noise figure 3.77 dB (slow_bcs_hot, budget 4.3 dB) and the lowest K 1.65
+(slow_hot_high, budget 1.2). M1 keeps at least 0.188 V over its saturation voltage at the held
+code and 0.109 V at code 15 (slow_bcs_hot), and the bias starts with at least 3.04 mA of stack
+current (fs_cold). S22 is -8.04 dB at worst (slow_bcs_hot), above the plan's budget of -10 dB at
+every crossing. With the code held, S21 at 4 GHz at the slow process spans 13.50 dB (slow_cold,
+signoff run) to 14.35 dB (slow_hot_high), 0.86 dB, and at the fast process 13.97 to 14.56 dB.
