@@ -125,7 +125,7 @@ records every figure in runs/, failures too.
 |---|---|
 | xschem/ | leaf schematics lna_amp, lna_bias, lna_dac, lna_mux, each edited in xschem as its own source |
 | cells/ | hand-written SPICE: lna_core, lna_top and the coil model; lna_core_res.spice, the drawn core's wire resistance, written by layout/lna_core.tcl |
-| layout/ | the Magic scripts that draw the core (lna_core.tcl and one script for each leaf), the EXTBlock step and the picture script |
+| layout/ | the Magic scripts that draw the core (lna_core.tcl, one script for each leaf and the drawing primitives), the writer of the wire resistance include, the EXTBlock step and the picture script |
 | trim/ | the production trim procedure and its ngspice measurement |
 | benches/ | the testbenches that signoff runs |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
