@@ -115,7 +115,7 @@ whose own wiring stays on Metal3 and below there, and their vss bottom plates sh
 The core is 299.8 by 300 um, DRC and LVS clean (``signoff run signoff/lna_core.toml``).
 
 - **Resistors not recognised by LVS.** Magic wrote no EXTBlock layer (111/0) over the rppd
-  bodies, and the kit's LVS deck then found no resistor. Fix: layout/extblock.py adds it over
+  bodies, and the sign-off's extraction, which reads the GDS, then found no resistor. Fix: layout/extblock.py adds it over
   every poly resistor body after Magic writes the GDS, as part of ``make gds``.
 - **Resistor rings against EXTBlock.** The generators' own tie rings around RS and RSIL sat
   0.31 um from the EXTBlock, which failed EXTB.c, and RSIL's end vias left Metal2 pieces under the
@@ -141,7 +141,8 @@ The core is 299.8 by 300 um, DRC and LVS clean (``signoff run signoff/lna_core.t
 - **Gate real part negative again.** With Rb at 2.6 kohm the gate bench gave -0.96 ohm near
   1.8 GHz at slow_cold and -0.30 ohm at slow_hot on the extracted core. Fix: Rb is 1.8 kohm,
   which gives 1.34 ohm at slow_cold and costs 0.11 dB of noise figure at slow_hot (3.57 to
-  3.68 dB, held, extracted).
+  3.68 dB, held, extracted). The bench drives the gate past the gate path's 0.83 ohm, as its row
+  says, so that resistance is no part of the margin.
 - **Output match lost.** The extracted core gave S22 of -6.8 to -7.3 dB against -9.85 dB on the
   schematic at typical, because the drain and source straps of M2 couple 75 fF from d2 to vdd
   (105 fF on d2 in all). Fix: Ld2 from 2.11 to 1.9 nH, which gave -8.11 dB at fast_hot and

@@ -93,7 +93,7 @@ proc draw_lna_bias {} {
     # DEGENERATION
     # RS and RSIL share one drawn tie ring. The generators' own rings sit closer
     # to the EXTBlock than EXTB.c allows.
-    dev RS rppd 45.5 5.0 w 1 l 30 guard 0 bar 0
+    dev RS rppd 45.5 5.0 w 1 l 28.8 guard 0 bar 0
     dev RSIL rsil 48.0 5.0 w 0.5 l 50 nx 8 guard 0 bar 0 vias 0
 
     # RSIL segments in series

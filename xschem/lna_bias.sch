@@ -104,7 +104,7 @@ instances, because m= copies
 share one mismatch draw.} 540 90 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 620 240 0 0 {name=RS
 w=1u
-l=30u
+l=28.8u
 model=rppd
 body=vss
 spiceprefix=X
@@ -113,7 +113,10 @@ m=1
 }
 C {lab_pin.sym} 620 210 2 0 {name=l25 lab=degen}
 C {lab_pin.sym} 620 270 2 0 {name=l26 lab=rsmid}
-T {5 uA per branch at tt} 540 300 0 0 0.2 0.2 {}
+T {5 uA per branch at tt. 28.8 um
+lifts every code by about 0.2 dB on
+the drawn core, for the trim's reach
+at ss} 540 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/rsil.sym} 620 400 0 0 {name=RSIL
 w=0.5u
 l=400u
