@@ -308,49 +308,49 @@ measured terminal voltages.
      - M1 VDS - Vdsat at code 15 (V)
    * - typical
      - 7
-     - 3.67
-     - 0.350
-     - 11.9
-     - 0.621
-     - 0.396
-     - 8.3
-     - 0.273
+     - 3.75
+     - 0.345
+     - 11.8
+     - 0.624
+     - 0.397
+     - 8.2
+     - 0.267
    * - slow_cold
      - 10
-     - 2.77
-     - 0.274
-     - 14.3
-     - 0.681
-     - 0.504
-     - 10.2
-     - 0.236
+     - 2.84
+     - 0.270
+     - 14.2
+     - 0.683
+     - 0.505
+     - 10.1
+     - 0.231
    * - slow_hot
      - 10
-     - 3.90
-     - 0.223
+     - 3.98
+     - 0.218
      - 10.7
-     - 0.665
-     - 0.408
-     - 7.2
-     - 0.175
+     - 0.668
+     - 0.409
+     - 7.1
+     - 0.169
    * - fast_cold
-     - 5
-     - 3.57
-     - 0.470
-     - 12.8
-     - 0.579
-     - 0.380
-     - 9.4
-     - 0.371
+     - 4
+     - 3.45
+     - 0.477
+     - 12.9
+     - 0.576
+     - 0.379
+     - 9.5
+     - 0.364
    * - fast_hot
-     - 5
-     - 5.04
-     - 0.418
-     - 9.7
-     - 0.558
-     - 0.278
-     - 6.8
-     - 0.295
+     - 4
+     - 4.86
+     - 0.428
+     - 9.8
+     - 0.553
+     - 0.276
+     - 6.9
+     - 0.288
 
 Budgets still missed
 --------------------
@@ -366,33 +366,36 @@ stands at on the extracted core is given last, from ``signoff run signoff/lna.to
   at slow_hot, the ripple to 2.1 dB and the supply current at typical by 0.47 mA. (3) M2 of 390 um sized again
   (sizing run): 0.634 V, but S22 -6.0 dB, K 1.02 at slow_hot and the lowest in-band S21 10.47 dB
   at slow_cold. A wide M2 in moderate inversion has a gm near 50 mS, so its output sits near
-  1/gm, well below 50 ohm. M1 keeps at least 0.246 V of margin with the M2 kept. Extracted: 0.681 V at slow_cold, and M1
-  keeps 0.223 V.
+  1/gm, well below 50 ohm. M1 keeps at least 0.246 V of margin with the M2 kept. Extracted: 0.683 V at slow_cold, and M1
+  keeps 0.218 V.
 - **S21 ripple about the 4 GHz value, at most 1.0 dB.** (1) First cut: 3.5 dB. (2) Kept: 1.72 to
   1.82 dB. (3) A sizing run that weighted the ripple ten times harder: 1.45 to 1.60 dB, but K
   fell to 0.71 at slow_hot. The gain of the inductively degenerated stage falls as 1/f across the
   band, about 3.8 dB from 3.1 to 4.8 GHz, and the peaking that would cancel it costs K.
-  (4) On the extracted core, Ld2 of 1.9 nH (kept): 1.21 to 1.33 dB; 1.6 nH gave 0.80 to 0.86 dB
+  (4) On the extracted core, Ld2 of 1.9 nH (kept): 1.22 to 1.31 dB; 1.6 nH gave 0.80 to 0.86 dB
   at slow_hot and fast_hot but S22 of -5.5 dB (held, ``signoff sim``).
 - **S22, at most -10 dB.** (1) First cut: -6.0 dB. (2) Sizing runs with S22 in their cost, before
   Rb and the bias changed: -9.6 to -9.9 dB at the worst corner. (3) -9.21 dB at slow_hot on the schematic with wire loads. (4) The extracted core gave -6.8 to
-  -7.3 dB with Ld2 of 2.11 nH; Ld2 of 1.9 nH (kept) gives -8.11 dB at worst (fast_hot), while
+  -7.3 dB with Ld2 of 2.11 nH; Ld2 of 1.9 nH (kept) gives -8.08 dB at worst (slow_hot), while
   2.0 nH gave -7.57 dB and 1.75 nH -6.85 dB at slow_hot (held, ``signoff sim``). The stretch row
   (-8 dB) is met.
 - **Stack current at code 8, typical, 3.5 mA.** (1) First cut: 3.9 mA. (2) Centred on 14.05 dB
   at code 8 with a 10 % longer bias resistor (sizing run): 3.48 mA, but the slowest of 30 ss
   samples reached only 14.52 dB at code 15, with no margin left for 60. (3) Kept, centred for
   reach: 3.82 mA at code 8 (startup bench), while typical picks code 6 and runs at 3.46 mA.
-  Extracted: 3.85 mA at code 8, where S21 averages 14.10 dB over 20 typical samples (trim
-  bench); typical picks code 7 and runs at 3.67 mA.
+  Extracted: 3.93 mA at code 8, where S21 averages 14.23 dB over 20 typical samples (trim
+  bench); typical picks code 7 and runs at 3.75 mA.
 - **Trim reach at the process ends, 15.0 dB at code 15 (ss) and 13.0 dB at code 0 (ff).** The
-  plan's table asks for these, and the review's reach budget for 14.5 and 13.5 dB. ``make codes``
-  over 60 samples gives 14.94 dB at worst at ss and 13.19 dB at worst at ff, which meets the
-  review's budget and misses the plan's by 0.06 and 0.19 dB. (1) Kept, as above. (2) Centred
-  lower, as in attempt 2 above: the ss end falls to 14.52 dB over 30 samples. (3) A base mirror
-  of 8 units in place of 9 (sizing run, no mismatch): 15.29 dB at ss code 15 against 15.47 dB for
-  the kept design, and 11.87 dB at ff code 0. The spread of 0.28 dB (sigma) at ss leaves no
-  room for both ends of the plan's budget.
+  plan's table asks for these, and the review's reach budget for 14.5 and 13.5 dB. (1) Kept on
+  the schematic with wire loads: ``make codes`` over 60 samples gave 14.94 dB at worst at ss and
+  13.19 dB at worst at ff. (2) Centred lower, as in attempt 2 above: the ss end fell to
+  14.52 dB over 30 samples. (3) A base mirror of 8 units in place of 9 (sizing run, no
+  mismatch): 15.29 dB at ss code 15 against 15.47 dB for the kept design, and 11.87 dB at ff
+  code 0. The spread of 0.28 dB (sigma) at ss leaves no room for both ends of the plan's budget.
+  (4) On the extracted core every code lost about 0.6 dB and the ss end fell to 14.39 dB, under
+  the review's budget. RS shortened from 30 to 28.8 um (kept) lifts every code by about 0.13 dB:
+  14.53 dB at worst at ss and 12.89 dB at worst at ff (``make codes``, extracted), which meets
+  the review's budget and the plan's ff end, and misses the plan's ss end by 0.47 dB.
 
 Benches and tools
 -----------------

@@ -15,6 +15,16 @@ proc draw_lna_amp {} {
         }
     }}
 
+    # Via2 on every source and drain column of a fingered device at a 0.51 um pitch, even
+    # columns onto one strap and odd ones onto the other
+    set columns {{x0 fingers even odd} {
+        for {set k 0} {$k <= $fingers} {incr k} {
+            set x [expr {$x0 + 0.51 * $k}]
+            lassign [expr {$k % 2 == 0 ? $even : $odd}] y1 y2
+            rect via2 $x $y1 [expr {$x + 0.2}] $y2
+        }
+    }}
+
     # DEVICES
     dev CIN cap_cmim 8 18 w 75 l 75 lmax 75 wmax 75
     dev CGS cap_cmim 95 8 w 7.1 l 7.1
@@ -40,15 +50,7 @@ proc draw_lna_amp {} {
     # M1 SOURCE AND DRAIN STRAPS
     # Columns sit at 110.51 + 0.51 k. Even columns are sources, so the outer
     # diffusion is on src and d1 gets the smaller drain area.
-    for {set k 0} {$k <= 54} {incr k} {
-        set x [expr {110.41 + 0.51 * $k}]
-        set x2 [expr {$x + 0.2}]
-        if {$k % 2 == 0} {
-            rect via2 $x 16.84 $x2 18.64
-        } else {
-            rect via2 $x 19.54 $x2 21.34
-        }
-    }
+    apply $columns 110.41 54 {16.84 18.64} {19.54 21.34}
     rect metal3 110.3 16.79 138.25 18.69
     rect metal4 110.3 16.79 138.25 18.69
     rect via3 110.36 16.85 138.19 18.63
@@ -140,15 +142,7 @@ proc draw_lna_amp {} {
 
     # M2 SOURCE AND DRAIN STRAPS
     # Columns sit at 214.135 + 0.51 k: even ones to vdd, odd ones to d2
-    for {set k 0} {$k <= 23} {incr k} {
-        set x [expr {214.035 + 0.51 * $k}]
-        set x2 [expr {$x + 0.2}]
-        if {$k % 2 == 0} {
-            rect via2 $x 90.45 $x2 94.75
-        } else {
-            rect via2 $x 85.25 $x2 89.55
-        }
-    }
+    apply $columns 214.035 23 {90.45 94.75} {85.25 89.55}
     rect metal3 214 85.2 226 89.6
     rect metal4 214 85.2 226 89.6
     rect via3 214.06 85.26 225.94 89.54

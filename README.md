@@ -43,30 +43,30 @@ itself is DRC and LVS clean and meets its own row (S21 at 4 GHz at code 15, at l
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| gain at 4 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.84 dB (13.84 to 14.14) | fast_hot sample 7 | trim, extracted |
-| gain at code 8 before trim (reported) | none | 12.64 to 15.20 dB | | trim, extracted |
-| lowest S21, 3.1 to 4.8 GHz, code held | at least 10 dB | 12.22 dB | slow_cold | held, extracted |
-| highest noise figure, 3.1 to 4.8 GHz | at most 5 dB | 3.66 dB (2.63 at fast_cold) | slow_hot | held, extracted |
-| highest S11, 3.1 to 4.8 GHz | at most -6 dB | -11.31 dB | slow_hot | held, extracted |
-| lowest Rollett K, 0.1 to 20 GHz | above 1 | 1.69 | fast_hot | held, extracted |
+| gain at 4 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.83 dB (13.83 to 14.14) | fast_hot | trim, extracted |
+| gain at code 8 before trim (reported) | none | 12.79 to 15.32 dB | | trim, extracted |
+| lowest S21, 3.1 to 4.8 GHz, code held | at least 10 dB | 12.37 dB | slow_cold | held, extracted |
+| highest noise figure, 3.1 to 4.8 GHz | at most 5 dB | 3.64 dB (2.63 at slow_cold) | slow_hot | held, extracted |
+| highest S11, 3.1 to 4.8 GHz | at most -6 dB | -11.46 dB | slow_hot | held, extracted |
+| lowest Rollett K, 0.1 to 20 GHz | above 1 | 1.72 | slow_hot | held, extracted |
 | highest abs(delta), 0.1 to 20 GHz | below 1 | 0.959 | slow_hot | held, extracted |
-| supply power, trimmed code | at most 10 mW | 4.59 mW | typical | held, extracted |
-| highest S22, 3.1 to 4.8 GHz (stretch) | at most -8 dB | -8.11 dB | fast_hot | held, extracted |
-| input P1dB at 4 GHz | at least -29 dBm | -19.8 dBm | slow_cold | p1db, extracted |
-| whole macro from power-up, 4 GHz tone gain | 13 to 15 dB at typical | 13.83 dB | typical | whole, extracted |
-| the same at every corner | at least 10 dB | 13.44 dB | slow_cold | whole, extracted |
-| stack current 10 us after each start event | at least 1 mA | 2.51 mA | slow_cold | startup, extracted |
-| output 5 to 15 ns after the kick | at most -40 dB | -79.6 dB | slow_hot | whole, extracted |
-| supply current with en low | at most 5 uA | 2.45 uA | fast_hot | startup, extracted |
-| start-up kick device once settled | at most -100 mV | -188 mV | fast_hot | startup, extracted |
-| bias branches at code 8 | at most 300 uA | 174 uA | typical | startup, extracted |
-| test mux on-resistance | at most 10 kohm | 3.67 kohm | slow_cold | atest, extracted |
-| atest against vbn | at most 5 mV | 2.62 mV | slow_cold | atest, extracted |
-| gain change with the mux on | at most 0.2 dB | 0.03 dB | slow_cold | atest, extracted |
-| M1 drain-source voltage over its saturation voltage, held code | at least 0.15 V | 0.223 V | slow_hot | held, extracted |
-| the same at code 15 | at least 0.10 V | 0.175 V | slow_hot | held, extracted |
-| real part into the M1 gate, Lg lossless, code 15 | at least 0 ohm | 1.40 ohm | slow_cold | gate, extracted |
-| turn-on time from en to the 4 GHz gain within 0.2 dB | at most 1 us | 0.29 us | slow_cold | turn_on, extracted |
+| supply power, trimmed code | at most 10 mW | 4.70 mW | typical | held, extracted |
+| highest S22, 3.1 to 4.8 GHz (stretch) | at most -8 dB | -8.08 dB | slow_hot | held, extracted |
+| input P1dB at 4 GHz | at least -29 dBm | -19.7 dBm | slow_cold | p1db, extracted |
+| whole macro from power-up, 4 GHz tone gain | 13 to 15 dB at typical | 13.96 dB | typical | whole, extracted |
+| the same at every corner | at least 10 dB | 13.59 dB | slow_cold | whole, extracted |
+| stack current 10 us after each start event | at least 1 mA | 2.58 mA | slow_cold | startup, extracted |
+| output 5 to 15 ns after the kick | at most -40 dB | -79.8 dB | slow_hot | whole, extracted |
+| supply current with en low | at most 5 uA | 2.46 uA | fast_hot | startup, extracted |
+| start-up kick device once settled | at most -100 mV | -190 mV | fast_hot | startup, extracted |
+| bias branches at code 8 | at most 300 uA | 179 uA | typical | startup, extracted |
+| test mux on-resistance | at most 10 kohm | 3.59 kohm | slow_cold | atest, extracted |
+| atest against vbn | at most 5 mV | 2.57 mV | slow_cold | atest, extracted |
+| gain change with the mux on | at most 0.2 dB | 0.02 dB | slow_cold | atest, extracted |
+| M1 drain-source voltage over its saturation voltage, held code | at least 0.15 V | 0.218 V | slow_hot | held, extracted |
+| the same at code 15 | at least 0.10 V | 0.169 V | slow_hot | held, extracted |
+| real part into the M1 gate, Lg lossless, code 15 | at least 0 ohm | 1.41 ohm | slow_cold | gate, extracted |
+| turn-on time from en to the 4 GHz gain within 0.2 dB | at most 1 us | 0.27 us | slow_cold | turn_on, extracted |
 | model against transistors at 4 GHz | at most 1 dB | not built | | |
 | IIP3 at 4 GHz (stretch) | at least -16 dBm | not built | | |
 

@@ -5,17 +5,17 @@ committed as the record of those runs, failures too.
 
 | file | holds |
 |---|---|
-| codes_CORNER.csv | S21 at 4 GHz at every trim code for each mismatch sample at 27 C and 1.2 V (20 at typical, 60 at slow_cold and fast_hot), schematic, with the largest and smallest step, the largest step from code 8 up, and the gain at codes 15 and 0 |
+| codes_CORNER.csv | S21 at 4 GHz at every trim code for each mismatch sample at 27 C and 1.2 V (20 at typical, 60 at slow_cold and fast_hot), extracted core since 2026-12-24, with the largest and smallest step, the largest step from code 8 up, and the gain at codes 15 and 0 |
 | codes_CORNER.log | what signoff printed for that run: the range and sigma of each figure over the samples |
 | crossing_CROSSING.csv | every figure that the held, whole and startup benches printed at one crossing of the ranges (extracted core since 2026-12-24), as bench, figure and value |
 | crossing_CROSSING.log | what signoff printed for those benches there, with each row met or missed |
 
-Last run of `make codes` (schematic, 2026-12-24): every ss sample reaches at least 14.94 dB at
-code 15 and every ff sample comes down to 13.19 dB or less at code 0, inside the 14.5 and 13.5 dB
-reach budget. The largest step is 0.61 dB (slow_cold) and the largest step from code 8 up
-0.28 dB, within the 1.0 and 0.6 dB of the budget. Code 8 to 15 adds about 1.4 dB at typical
-against the 3 dB of the plan, and code 8 to 0 takes off about 2.9 dB. The code-8 gain spreads
-by 0.20 dB (sigma) at typical and 0.28 dB at slow_cold.
+Last run of `make codes` (extracted core, 2026-12-24): every ss sample reaches at least 14.53 dB
+at code 15 and every ff sample comes down to 12.89 dB or less at code 0, inside the 14.5 and
+13.5 dB reach budget. The largest step is 0.63 dB (slow_cold) and the largest step from code 8
+up 0.30 dB, within the 1.0 and 0.6 dB of the budget. Code 8 to 15 adds 1.49 dB on average at
+typical against the 3 dB of the plan, and code 8 to 0 takes off 3.13 dB. The code-8 gain spreads
+by 0.24 dB (sigma) at typical and 0.28 dB at slow_cold.
 
 Last run of `make crossings` (extracted core, 2026-12-24): every row that the three benches feed
 was met at all eight crossings, the typical-only main_typical and the S22 stretch row included.
