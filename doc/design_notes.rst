@@ -152,25 +152,26 @@ The core is 299.8 by 300 um, DRC and LVS clean (``signoff run signoff/lna_core.t
   schematic had missed.
 - **Drift budget met on the drawn core.** On the schematic with wire loads S21 at 4 GHz with
   the code held moved 1.04 dB over supply and temperature at the slow process (two attempts,
-  rppd alone and then two fifths rsil). On the extracted core it spans 13.50 dB at slow_cold
-  (``signoff run``) to 14.35 dB at the ss, 105 C, 1.26 V crossing (``make crossings``), 0.86 dB
-  against the 1.0 dB budget, and 0.59 dB at the fast process.
+  rppd alone and then two fifths rsil). On the extracted core it spans 13.65 dB at slow_cold
+  (``signoff run``) to 14.46 dB at the ss, 105 C, 1.26 V crossing (``make crossings``), 0.82 dB
+  against the 1.0 dB budget, and 0.83 dB at the fast process.
 - **Wiring capacitance over its budget.** The extracted netlist carries 52 fF on g1, 108 fF on
   d1 (88 fF of it to src, between the drain and source columns and straps of M1), 57 fF on g2
   and 105 fF on d2, against the plan's 20 fF each. The column metal of a 54-finger device makes
-  most of it. S21 at 4 GHz at code 15 (core bench) is 0.60 to 0.93 dB lower extracted than on
+  most of it. S21 at 4 GHz at code 15 (core bench) is 0.54 to 0.87 dB lower extracted than on
   the schematic at the five corners, against the plan's 0.5 dB.
 
 Schematic against extracted
 ---------------------------
 
-The same design (Rb of 1.8 kohm, Ld2 of 1.9 nH, the wire resistance include in lna_top) run on
-the schematic core with no wire capacitance (``signoff sim signoff/lna.toml held --schematic``)
-and on the extracted core (``signoff run signoff/lna.toml``), both on 2026-12-24, each at the
-code it picks for itself. The extracted core picks two or three codes higher, since extraction
-costs 0.60 to 0.93 dB at 4 GHz at any one code (core bench at code 15). Its lower S11 and S22
-come from the extra capacitance at g1 and d2, which the input and the output were retuned for
-(Rb, Ld2), so the schematic now misses S22's stretch row that the extracted core meets.
+The same design (Rb of 1.8 kohm, Ld2 of 1.9 nH, RS of 28.8 um, the wire resistance include in
+lna_top) run on the schematic core with no wire capacitance (``signoff sim signoff/lna.toml held
+--schematic``) and on the extracted core (``signoff run signoff/lna.toml``), both on 2026-12-24,
+each at the code it picks for itself. The extracted core picks two to four codes higher, since
+extraction costs 0.54 to 0.87 dB at 4 GHz at any one code (core bench at code 15,
+``signoff sim signoff/lna_core.toml core`` with and without ``--schematic``). Its lower S11 and
+S22 come from the extra capacitance at g1 and d2, which the input and the output were retuned
+for (Rb, Ld2), so the schematic now misses S22's stretch row that the extracted core meets.
 
 .. list-table::
    :header-rows: 1
@@ -187,104 +188,104 @@ come from the extra capacitance at g1 and d2, which the input and the output wer
      - stack (mA)
    * - typical
      - schematic
-     - 5
-     - 12.51
-     - 1.58
-     - 3.04
-     - -9.25
-     - -7.64
-     - 2.19
-     - 3.33
+     - 4
+     - 12.31
+     - 1.57
+     - 3.07
+     - -8.97
+     - -7.51
+     - 2.23
+     - 3.21
    * - typical
      - extracted
      - 7
-     - 12.63
+     - 12.76
      - 1.26
-     - 3.13
-     - -12.49
-     - -8.46
-     - 1.78
-     - 3.67
+     - 3.11
+     - -12.71
+     - -8.40
+     - 1.76
+     - 3.75
    * - slow_cold
      - schematic
-     - 7
-     - 11.84
+     - 6
+     - 11.67
      - 1.66
-     - 2.62
-     - -8.55
-     - -7.23
-     - 2.30
-     - 2.40
+     - 2.65
+     - -8.36
+     - -7.14
+     - 2.33
+     - 2.34
    * - slow_cold
      - extracted
      - 10
-     - 12.22
+     - 12.37
      - 1.28
-     - 2.66
-     - -12.00
-     - -8.46
-     - 1.87
-     - 2.77
+     - 2.63
+     - -12.22
+     - -8.41
+     - 1.84
+     - 2.84
    * - slow_hot
      - schematic
-     - 7
-     - 12.27
+     - 6
+     - 12.10
      - 1.57
-     - 3.54
-     - -7.88
-     - -6.90
-     - 2.17
-     - 3.43
+     - 3.58
+     - -7.69
+     - -6.80
+     - 2.21
+     - 3.32
    * - slow_hot
      - extracted
      - 10
-     - 12.45
-     - 1.21
-     - 3.66
-     - -11.31
-     - -8.12
-     - 1.74
-     - 3.90
+     - 12.56
+     - 1.22
+     - 3.64
+     - -11.46
+     - -8.08
+     - 1.72
+     - 3.98
    * - fast_cold
      - schematic
-     - 3
-     - 12.46
-     - 1.61
-     - 2.60
-     - -10.69
-     - -8.02
-     - 2.29
-     - 3.19
+     - 2
+     - 12.22
+     - 1.60
+     - 2.64
+     - -10.28
+     - -7.83
+     - 2.34
+     - 3.06
    * - fast_cold
      - extracted
-     - 5
-     - 12.79
-     - 1.33
-     - 2.63
-     - -14.02
-     - -8.46
-     - 1.84
-     - 3.57
+     - 4
+     - 12.61
+     - 1.31
+     - 2.66
+     - -13.63
+     - -8.60
+     - 1.87
+     - 3.45
    * - fast_hot
      - schematic
-     - 3
-     - 13.12
-     - 1.57
-     - 3.49
-     - -10.11
-     - -8.05
-     - 2.11
-     - 4.54
+     - 2
+     - 12.89
+     - 1.55
+     - 3.53
+     - -9.72
+     - -7.86
+     - 2.16
+     - 4.35
    * - fast_hot
      - extracted
-     - 5
-     - 13.25
-     - 1.30
-     - 3.58
-     - -13.62
-     - -8.11
-     - 1.69
-     - 5.04
+     - 4
+     - 13.07
+     - 1.29
+     - 3.62
+     - -13.24
+     - -8.26
+     - 1.72
+     - 4.86
 
 Operating points
 ----------------

@@ -39,7 +39,7 @@ wire resistance of its RF and stack paths from cells/lna_core_res.spice, the coi
 lumped outside it; "extracted" marks those figures. The code is chosen at 27 C and 1.2 V for
 each process corner and sample, then held. No figure comes from the model yet. The drawn core
 itself is DRC and LVS clean and meets its own row (S21 at 4 GHz at code 15, at least 14 dB:
-14.65 dB at worst, slow_cold) in `signoff run signoff/lna_core.toml`, which signs it off.
+14.77 dB at worst, slow_cold) in `signoff run signoff/lna_core.toml`, which signs it off.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|

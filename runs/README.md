@@ -19,10 +19,11 @@ by 0.24 dB (sigma) at typical and 0.28 dB at slow_cold.
 
 Last run of `make crossings` (extracted core, 2026-12-24): every row that the three benches feed
 was met at all eight crossings, the typical-only main_typical and the S22 stretch row included.
-Against the design review's budgets, the lowest in-band S21 is 12.17 dB (sf_cold, budget 11.0 dB),
-the highest noise figure 3.77 dB (slow_bcs_hot, budget 4.3 dB) and the lowest K 1.65
-(slow_hot_high, budget 1.2). M1 keeps at least 0.188 V over its saturation voltage at the held
-code and 0.109 V at code 15 (slow_bcs_hot), and the bias starts with at least 3.04 mA of stack
-current (fs_cold). S22 is -8.04 dB at worst (slow_bcs_hot), above the plan's budget of -10 dB at
-every crossing. With the code held, S21 at 4 GHz at the slow process spans 13.50 dB (slow_cold,
-signoff run) to 14.35 dB (slow_hot_high), 0.86 dB, and at the fast process 13.97 to 14.56 dB.
+Against the design review's budgets, the lowest in-band S21 is 12.01 dB (sf_cold, budget 11.0 dB),
+the highest noise figure 3.75 dB (slow_bcs_hot, budget 4.3 dB) and the lowest K 1.64
+(slow_hot_high, budget 1.2). M1 keeps at least 0.183 V over its saturation voltage at the held
+code and 0.103 V at code 15 (slow_bcs_hot, against the row's 0.10 V), and the bias starts with at
+least 3.12 mA of stack current (fs_cold). S22 is -8.05 dB at worst (slow_hot_high), above the
+plan's budget of -10 dB at every crossing. With the code held, S21 at 4 GHz at the slow process
+spans 13.65 dB (slow_cold, signoff run) to 14.46 dB (slow_hot_high), 0.82 dB, and at the fast
+process 13.77 to 14.60 dB, 0.83 dB.
