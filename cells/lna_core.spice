@@ -1,6 +1,6 @@
-* LNA core: amplifier, bias, trim DAC and test mux. This is the cell that will be drawn.
-* Coil terminals are pins, and g2 is brought out for its wire-load estimate. start and ngate
-* are nets of this level, so benches can probe them once the core is drawn and extracted.
+* LNA core: amplifier, bias, trim DAC and test mux, drawn by layout/lna_core.tcl.
+* Coil terminals are pins, and so is g2. start and ngate are nets of this level, labelled at
+* the drawn core's top edge, so benches can probe them on the extracted core.
 .subckt lna_core vdd vss en trim0 trim1 trim2 trim3 atest_en atest rfin rfout
 + lg_a g1 src d1 x lc_b d2 g2
 xamp vdd vss vbn rfin rfout lg_a g1 src d1 x lc_b d2 g2 lna_amp

@@ -116,8 +116,8 @@ outside CI and records its figures in runs/.
 MOS at 1.14 V at both temperature ends, ss MOS with bcs passives and ff MOS with wcs passives
 (each at 105 C and its own supply), ff at 105 C and 1.14 V, and ss at 105 C and 1.26 V. The
 crossings are the corners of crossings/lna_crossings.toml, which includes signoff/lna.toml and
-stays outside signoff/ so that CI does not run it. It takes about five minutes on two cores and
-records every figure in runs/, failures too.
+stays outside signoff/ so that CI does not run it. It takes about eight minutes on two cores and
+records every figure in runs/
 
 ## Files
 
