@@ -117,7 +117,7 @@ MOS at 1.14 V at both temperature ends, ss MOS with bcs passives and ff MOS with
 (each at 105 C and its own supply), ff at 105 C and 1.14 V, and ss at 105 C and 1.26 V. The
 crossings are the corners of crossings/lna_crossings.toml, which includes signoff/lna.toml and
 stays outside signoff/ so that CI does not run it. It takes about eight minutes on two cores and
-records every figure in runs/
+records every figure in runs/, failures too.
 
 ## Files
 
