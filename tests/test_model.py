@@ -28,6 +28,11 @@ def failure_count(output):
     return int(counts[-1]) if counts else None
 
 
+def figures(output):
+    return {name: float(value)
+            for name, value in re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE)}
+
+
 # MODEL BENCH
 class BenchTest(unittest.TestCase):
     def test_bench_passes(self):
@@ -91,6 +96,41 @@ class ParameterFileTest(unittest.TestCase):
         status, output = self.run_with(PARAMS.read_text().replace("vsat_v = 0.3", "vsat_v = 0.3V"))
         self.assertNotEqual(status, 0)
         self.assertIn("has no number", output)
+
+
+# MEASURING TOP
+class MeasureTest(unittest.TestCase):
+    def test_figures_at_midscale(self):
+        with tempfile.TemporaryDirectory() as folder:
+            csv = Path(folder) / "sweep.csv"
+            result = run_top([MODEL / "lna.sv", MODEL / "lna_measure.sv"], "lna_measure", folder,
+                             f"+lna_params={PARAMS}", "+code=8", f"+power_csv={csv}")
+            rows = csv.read_text().splitlines()
+        output = result.stdout + result.stderr
+        self.assertEqual(result.returncode, 0, output)
+        found = figures(output)
+        names = ["gain_db", "equation_db", "max_step_db", "p1db_dbm", "fund_dbm", "im3_dbm",
+                 "iip3_dbm", "spacing_hz"] + [f"gain_code_{code}_db" for code in range(16)]
+        self.assertEqual(sorted(found), sorted(names))
+        self.assertAlmostEqual(found["gain_db"], found["equation_db"], delta=0.05)
+        self.assertEqual(found["gain_code_8_db"], found["gain_db"])
+        steps = [abs(found[f"gain_code_{code}_db"] - found[f"gain_code_{code - 1}_db"])
+                 for code in range(1, 16)]
+        self.assertAlmostEqual(found["max_step_db"], max(steps), places=3)
+        self.assertLess(found["p1db_dbm"], -5)
+        self.assertGreater(found["p1db_dbm"], -40)
+        # A cubic input stage alone puts IIP3 about 9.6 dB above P1dB
+        self.assertGreater(found["iip3_dbm"], found["p1db_dbm"])
+        self.assertEqual(found["spacing_hz"], 50e6)
+        self.assertEqual(rows[0], "power_dbm,gain_db")
+        self.assertEqual(len(rows), 37)
+
+    def test_code_is_needed(self):
+        with tempfile.TemporaryDirectory() as folder:
+            result = run_top([MODEL / "lna.sv", MODEL / "lna_measure.sv"], "lna_measure", folder,
+                             f"+lna_params={PARAMS}")
+        self.assertNotEqual(result.returncode, 0)
+        self.assertIn("+code=N is needed", result.stdout + result.stderr)
 
 
 if __name__ == "__main__":
