@@ -17,7 +17,7 @@ CROSSING_CONFIG := crossings/lna_crossings.toml
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSING_CONFIG))
 CROSSING_BENCHES := held whole startup
 
-.PHONY: netlists gds layout-png typical test codes crossings $(CROSSINGS:%=crossing-%) clean
+.PHONY: netlists gds layout-png typical test codes crossings $(CROSSINGS:%=crossing-%) linearity clean
 .DELETE_ON_ERROR:
 
 # NETLISTS
@@ -106,6 +106,22 @@ $(CROSSINGS:%=crossing-%): crossing-%:
 	      split(side[2], word, " "); print bench "," name "," word[1] }' >> runs/crossing_$*.csv; \
 	done; \
 	if grep -q 'not measured' runs/crossing_$*.log; then status=1; fi; exit $$status
+
+# LINEARITY OF THE MODEL, OUTSIDE CI
+# The model bench fits each corner's parameters in its own run folder, then the model's power
+# and two-tone sweeps are recorded in runs/. A corner that fails is logged and the target fails.
+LINEARITY_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+
+linearity: netlists gds
+	mkdir -p runs
+	status=0; \
+	for corner in $(LINEARITY_CORNERS); do \
+	  rm -rf build/linearity/$$corner; \
+	  signoff sim signoff/lna.toml model --corner $$corner -j 1 --out build/linearity/$$corner \
+	    > runs/linearity_$$corner.log 2>&1 || status=1; \
+	  tclsh model/linearity.tcl build/linearity/$$corner/spec/model/$$corner $$corner \
+	    runs/linearity_$$corner.csv >> runs/linearity_$$corner.log 2>&1 || status=1; \
+	done; exit $$status
 
 # CLEAN
 clean:

@@ -10,6 +10,7 @@ MUX_ON_AT = 1.3e-6
 # The tester's 50 pF settles through the mux on-resistance, about 8 time constants at 10 kohm.
 ON_BURST = MUX_ON_AT + 4e-6
 STOP = ON_BURST + CYCLES / FREQUENCY + 1e-9
+SETTLE_BAND = 1e-3
 
 corner = Corner()
 
@@ -32,6 +33,13 @@ def burst_gain(start):
 vbn_off = value_at(times, vbn, MUX_ON_AT - 10e-9)
 vbn_on = value_at(times, vbn, ON_BURST - 10e-9)
 atest_on = value_at(times, atest, ON_BURST - 10e-9)
+# Settling: the last moment atest lies more than 1 mV from its settled value, after atest_en rises
+settled_from = MUX_ON_AT + 50e-12
+outside = [t for t, v in zip(times, atest) if settled_from <= t <= ON_BURST - 10e-9
+           and abs(v - atest_on) > SETTLE_BAND]
+if not outside:
+    raise SystemExit("atest: atest never moved after atest_en rose")
+report("settle_us", (max(outside) - settled_from) * 1e6)
 report("vbn_error_mv", abs(atest_on - vbn_off) * 1e3)
 report("ron_kohm", (vbn_on - atest_on) / (atest_on / 1e6) / 1e3)
 report("gain_off_db", burst_gain(OFF_BURST))

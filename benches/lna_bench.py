@@ -72,6 +72,27 @@ def macro(ramp=False):
     return lines
 
 
+# The macro as lna_top wires it, with the core's pins as nets of the deck and a 0 V source
+# where Ls returns to ground, so blocks can be held, driven and read at the core's terminals.
+def probed_macro():
+    return ["* SUPPLY AND MACRO",
+            "Vsupply supply 0 {vdd}",
+            "Lsupply supply supply_l 1n",
+            "Rsupply supply_l vdd 0.5",
+            "xcore vdd_core 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout",
+            "+ lg_a g1 src d1 x lc_b d2 g2 lna_core",
+            "xlg lg_a g1_lead coil l=2.77n",
+            "xls src_lead stack_return coil l=0.76n",
+            "Vstack stack_return 0 0",
+            "xld1 d1_lead x coil l=3.28n",
+            "xld2 x d2_lead coil l=1.9n",
+            "xlc d1_lead lc_b coil l=2.81n",
+            "xres g1_lead g1 src src_lead d1_lead d1 d2_lead d2 vdd vdd_core lna_core_res",
+            "Cpad rfin 0 100f",
+            "Rtester atest 0 1meg",
+            "Ctester atest 0 50p"]
+
+
 def static_pins(code, en=1, atest_en=0):
     levels = dict(en=en, atest_en=atest_en)
     levels.update({f"trim{index}": bit for index, bit in enumerate(bits(code))})

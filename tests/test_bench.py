@@ -41,6 +41,16 @@ class GateDeckTest(unittest.TestCase):
         for line in coils:
             self.assertIn(line.replace(" vss ", " 0 "), deck)
 
+    def test_probed_macro_is_the_macro(self):
+        # The model's block runs wire the macro themselves, with Ls returned through a 0 V source.
+        top = (ROOT / "cells/lna_top.spice").read_text().splitlines()
+        macro = lna_bench.probed_macro()
+        parts = [line for line in top if line.startswith(("xlg ", "xls ", "xld1 ", "xld2 ", "xlc ", "xres "))]
+        self.assertEqual(len(parts), 6)
+        for line in parts:
+            self.assertIn(line.replace("src_lead vss", "src_lead stack_return"), macro)
+        self.assertIn("Vstack stack_return 0 0", macro)
+
 
 class EchoedTest(unittest.TestCase):
     def test_values_and_meas_lines(self):
