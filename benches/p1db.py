@@ -30,6 +30,9 @@ for start, cycles, amplitude in bursts:
     window = (start + SETTLE_CYCLES / FREQUENCY, start + cycles / FREQUENCY)
     gains.append(gain_db(tone_amplitude(times, output, FREQUENCY, *window),
                          tone_amplitude(times, source, FREQUENCY, *window)))
+(corner.work / "p1db_gains.csv").write_text(
+    "power_dbm,gain_db\n" + "".join(f"{power},{gain:.4f}\n"
+                                     for power, gain in zip(POWERS_DBM, gains)))
 
 # The lowest levels must read one small-signal gain, or the bias was still moving
 # and the 1 dB point would be read against a gain that is not the settled one.
