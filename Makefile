@@ -17,7 +17,8 @@ CROSSING_CONFIG := crossings/lna_crossings.toml
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSING_CONFIG))
 CROSSING_BENCHES := held whole startup
 
-.PHONY: netlists gds layout-png typical test codes crossings $(CROSSINGS:%=crossing-%) clean
+.PHONY: netlists gds layout-png typical test codes crossings $(CROSSINGS:%=crossing-%) curves \
+  datasheet clean
 .DELETE_ON_ERROR:
 
 # NETLISTS
@@ -106,6 +107,39 @@ $(CROSSINGS:%=crossing-%): crossing-%:
 	      split(side[2], word, " "); print bench "," name "," word[1] }' >> runs/crossing_$*.csv; \
 	done; \
 	if grep -q 'not measured' runs/crossing_$*.log; then status=1; fi; exit $$status
+
+# CURVES FOR THE DATASHEET, OUTSIDE CI
+# One bench at a time on one core. As for the crossings, a missed row is a finding and leaves
+# its curves, so only a bench that gave no figure or a configuration error fails the target,
+# and the recorder fails on any data file that is missing. runs/curves is replaced only once
+# every bench has been recorded.
+CURVE_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+CURVE_RUNS := $(CURVE_CORNERS:%=held:%) p1db:typical turn_on:typical
+
+curves: netlists gds
+	rm -rf build/curves && mkdir -p build/curves/csv
+	for entry in $(CURVE_RUNS); do \
+	  bench=$${entry%%:*}; corner=$${entry##*:}; out=build/curves/$${bench}_$$corner; \
+	  signoff sim signoff/lna.toml $$bench --corner $$corner -j 1 --out $$out > $$out.log 2>&1; \
+	  status=$$?; cat $$out.log; \
+	  if [ $$status -ge 2 ] || grep -q 'not measured' $$out.log; then exit 1; fi; \
+	  python3 benches/curves.py $$bench $$corner $$out/spec/$$bench/$$corner build/curves/csv || exit 1; \
+	done
+	rm -rf runs/curves && cp -r build/curves/csv runs/curves
+
+# DATASHEET PLOTS, OUTSIDE CI
+# The plots read only the committed curves and codes, so no simulation runs here.
+VENV := build/venv
+MATPLOTLIB_VERSION := 3.11.2
+
+$(VENV)/matplotlib-$(MATPLOTLIB_VERSION):
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet matplotlib==$(MATPLOTLIB_VERSION)
+	touch $@
+
+datasheet: layout-png $(VENV)/matplotlib-$(MATPLOTLIB_VERSION)
+	$(VENV)/bin/python doc/plots.py
 
 # CLEAN
 clean:

@@ -1,7 +1,7 @@
 # Recorded runs
 
-The files here are written by `make codes` and `make crossings` (generated, not hand-written) and
-committed as the record of those runs, failures too.
+The files here are written by `make codes`, `make crossings` and `make curves` (generated, not
+hand-written) and committed as the record of those runs, failures too.
 
 | file | holds |
 |---|---|
@@ -9,6 +9,10 @@ committed as the record of those runs, failures too.
 | codes_CORNER.log | what signoff printed for that run: the range and sigma of each figure over the samples |
 | crossing_CROSSING.csv | every figure that the held, whole and startup benches printed at one crossing of the ranges (extracted core since 2026-12-24), as bench, figure and value |
 | crossing_CROSSING.log | what signoff printed for those benches there, with each row met or missed |
+| curves/s_parameters_CORNER.csv | S11, S21 and S22 in dB from 0.1 to 20 GHz (50 points a decade) with the trim code held, from the held bench |
+| curves/noise_figure_CORNER.csv | noise figure in dB from 3.1 to 4.8 GHz with the trim code held, from the held bench |
+| curves/p1db_typical.csv | gain at 4 GHz against available input power, from the p1db bench |
+| curves/turn_on_typical.csv | gain at 4 GHz of each tone burst against its time after en, from the turn_on bench |
 
 Last run of `make codes` (extracted core, 2026-12-24): every ss sample reaches at least 14.53 dB
 at code 15 and every ff sample comes down to 12.89 dB or less at code 0, inside the 14.5 and
@@ -27,3 +31,12 @@ least 3.12 mA of stack current (fs_cold). S22 is -8.05 dB at worst (slow_hot_hig
 plan's budget of -10 dB at every crossing. With the code held, S21 at 4 GHz at the slow process
 spans 13.65 dB (slow_cold, signoff run) to 14.46 dB (slow_hot_high), 0.82 dB, and at the fast
 process 13.77 to 14.60 dB, 0.83 dB.
+
+Last run of `make curves` (extracted core, 2026-12-24): the held bench at typical, slow_cold,
+slow_hot, fast_cold and fast_hot, and the p1db and turn_on benches at typical. Each file begins
+with comment lines naming its bench, corner and run folder and a few of the figures that the bench
+printed, which `make datasheet` uses to label the plots in doc/plots/. The held codes are 7 at
+typical, 10 at the slow corners and 4 at the fast ones. In-band S21 spans 12.37 dB (slow_cold) to
+14.90 dB (fast_hot) and the noise figure peaks at 3.64 dB (slow_hot, 4.8 GHz). At typical the input
+P1dB is -18.2 dBm against 13.95 dB of small-signal gain, and the gain overshoots to 14.15 dB before
+it settles within 0.2 dB of 13.92 dB, 0.21 us after en.
