@@ -119,6 +119,11 @@ crossings are the corners of crossings/lna_crossings.toml, which includes signof
 stays outside signoff/ so that CI does not run it. It takes about eight minutes on two cores and
 records every figure in runs/, failures too.
 
+`make curves` runs the held bench at the five corners of signoff/lna.toml and the p1db and
+turn_on benches at typical, one at a time, and records their curves in runs/curves. `make
+datasheet` draws those curves and the trim code sweeps of `make codes` into doc/plots/, with
+matplotlib in a virtual environment under build/. Neither runs in CI.
+
 ## Files
 
 | path | holds |
@@ -127,9 +132,9 @@ records every figure in runs/, failures too.
 | cells/ | hand-written SPICE: lna_core, lna_top and the coil model; lna_core_res.spice, the drawn core's wire resistance, written by layout/lna_core.tcl |
 | layout/ | the Magic scripts that draw the core (lna_core.tcl, one script for each leaf and the drawing primitives), the writer of the wire resistance include, the EXTBlock step and the picture script |
 | trim/ | the production trim procedure and its ngspice measurement |
-| benches/ | the testbenches that signoff runs |
+| benches/ | the testbenches that signoff runs, and curves.py, which records their curves for the datasheet |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
 | crossings/ | the configuration of the crossings run outside CI |
 | tests/ | unit tests; tests/cases holds the inputs we wrote; tests/faults holds the planted faults |
-| doc/ | design notes, the design review and the picture of the layout |
-| runs/ | figures recorded by `make codes` and `make crossings` |
+| doc/ | design notes, the design review, the picture of the layout, and the datasheet plots (doc/plots/) with their generator plots.py |
+| runs/ | figures recorded by `make codes`, `make crossings` and `make curves` |
