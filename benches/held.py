@@ -14,8 +14,10 @@ lines += control(["sp dec 50 1e8 2e10",
                   "wrdata wide.dat s_1_1 s_1_2 s_2_1 s_2_2",
                   "sp lin 18 3.1e9 4.8e9",
                   "wrdata band.dat s_1_1 s_1_2 s_2_1 s_2_2",
-                  "sp lin 2 2.45e9 5.5e9",
-                  "wrdata outside.dat s_1_1 s_1_2 s_2_1 s_2_2"])
+                  "sp lin 1 2.45e9 2.45e9",
+                  "wrdata outside_2g45.dat s_1_1 s_1_2 s_2_1 s_2_2",
+                  "sp lin 1 5.5e9 5.5e9",
+                  "wrdata outside_5g5.dat s_1_1 s_1_2 s_2_1 s_2_2"])
 write(deck, lines)
 run(deck)
 
@@ -36,8 +38,8 @@ report("s11_max_db", max(db(s11) for f, s11, s12, s21, s22 in in_band))
 report("s22_max_db", max(db(s22) for f, s11, s12, s21, s22 in in_band))
 
 # Out of band, at the 2.4 GHz ISM band and the 5 GHz WLAN band
-outside = s_parameters(corner.work / "outside.dat")
 for label, frequency in (("2g45", 2.45e9), ("5g5", 5.5e9)):
+    outside = s_parameters(corner.work / f"outside_{label}.dat")
     points = [s21 for f, s11, s12, s21, s22 in outside if abs(f - frequency) < 1e6]
     if len(points) != 1:
         raise SystemExit(f"held: no point at {frequency / 1e9} GHz")

@@ -266,11 +266,23 @@ def first_order(times, values, start, end):
     return t10 - start - tau * math.log(10 / 9), tau
 
 
-times, stack_wave, atest_wave, en_wave, atest_en_wave = turn_on_and_mux(code)
-en_rose = crossing(times, en_wave, corner.vdd / 2, 0)
-ton_delay, ton_tau = first_order(times, stack_wave, en_rose, ATEST_AT - 10e-9)
-atest_rose = crossing(times, atest_en_wave, corner.vdd / 2, ATEST_AT - 10e-9)
-atest_delay, atest_tau = first_order(times, atest_wave, atest_rose, STOP)
+# The stack current overshoots by a few percent after en, so the gain's turn-on is fitted to
+# where the current settles: the model enters its 0.2 dB band when the current has settled into
+# the band that moves the gain by 0.2 dB, and starts where the current reaches 10 %.
+TURN_ON_BAND = 1 - 10 ** (-0.2 / 20)
+
+
+def settling_fit(times, values, start, end, sensitivity):
+    final = values[min(range(len(times)), key=lambda index: abs(times[index] - end))]
+    t10 = crossing(times, values, 0.1 * final, start)
+    outside = [t for t, v in zip(times, values) if start <= t <= end
+               and abs(v - final) > TURN_ON_BAND / sensitivity * final]
+    if not outside:
+        raise SystemExit("model: the stack current never left its settled band after en")
+    tau = (max(outside) - t10) / (math.log(1 / TURN_ON_BAND) - math.log(1 / 0.9))
+    return t10 - start - tau * math.log(1 / 0.9), tau
+
+
 
 
 # STACK CURRENT AND S21 OF THE MODEL'S EQUATIONS
@@ -300,6 +312,20 @@ def equation_gain(at_code):
         gain *= lagrange([(stages[c][0], abs(stages[c][1][4.0e9][name])) for c in STAGE_CODES],
                          current)
     return gain
+
+
+# Gain against stack current about the trimmed code, d(ln g)/d(ln I), from the equations
+neighbour = code + 1 if code < 15 else code - 1
+sensitivity = (math.log(equation_gain(neighbour) / equation_gain(code))
+               / math.log(stack_current(neighbour) / stack_current(code)))
+if not 0.05 < sensitivity < 2:
+    raise SystemExit(f"model: gain against stack current {sensitivity:.3f} is not credible")
+
+times, stack_wave, atest_wave, en_wave, atest_en_wave = turn_on_and_mux(code)
+en_rose = crossing(times, en_wave, corner.vdd / 2, 0)
+ton_delay, ton_tau = settling_fit(times, stack_wave, en_rose, ATEST_AT - 10e-9, sensitivity)
+atest_rose = crossing(times, atest_en_wave, corner.vdd / 2, ATEST_AT - 10e-9)
+atest_delay, atest_tau = first_order(times, atest_wave, atest_rose, STOP)
 
 
 # THIRD-ORDER TERM AND SOFT LIMIT
@@ -436,7 +462,8 @@ report("k3_per_v2", k3_fit)
 report("vsat_v", vsat_fit)
 report("fit_rms_db", fit_rms_db)
 report("nf_4g_db", nf_db)
-report("turn_on_us", (max(ton_delay, 0.0) + ton_tau * math.log(1 / (1 - 10 ** (-0.2 / 20)))) * 1e6)
+report("turn_on_us", (max(ton_delay, 0.0) + ton_tau * math.log(1 / TURN_ON_BAND)) * 1e6)
+report("gain_sensitivity", sensitivity)
 report("ton_delay_ns", ton_delay * 1e9)
 report("ton_tau_ns", ton_tau * 1e9)
 report("atest_tau_ns", atest_tau * 1e9)
