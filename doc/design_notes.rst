@@ -403,11 +403,82 @@ stands at on the extracted core is given last, from ``signoff run signoff/lna.to
   14.53 dB at worst at ss and 12.89 dB at worst at ff (``make codes``, extracted), which meets
   the review's budget and the plan's ff end, and misses the plan's ss end by 0.47 dB.
 
+- **Trim span, +-3 dB about code 8 at typical.** (1) Kept: +1.41 and -2.97 dB on the
+  schematic with no mismatch (``signoff sim signoff/lna.toml codes --schematic --samples 0``),
+  +1.49 and -3.13 dB on average over 20 samples on the extracted core (``make codes``).
+  (2) DAC units 1.5 times wider (6 um) over a base mirror of 5 units, code 8 at the same current
+  (sizing run, schematic, no mismatch): +1.92 and -6.03 dB, but a largest step of 1.41 dB
+  (1.51 dB at slow_cold) and 11.2 mW at code 15 at fast_hot. (3) A base mirror of 7 units and
+  DAC units of 4.53 um, code 15 at the same current (sizing run): +1.65 and -4.00 dB, a largest
+  step of 0.77 dB and 10.19 mW at code 15 at fast_hot, with code 8 0.27 dB lower. It was not
+  kept, because it adds 0.24 dB of span for a larger step and would need the 60-sample reach
+  run again at ss, where the extracted core has 0.03 dB of margin. The DAC adds equal steps of
+  current, and the gain rises about 5.0 dB for each e-fold of stack current near code 0 and
+  3.9 dB near code 15. With the step held to 1.0 dB and the current at code 15 held to the power
+  budget, the span upward cannot pass about +1.8 dB. +3 dB would take 2.3 times the code-8
+  current at code 15, near 17 mW at fast_hot. The span is out of reach of a linear current DAC,
+  and the steps meet their own budget.
+
 - **Supply power, at most 4.6 mW at typical and 10 mW at code 15 at fast_hot.** (1) Schematic
   with wire loads: 4.35 mW at typical. (2) Extracted core with RS of 30 um: 4.59 mW at typical
   and 9.90 mW at code 15 at fast_hot (held). (3) Kept, RS of 28.8 um, which buys the trim's
   reach at ss (14.53 dB against 14.39 dB): 4.70 mW and 10.12 mW (held, ``signoff run`` of
   2026-12-24). The specification's 10 mW at typical is met with room to spare.
+
+Model
+-----
+
+The real-number model (model/lna.sv) computes S21 at 4 GHz as the product of seven factors of
+the two stages: the input network's gain to M1's gate-source voltage, gm of M1, the impedance at
+d1, the coupling from d1 to the M2 gate, gm of M2 less the feedforward through Rf, the impedance
+at d2 and the output coupling into 50 ohm. The model bench (benches/model.py) takes each factor
+from the extracted core in the macro's own bias, with the coils and pad outside it as in
+lna_top: a 1 F tee holds a node at AC ground or drives it without moving the operating point,
+and a 1 A source into d1 or d2 gives the impedance there. Magnitudes are taken at codes 0, 8 and
+15 and interpolated against the stack current, which the DAC's unit and bit weights (operating
+points at codes 0, 1, 2, 4 and 8, read at the 0 V source where Ls returns to ground) give for
+any code. The 4 GHz S21 of the transistors is never a parameter. It is simulated only to be
+compared. The notes below are failures met while the bench was built, each from ``signoff sim
+signoff/lna.toml model --corner CORNER`` on the extracted core.
+
+- **Power sweep too slow on the extracted core.** Ten levels of 20 cycles at 40 points a period
+  took 71 s of the bench's 93 s at typical, because every PWL point is a time step of the
+  extracted core. A first draft with ``tran 1p`` took 2 minutes 45 seconds, since tstep caps the
+  step. Fix: eight levels from -40 to -9 dBm of 12 cycles at 20 points a period, with tstep of
+  1 ns. The whole bench takes about a minute at each corner, and the transistors' P1dB from the
+  short sweep (-17.7 dBm at typical) lies within 0.3 dB of the model's.
+- **The mux moved the stack current.** Reading the stack current and vbn in one operating point
+  with atest_en high gave 2.221 mA at code 0 against 2.231 mA with the mux off, because the on
+  mux loads vbn. Fix: each DAC point reads the stack current with the mux off, then turns the mux
+  on and reads vbn on atest.
+- **Turn-on too short.** A first-order fit to the 10 and 90 % points of the stack current gave
+  a model turn-on of 0.165 us at typical against 0.21 us from the turn_on bench. The stack
+  current overshoots by 4.8 % and is within 1 % only 0.32 us after en. Fix: the time constant is
+  set so that the model enters its 0.2 dB band when the current has settled into the band that
+  moves the gain by 0.2 dB (d ln g / d ln I of 0.63 at typical, from the model's own equations).
+  The model's turn-on is now 0.225 us at typical.
+- **Cubic term folding back.** With a positive third-order coefficient the term x - k3 x^3 turns
+  over at x = 1/sqrt(3 k3), so the model's gain rose again above -7 dBm in a power sweep. Fix: the
+  model holds its input at that peak, which changes nothing below it.
+- **Third-order coefficient poorly set by one sweep.** The fit of k3 and vsat to the eight levels
+  leaves them correlated. k3 comes out from -44 /V^2 at fast_hot to +14 /V^2 at slow_cold, with
+  vsat of 0.25 to 0.27 V and a residual of 0.04 to 0.16 dB (rms). The model's IIP3 therefore
+  rests on the soft limit more than on k3. A two-tone run on the transistors at typical
+  (``make twotone``, 4.00 and 4.05 GHz) gave an IIP3 of -8.36 dBm at -30 dBm a tone and
+  -8.41 dBm at -25 dBm, against -8.85 dBm from the model, so the fit is kept and no separate
+  fitting of k3 was added.
+- **One-point sweeps.** ``noise ... lin 1 4e9 4e9`` gives a scalar ``inoise_spectrum`` and
+  ``sp lin 2 2.45e9 5.5e9`` gave one point, not two. The benches use one-point sweeps and read
+  scalars, and a missing figure stops the bench.
+
+Stretch rows
+------------
+
+- **S22 at most -8 dB.** Met on the extracted core at -8.08 dB (slow_hot, held, ``signoff
+  run``). The four attempts against the plan's -10 dB are under Budgets still missed.
+- **IIP3 at least -16 dBm, model.** Met at every corner from the model bench: -8.1 dBm at
+  slow_hot and fast_hot to -10.1 dBm at slow_cold (``signoff sim``, model on the extracted
+  core's parameters), with the transistor check above at typical.
 
 Benches and tools
 -----------------

@@ -118,7 +118,10 @@ that brings the cover is a later step.
      - serious
      - rf_in is half the open-circuit source voltage and rf_out the voltage across a 50 ohm load;
        the model's port table, its bench and the datasheet must state it.
-     - not built yet: the model and its bench are pending
+     - the model's port table in doc/datasheet.rst and the port comments of model/lna.sv;
+       the model bench drives the block runs with a 2 V source EMF, so rf_in is 1 V, and the
+       self-checking testbench and the measuring top use available power P = rf_in^2 / 100 ohm;
+       model_gain at every corner (0.044 dB at worst, ``signoff run`` of 2026-12-24)
    * - D1
      - M1 sat at the edge of triode at slow_hot (23 mV over its saturation voltage with the code
        picked at ss), because M2 took 0.79 V and the constant-gm bias raises the stack current
@@ -182,7 +185,8 @@ that brings the cover is a later step.
      - each circuit fault patches the schematic and the layout script alike, with a build that
        remakes both; start, ngate and vbn are nets of the core's own level.
      - the start-up fault (bias schematic and lna_bias.tcl, built by ``make netlists gds``)
-       fails startup on the extracted core, and the layout fault fails LVS, in ``signoff run`` of
+       fails startup on the extracted core, the model fault (lna_dac.sch and lna_dac.tcl, the
+       same build) fails model_step, and the layout fault fails LVS, in ``signoff run`` of
        signoff/lna.toml and signoff/lna_core.toml; start, ngate and vbn are labelled at the core's
        top edge
    * - E2
@@ -192,7 +196,8 @@ that brings the cover is a later step.
        measured bias.
      - held (m1_headroom and the M2 figures) at every corner on the extracted core in
        ``signoff run signoff/lna.toml``, whose only @-probes are of the side deck's own devices;
-       the model bench is not built yet
+       the model bench reads its block quantities at the core's pins and the stack current at a
+       0 V source where Ls returns to ground
    * - E3
      - CI ran sign-off on one configuration only, so a second one would never be judged.
      - serious

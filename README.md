@@ -37,7 +37,8 @@ The figures below come from `signoff run signoff/lna.toml` on 2026-12-24 (the be
 the last column). Every row runs on the drawn core after capacitance-only extraction, with the
 wire resistance of its RF and stack paths from cells/lna_core_res.spice, the coils and the pad
 lumped outside it; "extracted" marks those figures. The code is chosen at 27 C and 1.2 V for
-each process corner and sample, then held. No figure comes from the model yet. The drawn core
+each process corner and sample, then held. Figures marked "model" come from the real-number
+model on parameters that the model bench fits to the extracted core at the same corner. The drawn core
 itself is DRC and LVS clean and meets its own row (S21 at 4 GHz at code 15, at least 14 dB:
 14.77 dB at worst, slow_cold) in `signoff run signoff/lna_core.toml`, which signs it off.
 
@@ -67,8 +68,9 @@ itself is DRC and LVS clean and meets its own row (S21 at 4 GHz at code 15, at l
 | the same at code 15 | at least 0.10 V | 0.169 V | slow_hot | held, extracted |
 | real part into the M1 gate, Lg lossless, code 15 | at least 0 ohm | 1.41 ohm | slow_cold | gate, extracted |
 | turn-on time from en to the 4 GHz gain within 0.2 dB | at most 1 us | 0.27 us | slow_cold | turn_on, extracted |
-| model against transistors at 4 GHz | at most 1 dB | not built | | |
-| IIP3 at 4 GHz (stretch) | at least -16 dBm | not built | | |
+| model against transistors, S21 at 4 GHz at the trimmed code | at most 1 dB | 0.044 dB | typical | model, extracted |
+| IIP3 at 4 GHz (stretch) | at least -16 dBm | -10.1 dBm | slow_cold | model |
+| largest gain step between neighbouring codes | at most 1.0 dB | 0.63 dB | slow_cold | model |
 
 Misses and parts not built yet are listed in signoff/pending, which CI prints. The operating
 point of M1 and M2 at each corner is in the design notes, and the crossings of the ranges and
@@ -89,7 +91,7 @@ the trim reach over 60 samples are recorded in runs/.
 ## Using it
 
 The tools needed are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic,
-KLayout, Python 3 and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff is
+KLayout, Icarus Verilog, Python 3 and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff is
 signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
 The drawn core's GDS (build/gds/lna_core.gds, from the layout scripts in layout/, never
@@ -103,8 +105,9 @@ core, printing their results):
 
     make typical
 
-The tests (netlists and the GDS, the unit tests of the trim procedure and the measurements, and a whole
-sign-off run of each configuration in signoff/ in turn, with the pending list printed at the end):
+The tests (netlists and the GDS, the unit tests of the trim procedure, the measurements and the
+model, and a whole sign-off run of each configuration in signoff/ in turn, with the pending list
+printed at the end):
 
     make test
 
@@ -122,7 +125,20 @@ records every figure in runs/, failures too.
 `make curves` runs the held bench at the five corners of signoff/lna.toml and the p1db and
 turn_on benches at typical, one at a time, and records their curves in runs/curves. `make
 datasheet` draws those curves and the trim code sweeps of `make codes` into doc/plots/, with
-matplotlib in a virtual environment under build/. Neither runs in CI.
+matplotlib in a virtual environment under build/. Neither runs in CI. The datasheet is
+doc/datasheet.rst.
+
+## Model
+
+model/lna.sv is the real-number SystemVerilog model for chip simulation. Its rf_in is half the
+open-circuit source voltage and its rf_out the voltage across a 50 ohm load, so rf_out / rf_in
+is S21; the datasheet gives its port table. The model bench of signoff/lna.toml fits its
+parameters at each corner from block simulations of the extracted core, runs the self-checking
+testbench (model/lna_tb.sv, Icarus Verilog 13, `iverilog -g2012`) on them, and measures the model
+with model/lna_measure.sv. The unit tests run the testbench on a hand-made parameter set in
+tests/cases. `make linearity` records the model's power and two-tone sweeps at every corner in
+runs/, and `make twotone` a two-tone run of the transistors at typical to check the model's
+IIP3. Neither runs in CI.
 
 ## Files
 
@@ -135,6 +151,7 @@ matplotlib in a virtual environment under build/. Neither runs in CI.
 | benches/ | the testbenches that signoff runs, and curves.py, which records their curves for the datasheet |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
 | crossings/ | the configuration of the crossings run outside CI |
-| tests/ | unit tests; tests/cases holds the inputs we wrote; tests/faults holds the planted faults |
-| doc/ | design notes, the design review, the picture of the layout, and the datasheet plots (doc/plots/) with their generator plots.py |
-| runs/ | figures recorded by `make codes`, `make crossings` and `make curves` |
+| tests/ | unit tests; tests/cases holds the inputs we wrote, the model testbench's planted bug among them; tests/faults holds the planted faults of the sign-off |
+| model/ | the real-number model, its self-checking testbench, the measuring top and the linearity script |
+| doc/ | the datasheet, design notes, the design review, the picture of the layout, and the datasheet plots (doc/plots/) with their generator plots.py |
+| runs/ | figures recorded by `make codes`, `make crossings`, `make curves`, `make linearity` and `make twotone` |
