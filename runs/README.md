@@ -1,7 +1,7 @@
 # Recorded runs
 
-The files here are written by `make codes`, `make crossings` and `make curves` (generated, not
-hand-written) and committed as the record of those runs, failures too.
+The files here are written by `make codes`, `make crossings`, `make curves`, `make linearity` and
+`make twotone` (generated, not hand-written) and committed as the record of those runs, failures too.
 
 | file | holds |
 |---|---|
@@ -9,6 +9,10 @@ hand-written) and committed as the record of those runs, failures too.
 | codes_CORNER.log | what signoff printed for that run: the range and sigma of each figure over the samples |
 | crossing_CROSSING.csv | every figure that the held, whole and startup benches printed at one crossing of the ranges (extracted core since 2026-12-24), as bench, figure and value |
 | crossing_CROSSING.log | what signoff printed for those benches there, with each row met or missed |
+| linearity_CORNER.csv | the model's gain against input power from -40 to 0 dBm and its P1dB, and the output tone, third-order product and IIP3 of two tones at -40, -30 and -25 dBm a tone, 10 to 400 MHz apart, on the parameters that the model bench fitted at that corner |
+| linearity_CORNER.log | what signoff printed for that model bench run, then the linearity script's line |
+| twotone_typical.csv | two tones at 4.00 and 4.05 GHz on the extracted core at typical at the trimmed code: output tone, third-order product and IIP3 at -30 and -25 dBm a tone |
+| twotone_typical.log | what signoff printed for that run |
 | curves/s_parameters_CORNER.csv | S11, S21 and S22 in dB from 0.1 to 20 GHz (50 points a decade) with the trim code held, from the held bench |
 | curves/noise_figure_CORNER.csv | noise figure in dB from 3.1 to 4.8 GHz with the trim code held, from the held bench |
 | curves/p1db_typical.csv | gain at 4 GHz against available input power, from the p1db bench |
@@ -40,3 +44,12 @@ typical, 10 at the slow corners and 4 at the fast ones. In-band S21 spans 12.37 
 14.90 dB (fast_hot) and the noise figure peaks at 3.64 dB (slow_hot, 4.8 GHz). At typical the input
 P1dB is -18.2 dBm against 13.95 dB of small-signal gain, and the gain overshoots to 14.15 dB before
 it settles within 0.2 dB of 13.92 dB, 0.21 us after en.
+
+Last run of `make linearity` (model on the extracted core's parameters, 2026-12-24): IIP3 at
+-30 dBm a tone is -10.10 dBm at slow_cold, -9.51 dBm at fast_cold, -8.85 dBm at typical and
+-8.10 and -8.09 dBm at slow_hot and fast_hot, and P1dB -19.22 to -17.35 dBm. The model has no
+memory, so the spacing from 10 to 400 MHz leaves every figure unchanged. IIP3 moves by 0.5 dB or
+less between -40 and -25 dBm a tone.
+
+Last run of `make twotone` (extracted core, typical, code 7, 2026-12-24): IIP3 of -8.36 dBm at
+-30 dBm a tone and -8.40 dBm at -25 dBm, against -8.85 dBm from the model at the same corner.
