@@ -1,7 +1,5 @@
-import cmath
 import math
 import subprocess
-import sys
 
 from lna_bench import (ROOT, Corner, bits, control, echoed, noise_source_and_load, probed_macro,
                        pulse_pins, report, run, static_pins, tone, trim, write)
@@ -325,7 +323,7 @@ times, stack_wave, atest_wave, en_wave, atest_en_wave = turn_on_and_mux(code)
 en_rose = crossing(times, en_wave, corner.vdd / 2, 0)
 ton_delay, ton_tau = settling_fit(times, stack_wave, en_rose, ATEST_AT - 10e-9, sensitivity)
 atest_rose = crossing(times, atest_en_wave, corner.vdd / 2, ATEST_AT - 10e-9)
-atest_delay, atest_tau = first_order(times, atest_wave, atest_rose, STOP)
+_, atest_tau = first_order(times, atest_wave, atest_rose, STOP)
 
 
 # THIRD-ORDER TERM AND SOFT LIMIT
