@@ -419,6 +419,25 @@ stands at on the extracted core is given last, from ``signoff run signoff/lna.to
   current at code 15, near 17 mW at fast_hot. The span is out of reach of a linear current DAC,
   and the steps meet their own budget.
 
+- **Wiring capacitance, at most 20 fF on each of g1, d1, g2 and d2, and S21 at code 15 at most
+  0.5 dB below the schematic's.** (1) The core as drawn: 52, 108 (88.5 of it to src), 57 and
+  105 fF (75 of it to vdd), and 0.54 to 0.87 dB below the schematic at the five corners (core
+  bench). (2) M1's source columns joined below and its drain columns above on Metal2, each
+  column's Metal2 over half the finger only, so that the columns no longer face each other over
+  their length (``signoff run signoff/lna_core.toml`` on a branch, DRC and LVS clean): d1 68 fF
+  (50 to src) and 0.49 to 0.78 dB. The held bench then gave 1.37 dB of ripple at typical
+  against 1.26 dB, S11 of -10.73 dB at slow_hot against -11.46 dB, and a lowest in-band S21 of
+  12.32 dB there against 12.56 dB, for 0.05 to 0.09 dB of gain at code 15. (3) The same split on
+  M2 as well: d2 70 fF (41 to vdd) and 0.44 to 0.77 dB, but S22 of -7.89 dB at slow_hot, which
+  would lose the stretch row with Ld2 tuned for the drawn d2. Neither was kept, because each
+  trades more in the band's ripple, match and floor than it gains at 4 GHz. With each net's
+  wiring capacitance taken out of the extracted netlist in turn at slow_hot, S21 rose by
+  0.33 dB for d1, 0.24 dB for g2, 0.23 dB for g1, 0.15 dB for src and nothing for d2. About
+  39 fF of d1 to src is the sideways coupling between neighbouring Metal1 columns inside the
+  kit's 54-finger device, which only shorter contacts would reduce, at the cost of M1's match
+  to Mref. Taking the Metal1 off the top and bottom of M1's tie ring took 11.5 fF from g1 to
+  vss, but weakens the substrate tie for about 0.05 dB, so it was not kept either.
+
 - **Supply power, at most 4.6 mW at typical and 10 mW at code 15 at fast_hot.** (1) Schematic
   with wire loads: 4.35 mW at typical. (2) Extracted core with RS of 30 um: 4.59 mW at typical
   and 9.90 mW at code 15 at fast_hot (held). (3) Kept, RS of 28.8 um, which buys the trim's
