@@ -424,10 +424,11 @@ stands at on the extracted core is given last, from ``signoff run signoff/lna.to
   105 fF (75 of it to vdd), and 0.54 to 0.87 dB below the schematic at the five corners (core
   bench). (2) M1's source columns joined below and its drain columns above on Metal2, each
   column's Metal2 over half the finger only, so that the columns no longer face each other over
-  their length (``signoff run signoff/lna_core.toml`` on a branch, DRC and LVS clean): d1 68 fF
-  (50 to src) and 0.49 to 0.78 dB. The held bench then gave 1.37 dB of ripple at typical
-  against 1.26 dB, S11 of -10.73 dB at slow_hot against -11.46 dB, and a lowest in-band S21 of
-  12.32 dB there against 12.56 dB, for 0.05 to 0.09 dB of gain at code 15. (3) The same split on
+  their length (``signoff run signoff/lna_core.toml`` on a trial copy of lna_amp.tcl, DRC and
+  LVS clean): d1 68 fF (50 to src) and 0.49 to 0.78 dB. The held bench then gave 1.37 dB of
+  ripple at typical against 1.26 dB, S11 of -10.73 dB at slow_hot against -11.46 dB, and a
+  lowest in-band S21 of 12.32 dB there against 12.56 dB, for 0.05 to 0.09 dB of gain at
+  code 15. (3) The same split on
   M2 as well: d2 70 fF (41 to vdd) and 0.44 to 0.77 dB, but S22 of -7.89 dB at slow_hot, which
   would lose the stretch row with Ld2 tuned for the drawn d2. Neither was kept, because each
   trades more in the band's ripple, match and floor than it gains at 4 GHz. With each net's
