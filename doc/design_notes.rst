@@ -361,9 +361,9 @@ measured terminal voltages.
 Budgets still missed
 --------------------
 
-Each budget below was tried three times, and the design keeps the best balance against the
-rows. Each stays in signoff/pending with its figure.
-The attempts were made on the schematic with wire-load estimates. The figure each budget now
+Each budget below was tried three times or more, and the design keeps the best balance against
+the rows. Each stays in signoff/pending with its figure. Unless an entry says otherwise, the
+attempts were made on the schematic with wire-load estimates, and the figure each budget now
 stands at on the extracted core is given last, from ``signoff run signoff/lna.toml`` of
 2026-12-24 unless another run is named.
 
