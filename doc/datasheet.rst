@@ -15,7 +15,7 @@ Features
 
 - 13 to 15 dB of S21 at 4 GHz after trim, over process, mismatch, 1.14 to 1.26 V and -40 to
   105 C
-- Noise figure 3.6 dB or less from 3.1 to 4.8 GHz at every corner
+- Noise figure 3.7 dB or less from 3.1 to 4.8 GHz at every corner
 - S11 below -11 dB and S22 below -8 dB across the band, unconditionally stable from 0.1 to
   20 GHz
 - 4.7 mW at typical (3.9 mA from 1.2 V), 2.5 uA or less with en low
@@ -439,6 +439,19 @@ given, and then adds the amplifier's own input-referred density over 1.7 GHz wit
 
 ``make linearity`` sweeps power and two-tone spacing on the model at every corner and records the
 figures in runs/. The model has no memory, so its IIP3 does not depend on the spacing.
+
+Layout
+------
+
+The core is 299.8 by 300 um, DRC and LVS clean in the kit's decks (``signoff run
+signoff/lna_core.toml``). The amplifier runs along the bottom edge, where the coil terminals are
+labelled on TopMetal2, so that the coils sit below the core. rfin leaves at the left edge and
+rfout at the right edge, both on TopMetal2. The bias and the DAC lie above the amplifier, under
+the MIM tiles of Cx and Cd. trim[3:0], atest_en and atest leave at the top edge on Metal3 and en
+at the left edge, vss on Metal4 at the left edge and vdd on Metal4 at the right edge. The picture is
+made by ``make layout-png`` from the GDS that ``make gds`` draws.
+
+.. image:: lna_core_layout.png
 
 Test mode
 ---------
