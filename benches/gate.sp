@@ -7,12 +7,13 @@ Vsupply supply 0 {vdd}
 Lsupply supply supply_l 1n
 Rsupply supply_l vdd 0.5
 xcore vdd_core 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout
-+ lg_a g1 src d1 x lc_b d2 g2 lna_core
++ lg_a g1 src d1 x lc_b d2 g2 ld1_b ld2_a lna_core
 xls src_lead 0 coil l=0.76n
-xld1 d1_lead x coil l=3.28n
-xld2 x d2_lead coil l=1.9n
+xld1 d1_lead ld1_b_lead coil l=3.28n
+xld2 ld2_a_lead d2_lead coil l=1.9n
 xlc d1_lead lc_b coil l=2.81n
-xres g1_lead g1 src src_lead d1_lead d1 d2_lead d2 vdd vdd_core lna_core_res
+xres g1_lead g1 src src_lead d1_lead d1 d2_lead d2 vdd vdd_core ld1_b_lead ld1_b ld2_a_lead
++ ld2_a lna_core_res
 Cpad rfin 0 100f
 Rsource rfin 0 50
 * lg_a only meets Cin with Lg gone; this keeps the operating point from going singular.

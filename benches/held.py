@@ -84,14 +84,17 @@ def bias_point(code, name):
 # M1 and M2 are rebuilt from their schematic sizes at the measured terminal voltages, because
 # the extracted core renumbers its devices. The drain current must come back as the stack
 # current, which checks the nets and the sizes.
+# The rebuilt devices take no mismatch draw of their own (mm_ok=0). One device draws its
+# length once, where the sample's drawn M1 and M2 average the draws of 54 and 23 fingers, so
+# under --samples the check compared two unrelated draws and failed 4 of 10 slow_cold samples.
 def operating_point(point, name):
     m1 = device_size("lna_amp", "M1")
     m2 = device_size("lna_amp", "M2")
     deck = corner.work / f"{name}.sp"
     lines = ["Operating point of M1 and M2 at the bias measured in the macro",
              f".include {corner.header}",
-             f"XM1 d1 g1 src 0 {m1['model']} w={m1['w']} l={m1['l']} ng={m1['ng']}",
-             f"XM2 d2 d2 vdd vdd {m2['model']} w={m2['w']} l={m2['l']} ng={m2['ng']}",
+             f"XM1 d1 g1 src 0 {m1['model']} w={m1['w']} l={m1['l']} ng={m1['ng']} mm_ok=0",
+             f"XM2 d2 d2 vdd vdd {m2['model']} w={m2['w']} l={m2['l']} ng={m2['ng']} mm_ok=0",
              f"Vd1 d1 0 {point['d1_v']:.6f}",
              f"Vg1 g1 0 {point['g1_v']:.6f}",
              f"Vsrc src 0 {point['src_v']:.6f}",

@@ -60,12 +60,14 @@ def deck_head(corner, title, trim_conditions=False):
     return lines
 
 
-def macro(ramp=False):
+def macro(ramp=False, coil_q=None):
+    """The macro with its supply feed, pad and tester; coil_q sets every coil's Q at 4 GHz."""
+    top = "lna_top" if coil_q is None else f"lna_top q={coil_q:g}"
     lines = ["* SUPPLY AND MACRO",
              "Vsupply supply 0 PWL(0 0 100n {vdd})" if ramp else "Vsupply supply 0 {vdd}",
              "Lsupply supply supply_l 1n",
              "Rsupply supply_l vdd 0.5",
-             "xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout lna_top",
+             f"xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout {top}",
              "Cpad rfin 0 100f",
              "Rtester atest 0 1meg",
              "Ctester atest 0 50p"]
@@ -80,14 +82,15 @@ def probed_macro():
             "Lsupply supply supply_l 1n",
             "Rsupply supply_l vdd 0.5",
             "xcore vdd_core 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout",
-            "+ lg_a g1 src d1 x lc_b d2 g2 lna_core",
+            "+ lg_a g1 src d1 x lc_b d2 g2 ld1_b ld2_a lna_core",
             "xlg lg_a g1_lead coil l=2.77n",
             "xls src_lead stack_return coil l=0.76n",
             "Vstack stack_return 0 0",
-            "xld1 d1_lead x coil l=3.28n",
-            "xld2 x d2_lead coil l=1.9n",
+            "xld1 d1_lead ld1_b_lead coil l=3.28n",
+            "xld2 ld2_a_lead d2_lead coil l=1.9n",
             "xlc d1_lead lc_b coil l=2.81n",
-            "xres g1_lead g1 src src_lead d1_lead d1 d2_lead d2 vdd vdd_core lna_core_res",
+            "xres g1_lead g1 src src_lead d1_lead d1 d2_lead d2 vdd vdd_core ld1_b_lead ld1_b ld2_a_lead",
+            "+ ld2_a lna_core_res",
             "Cpad rfin 0 100f",
             "Rtester atest 0 1meg",
             "Ctester atest 0 50p"]

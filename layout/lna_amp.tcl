@@ -32,7 +32,7 @@ proc draw_lna_amp {} {
     # Mref rings share M1's right ring side, as both are copies of the same finger
     dev MREF1 sg13_lv_nmos 138.56 16 w 5 l 0.13 nf 1 guard 1 viagate 0
     dev MREF0 sg13_lv_nmos 140.09 16 w 5 l 0.13 nf 1 guard 1 viagate 0
-    dev RB rppd 105 25 w 1 l 7 bar 0
+    dev RB rppd 105 25 w 1 l 4 bar 0
     dev RD rppd 141.5 1.5 w 5 l 2.8 bar 0
     dev CC cap_cmim 170 14 w 34 l 34 lmax 75 wmax 75
     dev M2 sg13_lv_pmos 213.625 84.41 w 10 l 0.13 nf 23 conn_gates 1 guard 1
@@ -89,7 +89,7 @@ proc draw_lna_amp {} {
     # BIAS
     # Rb runs from vbn down into the top gate plate
     rect metal2 105.63 23.0 106.49 25.9
-    rect metal2 105.56 33.05 106.56 44.0
+    rect metal2 105.56 [expr {[lindex [at RB R1] 1] - 0.22}] 106.56 44.0
     apply $stack 2 3 105.56 43.0 106.56 44.0
     wire 3 2 140.5 20.5 140.5 43.5 106.06 43.5 106.06 107
     pin vbn 3 105.06 104 107.06 110
@@ -134,6 +134,24 @@ proc draw_lna_amp {} {
     rect metal5 137.5 1.5 141 3.0
     rect metal2 142.13 5.345 151 5.715
     apply $stack 2 6 148 4 151 7
+
+    # COIL RETURNS
+    # Rx1 and Rx2 sit right of the x spine. Their x heads reach the spine on TopMetal1, and
+    # their coil heads run to the bottom edge on TopMetal2, over the spine and the vss trunk.
+    dev RX2 rsil 170 56 w 20 l 3 guard 0 bar 0 vias 0
+    dev RX1 rsil 170 76 w 20 l 2 guard 0 bar 0 vias 0
+    set x2_head [expr {56 + [lindex [bbox RX2] 3] - [lindex [bbox RX2] 1]}]
+    set x1_head [expr {76 + [lindex [bbox RX1] 3] - [lindex [bbox RX1] 1]}]
+    apply $stack 1 7 170.2 53.0 189.8 56.3
+    apply $stack 1 6 170.2 [expr {$x2_head - 0.3}] 189.8 [expr {$x2_head + 2.9}]
+    rect metal6 146 [expr {$x2_head - 0.3}] 189.8 [expr {$x2_head + 2.9}]
+    apply $stack 1 6 170.2 73.0 189.8 76.3
+    rect metal6 146 73.0 189.8 76.3
+    apply $stack 1 7 170.2 [expr {$x1_head - 0.3}] 189.8 [expr {$x1_head + 2.9}]
+    rwire ld2_a 7 6 165 3 165 54.5 187 54.5
+    pin ld2_a 7 162 0 168 10
+    rwire ld1_b 7 6 143 3 143 [expr {$x1_head + 1.3}] 187 [expr {$x1_head + 1.3}]
+    pin ld1_b 7 140 0 146 10
 
     # COUPLING
     pin lc_b 7 172 0 182 10

@@ -151,7 +151,7 @@ pin rfin 7 $x1 $y1 $x2 $y2
 lassign [pinbox xamp rfout] x1 y1 x2 y2
 rect metal7 $x1 $y1 299.8 $y2
 pin rfout 7 289.8 $y1 299.8 $y2
-foreach net {lg_a g1 src d1 x lc_b d2 g2} {
+foreach net {lg_a g1 src d1 x lc_b d2 g2 ld1_b ld2_a} {
     lassign [pinbox xamp $net] x1 y1 x2 y2
     pin $net 7 $x1 0 $x2 $y2
 }

@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 GATE = "fingers 54 width 5 length 0.13 plate_level 2 plate_width 1.49 plate_length 32.25"
 PATHS = [("src", 4, 10, 10), ("d1", 5, 10, 20), ("d2", 7, 6, 60), ("vdd", 4, 5, 50),
-         ("g1", 7, 4, 8)]
+         ("g1", 7, 4, 8), ("ld1_b", 7, 6, 120), ("ld2_a", 7, 6, 80)]
 
 
 def run(segments, gate=GATE):

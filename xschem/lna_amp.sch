@@ -47,6 +47,21 @@ one vss plate with the Cx tiles,
 so the M2 source has an AC
 ground that does not depend on
 the package inductance.} 1560 390 0 0 0.3 0.3 {}
+T {Ld1 returns to x through
+2.9 ohm. Ld1 and Ld2 share x,
+whose 43 pF is 2.2 ohm near
+1.7 GHz, and with low-loss
+coils the two loads closed a
+loop there (K 0.08 at Q 20).
+In series with a coil the
+resistor damps four to five
+times more at 1.7 GHz than in
+the band. 20 um wide for the
+code-15 current at fast_hot.} 0 640 0 0 0.3 0.3 {}
+T {Ld2 returns to x through
+3.4 ohm, for the same loop.
+It also lowers S22 and the
+ripple.} 320 640 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -320 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=vbn sim_pinnumber=3}
@@ -60,6 +75,8 @@ C {iopin.sym} -400 40 0 0 {name=p10 lab=x sim_pinnumber=10}
 C {iopin.sym} -400 80 0 0 {name=p11 lab=lc_b sim_pinnumber=11}
 C {iopin.sym} -400 120 0 0 {name=p12 lab=d2 sim_pinnumber=12}
 C {iopin.sym} -400 160 0 0 {name=p13 lab=g2 sim_pinnumber=13}
+C {iopin.sym} -400 200 0 0 {name=p14 lab=ld1_b sim_pinnumber=14}
+C {iopin.sym} -400 240 0 0 {name=p15 lab=ld2_a sim_pinnumber=15}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=Cin
 model=cap_cmim
 w=75u
@@ -73,7 +90,7 @@ N 0 -170 0 -140 {lab=lg_a}
 C {lab_pin.sym} 0 -140 3 0 {name=l2 sig_type=std_logic lab=lg_a}
 C {sg13g2_pr/rppd.sym} 320 -200 0 0 {name=Rb
 w=1u
-l=7u
+l=4u
 model=rppd
 body=vss
 spiceprefix=X
@@ -197,3 +214,29 @@ N 1620 220 1620 190 {lab=vdd}
 C {lab_pin.sym} 1620 190 1 0 {name=l25 sig_type=std_logic lab=vdd}
 N 1620 280 1620 310 {lab=vss}
 C {lab_pin.sym} 1620 310 3 0 {name=l26 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rsil.sym} 0 850 0 0 {name=Rx1
+w=20u
+l=2u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 0 820 0 790 {lab=ld1_b}
+C {lab_pin.sym} 0 790 1 0 {name=l27 sig_type=std_logic lab=ld1_b}
+N 0 880 0 910 {lab=x}
+C {lab_pin.sym} 0 910 3 0 {name=l28 sig_type=std_logic lab=x}
+C {sg13g2_pr/rsil.sym} 320 850 0 0 {name=Rx2
+w=20u
+l=3u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 320 820 320 790 {lab=x}
+C {lab_pin.sym} 320 790 1 0 {name=l29 sig_type=std_logic lab=x}
+N 320 880 320 910 {lab=ld2_a}
+C {lab_pin.sym} 320 910 3 0 {name=l30 sig_type=std_logic lab=ld2_a}
