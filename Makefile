@@ -5,6 +5,9 @@ export PDK_ROOT PDK
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 # The variable is top_is_subckt. Without it the .subckt and .ends lines come out commented.
+# Cores for the recorded runs outside CI
+JOBS ?= 4
+
 XSCHEM ?= xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory'
 
 NETLIST_DIR := build/netlist
@@ -18,7 +21,7 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSING_CONFIG))
 CROSSING_BENCHES := held whole startup
 
 .PHONY: netlists gds layout-png typical test codes crossings $(CROSSINGS:%=crossing-%) linearity \
-  twotone curves datasheet clean
+  twotone curves datasheet mismatch coils clean
 .DELETE_ON_ERROR:
 
 # NETLISTS
@@ -82,6 +85,47 @@ codes: netlists gds
 	    awk -v sample=$$(basename $$run) -F' = ' 'NF == 2 {print sample "," $$1 "," $$2}' $$run/command.log; \
 	  done >> runs/codes_$$corner.csv; \
 	done
+
+# HELD WITH MISMATCH OVER SUPPLY AND TEMPERATURE, OUTSIDE CI
+# Each sample is trimmed at 27 C and 1.2 V, then held at both ends of the supply and of the
+# temperature range, at each process end. The seed gives draws of their own, apart from CI's.
+MISMATCH_SAMPLES := 20
+MISMATCH_SEED := 2
+MISMATCH_CORNERS := slow_cold slow_hot fast_cold fast_hot
+MISMATCH_FIGURES := code s21_centre_db s21_min_db nf_max_db
+
+mismatch: netlists gds
+	mkdir -p runs
+	status=0; \
+	for corner in $(MISMATCH_CORNERS); do \
+	  out=build/mismatch/$$corner; rm -rf $$out; \
+	  signoff sim signoff/lna.toml held --corner $$corner --at vdd=1.14,1.26 \
+	    --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j $(JOBS) --out $$out \
+	    > runs/mismatch_$$corner.log 2>&1; [ $$? -lt 2 ] || status=1; \
+	  echo "run,figure,value" > runs/mismatch_$$corner.csv; \
+	  for run in $$out/spec/held/*/; do \
+	    [ -f $$run/command.log ] || { echo "no command.log in $$run"; status=1; continue; }; \
+	    awk -v run=$$(basename $$run) -v names="$(MISMATCH_FIGURES)" -F' = ' \
+	      'BEGIN {split(names, list, " "); for (i in list) keep[list[i]] = 1} \
+	       NF == 2 && ($$1 in keep) {print run "," $$1 "," $$2}' $$run/command.log; \
+	  done >> runs/mismatch_$$corner.csv; \
+	done; \
+	if grep -q 'not measured\|runs failed' runs/mismatch_*.log; then status=1; fi; exit $$status
+
+# PI-MODEL COILS, OUTSIDE CI
+COILS_CORNERS := typical fast_hot
+
+coils: netlists gds
+	mkdir -p runs
+	status=0; \
+	for corner in $(COILS_CORNERS); do \
+	  out=build/coils/$$corner; rm -rf $$out; \
+	  signoff sim signoff/lna.toml coils --corner $$corner -j 1 --out $$out \
+	    > runs/coils_$$corner.log 2>&1 || status=1; \
+	  echo "figure,value" > runs/coils_$$corner.csv; \
+	  awk -F' = ' 'NF == 2 {print $$1 "," $$2}' $$out/spec/coils/$$corner/command.log \
+	    >> runs/coils_$$corner.csv || status=1; \
+	done; exit $$status
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
 # Two crossings at a time, each running its benches in turn on one core. Each crossing's

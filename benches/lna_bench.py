@@ -60,9 +60,10 @@ def deck_head(corner, title, trim_conditions=False):
     return lines
 
 
-def macro(ramp=False, coil_q=None):
-    """The macro with its supply feed, pad and tester; coil_q sets every coil's Q at 4 GHz."""
-    top = "lna_top" if coil_q is None else f"lna_top q={coil_q:g}"
+def macro(ramp=False, coils=None):
+    """The macro with its supply feed, pad and tester; coils sets lna_top's coil parameters
+    (q, cw, cox), each coil's own model where it is None."""
+    top = " ".join(["lna_top"] + [f"{name}={value}" for name, value in (coils or {}).items()])
     lines = ["* SUPPLY AND MACRO",
              "Vsupply supply 0 PWL(0 0 100n {vdd})" if ramp else "Vsupply supply 0 {vdd}",
              "Lsupply supply supply_l 1n",
@@ -208,19 +209,19 @@ def transient(corner, name, title, pins, sources, stop, probes, ramp=True):
 
 # TRIM
 
-def gain_deck(corner, code, path):
+def gain_deck(corner, code, path, coils=None):
     lines = deck_head(corner, "S21 at 4 GHz for one trim code", trim_conditions=True)
-    lines += macro() + static_pins(code) + ports()
+    lines += macro(coils=coils) + static_pins(code) + ports()
     lines += control(["sp lin 1 4e9 4e9",
                       "let gain_db = db(s_2_1)",
                       'echo "gain_db = $&gain_db"'])
     write(path, lines)
 
 
-def trim(corner):
+def trim(corner, coils=None):
     folder = corner.work / "trim"
     folder.mkdir(exist_ok=True)
-    measure = NgspiceMeasure(lambda code, path: gain_deck(corner, code, path), folder)
+    measure = NgspiceMeasure(lambda code, path: gain_deck(corner, code, path, coils), folder)
     return find_trim_code(measure, slope_db=TRIM_SLOPE_DB, reach_up_db=TRIM_REACH_UP_DB,
                           reach_down_db=TRIM_REACH_DOWN_DB)
 

@@ -11,7 +11,7 @@ report("code", code)
 
 deck = corner.work / "lowloss_sp.sp"
 lines = deck_head(corner, "S-parameters with low-loss coils, trim code held")
-lines += macro(coil_q=COIL_Q) + static_pins(code) + ports()
+lines += macro(coils={"q": COIL_Q}) + static_pins(code) + ports()
 lines += control(["sp dec 50 1e8 2e10",
                   "wrdata wide.dat s_1_1 s_1_2 s_2_1 s_2_2"])
 write(deck, lines)

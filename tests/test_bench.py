@@ -39,7 +39,7 @@ class GateDeckTest(unittest.TestCase):
         coils = [line for line in top if line.startswith(("xls ", "xld1 ", "xld2 ", "xlc ", "xres "))]
         self.assertEqual(len(coils), 5)
         for line in coils:
-            self.assertIn(line.replace(" vss ", " 0 ").replace(" q={q}", ""), deck)
+            self.assertIn(line.replace(" vss ", " 0 ").replace(" q={q} cw={cw} cox={cox}", ""), deck)
 
     def test_probed_macro_is_the_macro(self):
         # The model's block runs wire the macro themselves, with Ls returned through a 0 V source.
@@ -48,7 +48,7 @@ class GateDeckTest(unittest.TestCase):
         parts = [line for line in top if line.startswith(("xlg ", "xls ", "xld1 ", "xld2 ", "xlc ", "xres "))]
         self.assertEqual(len(parts), 6)
         for line in parts:
-            line = line.replace("src_lead vss", "src_lead stack_return").replace(" q={q}", "")
+            line = line.replace("src_lead vss", "src_lead stack_return").replace(" q={q} cw={cw} cox={cox}", "")
             self.assertIn(line, macro)
         self.assertIn("Vstack stack_return 0 0", macro)
 

@@ -1,0 +1,43 @@
+from lna_bench import (Corner, control, deck_head, macro, noise_analysis, noise_source_and_load,
+                       ports, report, run, static_pins, trim, write)
+from measure import band, db, noise_figure_db, read_columns, rollett, s_parameters
+
+# Pi model of every coil: the lumped coil at Q 10 and 4 GHz with 10 fF of winding capacitance
+# and 30 fF of oxide capacitance at each end through 500 ohm of substrate. The part is trimmed
+# with these coils, as a tester would trim it with its own.
+COILS = {"q": 10, "cw": "10f", "cox": "30f"}
+
+corner = Corner()
+code = trim(corner, coils=COILS).code
+report("code", code)
+
+deck = corner.work / "coils_sp.sp"
+lines = deck_head(corner, "S-parameters with pi-model coils, trim code held")
+lines += macro(coils=COILS) + static_pins(code) + ports()
+lines += control(["sp dec 50 1e8 2e10",
+                  "wrdata wide.dat s_1_1 s_1_2 s_2_1 s_2_2",
+                  "sp lin 18 3.1e9 4.8e9",
+                  "wrdata band.dat s_1_1 s_1_2 s_2_1 s_2_2"])
+write(deck, lines)
+run(deck)
+
+points = band(s_parameters(corner.work / "wide.dat"), 1e8, 2e10)
+stability = [(rollett(*point[1:]), point[0]) for point in points]
+(k_min, _), k_frequency = min(stability, key=lambda item: item[0][0])
+report("k_min", k_min)
+report("k_min_ghz", k_frequency / 1e9)
+report("delta_max", max(delta for (k, delta), frequency in stability))
+
+in_band = band(s_parameters(corner.work / "band.dat"), 3.1e9, 4.8e9)
+report("s21_min_db", min(db(s21) for f, s11, s12, s21, s22 in in_band))
+report("s11_max_db", max(db(s11) for f, s11, s12, s21, s22 in in_band))
+report("s22_max_db", max(db(s22) for f, s11, s12, s21, s22 in in_band))
+
+deck = corner.work / "coils_noise.sp"
+lines = deck_head(corner, "Noise figure with pi-model coils, trim code held")
+lines += macro(coils=COILS) + static_pins(code) + noise_source_and_load(corner.temperature)
+lines += control(noise_analysis())
+write(deck, lines)
+run(deck)
+report("nf_max_db", max(noise_figure_db(row[1])
+                        for row in read_columns(corner.work / "noise.dat", 2)))
