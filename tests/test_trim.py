@@ -1,3 +1,4 @@
+import errno
 import math
 import stat
 import sys
@@ -8,8 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from trim.lna_trim import (MeasurementError, OutOfReachError, TrimError,
-                           find_trim_code)
+from trim.lna_trim import (MeasurementError, OutOfReachError, OutOfWindowError,
+                           SlopeError, TrimError, find_trim_code)
 from trim.ngspice_measure import NgspiceMeasure
 
 
@@ -163,6 +164,141 @@ class RefusalTest(unittest.TestCase):
         self.assertTrue(issubclass(MeasurementError, TrimError))
         self.assertTrue(issubclass(OutOfReachError, TrimError))
         self.assertFalse(issubclass(OutOfReachError, MeasurementError))
+
+
+# GAIN WINDOW
+class WindowTest(unittest.TestCase):
+    def assert_refused(self, law, code, gain_text):
+        part = FakePart(law)
+        result = None
+        with self.assertRaises(OutOfWindowError) as caught:
+            result = find_trim_code(part)
+        self.assertIsNone(result)
+        self.assertIn(f"code {code} gives {gain_text}", str(caught.exception))
+
+    def test_tops_out_below_window(self):
+        self.assert_refused(linear(11.5, 0.2), 15, "12.90 dB")
+
+    def test_flat_below_window(self):
+        self.assert_refused(lambda code: 12.5, 8, "12.50 dB")
+
+    def test_bottoms_out_above_window(self):
+        self.assert_refused(linear(17.2, 0.2), 0, "15.60 dB")
+
+    def test_lower_edge_accepted(self):
+        result, codes = trim(linear(11.25, 0.25))
+        self.assertEqual((result.code, result.gain_db), (15, 13.0))
+        self.assertEqual(codes, [8, 14, 13, 15])
+
+    def test_upper_edge_accepted(self):
+        result, codes = trim(linear(17.0, 0.25))
+        self.assertEqual((result.code, result.gain_db), (0, 15.0))
+        self.assertEqual(codes, [8, 1, 0, 2])
+
+
+# SLOPE SIGN
+class SlopeTest(unittest.TestCase):
+    def test_falling_part_stops_at_second_code(self):
+        for gain_mid_db, codes in ((14.5, [8, 7]), (12.5, [8, 11])):
+            part = FakePart(linear(gain_mid_db, -0.45))
+            with self.subTest(gain_mid_db=gain_mid_db), self.assertRaises(SlopeError):
+                find_trim_code(part)
+            self.assertEqual(part.codes, codes)
+
+    def test_dip_over_half_step_refused(self):
+        part = FakePart({8: 14.3, 7: 14.6, 6: 13.95}.__getitem__)
+        with self.assertRaisesRegex(SlopeError, "14.60 dB at code 7, 14.30 dB at code 8"):
+            find_trim_code(part)
+        self.assertEqual(part.codes, [8, 7])
+
+    def test_dip_within_half_step_accepted(self):
+        result, codes = trim({8: 14.3, 7: 14.5, 6: 13.95}.__getitem__)
+        self.assertEqual(result.code, 6)
+        self.assertEqual(codes, [8, 7, 6])
+
+    def test_flat_part_accepted(self):
+        result, codes = trim(lambda code: 14.2)
+        self.assertEqual((result.code, result.gain_db), (6, 14.2))
+        self.assertEqual(codes, [8, 7, 9, 6])
+
+
+# MISSING MEASUREMENTS
+class MissingMeasurementTest(unittest.TestCase):
+    def assert_stopped_at(self, measure, code):
+        with self.assertRaises(MeasurementError) as caught:
+            find_trim_code(measure)
+        self.assertIs(type(caught.exception), MeasurementError)
+        self.assertIn(f"code {code}:", str(caught.exception))
+        return caught.exception
+
+    def test_absent_result_file(self):
+        with tempfile.TemporaryDirectory() as folder:
+            results = Path(folder)
+            (results / "gain_c08.txt").write_text("15.5\n")
+            absent = results / "gain_c05.txt"
+
+            def tester(code):
+                return float((results / f"gain_c{code:02d}.txt").read_text())
+
+            error = self.assert_stopped_at(tester, 5)
+            self.assertFalse(absent.exists())
+            self.assertIsInstance(error.__cause__, FileNotFoundError)
+
+    def test_os_error(self):
+        def tester(code):
+            if code == 5:
+                raise OSError(errno.EIO, "tester link lost")
+            return 11.5 + 0.5 * code
+
+        self.assertIn("tester link lost", str(self.assert_stopped_at(tester, 5)))
+
+
+# OPTIONS
+class OptionTest(unittest.TestCase):
+    def assert_refused(self, name, **options):
+        part = FakePart(linear(14.0, 0.45))
+        with self.assertRaises(ValueError) as caught:
+            find_trim_code(part, **options)
+        self.assertIn(name, str(caught.exception))
+        self.assertEqual(part.codes, [])
+        return str(caught.exception)
+
+    def test_negative_tolerance(self):
+        message = self.assert_refused("tolerance_db", tolerance_db=-0.1)
+        self.assertIn("must not be negative", message)
+
+    def test_other_bad_options(self):
+        cases = [
+            ("slope_db", {"slope_db": 0.0}),
+            ("slope_db", {"slope_db": -0.45}),
+            ("slope_db", {"slope_db": math.nan}),
+            ("reach_up_db", {"reach_up_db": -1.0}),
+            ("reach_down_db", {"reach_down_db": -1.0}),
+            ("tolerance_db", {"tolerance_db": math.inf}),
+            ("window_db", {"window_db": (15.0, 13.0)}),
+            ("window_db", {"window_db": (13.0, 13.0)}),
+            ("window_db", {"window_db": (13.0, math.nan)}),
+            ("window_db", {"window_db": (13.0,)}),
+            ("target_db", {"target_db": 16.0}),
+            ("target_db", {"target_db": math.nan}),
+        ]
+        for name, options in cases:
+            with self.subTest(**options):
+                self.assert_refused(name, **options)
+
+    def test_zero_reach_and_tolerance_accepted(self):
+        result, codes = trim(linear(14.0, 0.45), reach_up_db=0.0, reach_down_db=0.0,
+                             tolerance_db=0.0)
+        self.assertEqual(result.code, 8)
+
+    def test_narrow_window(self):
+        with self.assertRaises(OutOfWindowError):
+            trim(linear(11.25, 0.25), window_db=(13.5, 14.5))
+
+    def test_error_classes(self):
+        for error in (SlopeError, OutOfWindowError):
+            self.assertTrue(issubclass(error, TrimError))
+            self.assertFalse(issubclass(error, (MeasurementError, OutOfReachError)))
 
 
 # NGSPICE ADAPTER

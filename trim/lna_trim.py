@@ -3,6 +3,7 @@ import numbers
 from dataclasses import dataclass
 
 TARGET_DB = 14.0
+WINDOW_DB = (13.0, 15.0)  # accepted gain after trim
 MID_CODE = 8
 LOWEST_CODE = 0
 HIGHEST_CODE = 15
@@ -18,6 +19,14 @@ class MeasurementError(TrimError):
 
 
 class OutOfReachError(TrimError):
+    pass
+
+
+class SlopeError(TrimError):
+    pass
+
+
+class OutOfWindowError(TrimError):
     pass
 
 
@@ -46,18 +55,61 @@ def checked_gain(code, value):
     return value
 
 
+def check_options(target_db, slope_db, reach_up_db, reach_down_db, tolerance_db, window_db):
+    def finite(value):
+        return (isinstance(value, numbers.Real) and not isinstance(value, bool)
+                and math.isfinite(value))
+
+    if not finite(target_db):
+        raise ValueError(f"target_db must be a finite number, got {target_db!r}")
+    if not (finite(slope_db) and slope_db > 0):
+        raise ValueError(f"slope_db must be positive, got {slope_db!r}")
+    for name, value in (("reach_up_db", reach_up_db), ("reach_down_db", reach_down_db),
+                        ("tolerance_db", tolerance_db)):
+        if not (finite(value) and value >= 0):
+            raise ValueError(f"{name} must not be negative, got {value!r}")
+
+    try:
+        low_db, high_db = window_db
+    except (TypeError, ValueError):
+        raise ValueError(f"window_db must be a pair (low, high), got {window_db!r}") from None
+    if not (finite(low_db) and finite(high_db) and low_db < high_db):
+        raise ValueError(f"window_db must be (low, high) with low below high, got {window_db!r}")
+    if not low_db <= target_db <= high_db:
+        raise ValueError(f"target_db {target_db} lies outside window_db {window_db!r}")
+    return low_db, high_db
+
+
 def find_trim_code(measure, *, target_db=TARGET_DB, slope_db=0.45,
-                   reach_up_db=3.0, reach_down_db=3.0, tolerance_db=1.0):
-    if not (math.isfinite(slope_db) and slope_db > 0):
-        raise ValueError(f"slope_db must be positive, got {slope_db}")
+                   reach_up_db=3.0, reach_down_db=3.0, tolerance_db=1.0,
+                   window_db=WINDOW_DB):
+    low_db, high_db = check_options(target_db, slope_db, reach_up_db, reach_down_db,
+                                    tolerance_db, window_db)
 
     gains = {}
     measurements = []
 
+    def check_slope(code):
+        # A rising part can still read a little lower at a higher code, from tester noise or
+        # a DAC carry, so a fall counts only when it exceeds half a nominal step. Every new
+        # code is compared with every measured one, so a falling part is stopped at its
+        # second measurement.
+        for other in sorted(gains):
+            lower, higher = sorted((code, other))
+            if gains[higher] < gains[lower] - slope_db / 2:
+                raise SlopeError(
+                    f"gain falls as the code rises: {gains[lower]:.2f} dB at code {lower}, "
+                    f"{gains[higher]:.2f} dB at code {higher}")
+
     def gain_at(code):
         if code not in gains:
-            gains[code] = checked_gain(code, measure(code))
+            try:
+                value = measure(code)
+            except OSError as error:
+                raise MeasurementError(f"code {code}: no measurement ({error})") from error
+            gains[code] = checked_gain(code, value)
             measurements.append((code, gains[code]))
+            check_slope(code)
         return gains[code]
 
     def distance(code):
@@ -99,5 +151,11 @@ def find_trim_code(measure, *, target_db=TARGET_DB, slope_db=0.45,
         best = nearest()
         if distance(code) >= previous_distance:
             break
+
+    # WINDOW CHECK
+    if not low_db <= gains[best] <= high_db:
+        raise OutOfWindowError(
+            f"best code {best} gives {gains[best]:.2f} dB, outside the window of "
+            f"{low_db} to {high_db} dB")
 
     return TrimResult(best, gains[best], gain_mid, measurements)
