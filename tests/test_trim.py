@@ -346,6 +346,19 @@ class AdapterTest(unittest.TestCase):
             with self.subTest(name), self.assertRaises(MeasurementError):
                 self.fake_ngspice(stdout, stderr, exit_code)(8)
 
+    def test_no_deck_written(self):
+        measure = self.fake_ngspice("gain_db = 1.2e+01\n")
+        measure.write_deck = lambda code, path: None
+        self.write_deck(8, self.work / "deck_c08.sp")  # left by an earlier run
+        with self.assertRaisesRegex(MeasurementError, "code 8: no deck"):
+            measure(8)
+
+    def test_absent_command(self):
+        measure = NgspiceMeasure(self.write_deck, self.work, command=str(self.work / "absent"))
+        with self.assertRaisesRegex(MeasurementError, "code 8:") as caught:
+            measure(8)
+        self.assertIs(type(caught.exception), MeasurementError)
+
     def test_with_procedure(self):
         script = self.work / "fake_ngspice"
         script.write_text(textwrap.dedent(f"""\

@@ -36,10 +36,21 @@ class NgspiceMeasure:
         self.timeout_s = timeout_s
 
     def __call__(self, code):
+        try:
+            return self.simulate(code)
+        except OSError as error:
+            raise MeasurementError(f"code {code}: {error}") from error
+
+    def simulate(self, code):
         self.work_dir.mkdir(parents=True, exist_ok=True)
         deck = self.work_dir / f"deck_c{code:02d}.sp"
         log = deck.with_suffix(".log")
+        # Remove an old deck first, so a deck left by an earlier run is never simulated
+        # in place of one that write_deck failed to write.
+        deck.unlink(missing_ok=True)
         self.write_deck(code, deck)
+        if not deck.is_file():
+            raise MeasurementError(f"code {code}: no deck written at {deck}")
 
         try:
             run = subprocess.run([*map(str, self.command), "-b", str(deck)],
