@@ -154,6 +154,21 @@ curves: netlists gds
 	done
 	rm -rf runs/curves && cp -r build/curves/csv runs/curves
 
+# TOUCHSTONE FILES AT EVERY CORNER, OUTSIDE CI
+# Two corners at a time, each bench on one core in its own run folder. The .s2p files are
+# copied to build/touchstone, and a corner whose bench fails or misses a row fails the target.
+TOUCHSTONE_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+.PHONY: touchstone $(TOUCHSTONE_CORNERS:%=touchstone-%)
+
+touchstone: netlists gds
+	rm -rf build/touchstone build/touchstone_runs && mkdir -p build/touchstone build/touchstone_runs
+	$(MAKE) -j 2 -k $(TOUCHSTONE_CORNERS:%=touchstone-%)
+
+$(TOUCHSTONE_CORNERS:%=touchstone-%): touchstone-%:
+	signoff sim signoff/lna.toml touchstone --corner $* -j 1 --out build/touchstone_runs/$* \
+	  > build/touchstone_runs/$*.log 2>&1; status=$$?; cat build/touchstone_runs/$*.log; exit $$status
+	cp build/touchstone_runs/$*/spec/touchstone/$*/lna_top_$*.s2p build/touchstone/
+
 # DATASHEET PLOTS, OUTSIDE CI
 # The plots read only the committed curves and codes, so no simulation runs here.
 VENV := build/venv
