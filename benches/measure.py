@@ -216,6 +216,15 @@ def rollett(s11, s12, s21, s22):
     return k, abs(delta)
 
 
+def largest_difference_db(model_db, reference_db):
+    """Largest magnitude of model minus reference, over points keyed alike in both."""
+    if not reference_db or set(model_db) != set(reference_db):
+        raise MeasureError(f"model points {sorted(model_db)} against reference points "
+                           f"{sorted(reference_db)}")
+    return max(abs(finite(model_db[key], f"model at {key}") - finite(reference_db[key], f"reference at {key}"))
+               for key in reference_db)
+
+
 def db(value):
     magnitude = abs(value)
     return -math.inf if magnitude == 0 else 20 * math.log10(magnitude)

@@ -3,9 +3,12 @@ import subprocess
 
 from lna_bench import (ROOT, Corner, bits, control, echoed, noise_source_and_load, probed_macro,
                        pulse_pins, report, run, static_pins, tone, trim, write)
-from measure import db, gain_db, p1db_dbm, read_columns, source_amplitude, tone_amplitude
+from measure import (db, gain_db, largest_difference_db, p1db_dbm, read_columns, source_amplitude,
+                     tone_amplitude)
 
 BAND = (3.1e9, 4.0e9, 4.8e9)
+EDGES = (3.1e9, 4.8e9)
+EDGE_NAMES = {3.1e9: "3g1", 4.8e9: "4g8"}
 STAGE_CODES = (0, 8, 15)  # the ends and the middle, so every code lies between them
 DAC_CODES = (0, 1, 2, 4, 8)
 # Each PWL point is a time step of the extracted core, so the sweep is kept short: eight levels
@@ -149,7 +152,8 @@ stages = {stage_code: stage_factors(stage_code) for stage_code in STAGE_CODES}
 
 
 # BAND SHAPE
-# The chain's gain at 3.1 and 4.8 GHz against 4.0 GHz, at the middle code
+# The chain's gain at 3.1 and 4.8 GHz against 4.0 GHz at each stage code. The model interpolates
+# it against the stack current, as it does the factors at 4.0 GHz.
 def chain(factors):
     product = 1
     for value in factors.values():
@@ -157,9 +161,9 @@ def chain(factors):
     return product
 
 
-middle = stages[STAGE_CODES[1]][1]
-shape = {frequency: db(chain(middle[frequency])) - db(chain(middle[4.0e9]))
-         for frequency in BAND}
+shape = {stage_code: {frequency: db(chain(stages[stage_code][1][frequency]))
+                      - db(chain(stages[stage_code][1][4.0e9])) for frequency in BAND}
+         for stage_code in STAGE_CODES}
 
 
 # TRANSISTORS AT THE TRIMMED CODE
@@ -176,6 +180,31 @@ def transistor_s21(at_code):
 
 
 s21_transistors = transistor_s21(code)
+
+
+# TRANSISTORS AT THE BAND EDGES
+# Simulated only to judge the model's band shape, never fitted to
+def transistor_band(at_code):
+    deck = corner.work / f"band_{at_code}.sp"
+    lines = head(f"S21 over the band at code {at_code}, to compare with the model")
+    lines += probed_macro() + static_pins(at_code)
+    lines += ["V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50"]
+    lines += control(["sp lin 18 3.1e9 4.8e9", f"wrdata {deck.stem}.dat s_2_1"])
+    write(deck, lines)
+    run(deck)
+    points = {}
+    for frequency, (s21,) in complex_columns(corner.work / f"{deck.stem}.dat", 1):
+        for edge in EDGES:
+            if abs(frequency - edge) < 1e6:
+                points[edge] = db(s21)
+    if len(points) != len(EDGES):
+        raise SystemExit(f"model: {deck.name} has no point at 3.1 or 4.8 GHz")
+    return points
+
+
+edges_transistors = {(stage_code, edge): s21
+                     for stage_code in STAGE_CODES
+                     for edge, s21 in transistor_band(stage_code).items()}
 
 
 # POWER SWEEP
@@ -404,8 +433,8 @@ parameters = {
     **{f"is_{index}": stages[c][0] for index, c in enumerate(STAGE_CODES)},
     **{f"{name}_{index}": abs(stages[c][1][4.0e9][name])
        for name in FACTORS for index, c in enumerate(STAGE_CODES)},
-    "shape_3g1_db": shape[3.1e9],
-    "shape_4g8_db": shape[4.8e9],
+    **{f"shape_{EDGE_NAMES[edge]}_{index}": shape[c][edge]
+       for edge in EDGES for index, c in enumerate(STAGE_CODES)},
     "k3_per_v2": k3_fit,
     "vsat_v": vsat_fit,
     "en_v_rthz": en_rfin,
@@ -436,12 +465,15 @@ def icarus(top, arguments, name):
 
 
 checks = echoed(icarus("lna_tb", [], "model_tb"), ["failures"])
+edge_figures = {(c, edge): f"gain_{EDGE_NAMES[edge]}_code_{c}_db" for c in STAGE_CODES for edge in EDGES}
 model = echoed(icarus("lna_measure", [f"+code={code}", f"+power_csv={corner.work / 'model_power.csv'}"],
                       "model_measure"),
-               ["gain_db", "equation_db", "max_step_db", "p1db_dbm", "iip3_dbm"])
+               ["gain_db", "equation_db", "max_step_db", "p1db_dbm", "iip3_dbm", *edge_figures.values()])
+edges_model = {point: model[name] for point, name in edge_figures.items()}
 
 report("code", code)
 report("gain_error_db", abs(model["gain_db"] - s21_transistors))
+report("band_edge_error_db", largest_difference_db(edges_model, edges_transistors))
 report("iip3_dbm", model["iip3_dbm"])
 report("max_step_db", model["max_step_db"])
 report("gain_db", model["gain_db"])
@@ -454,8 +486,10 @@ report("stack_ma", stack_current(code) * 1e3)
 report("dac_w1", weights[0])
 report("dac_w2", weights[1])
 report("dac_w3", weights[2])
-report("shape_3g1_db", shape[3.1e9])
-report("shape_4g8_db", shape[4.8e9])
+for (c, edge), s21 in edges_transistors.items():
+    report(f"s21_{EDGE_NAMES[edge]}_code_{c}_db", s21)
+    report(f"model_{EDGE_NAMES[edge]}_code_{c}_db", edges_model[(c, edge)])
+    report(f"shape_{EDGE_NAMES[edge]}_code_{c}_db", shape[c][edge])
 report("k3_per_v2", k3_fit)
 report("vsat_v", vsat_fit)
 report("fit_rms_db", fit_rms_db)

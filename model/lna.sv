@@ -17,6 +17,10 @@ module lna #(
   output real        atest      // bias node on the tester pin (V)
 );
 
+  // In Verilator 5.032 a process woken by a real or an event is taken for a flop, and its blocking
+  // assignments are flagged (BLKSEQ). The model holds no flop, and Verilator 5.046 no longer warns.
+  // verilator lint_off BLKSEQ
+
   // The model is memoryless. Its gain is taken at F_CARRIER_HZ and applied to every sample of rf_in.
   localparam real F_LOW_HZ = 3.1e9;
   localparam real F_MID_HZ = 4.0e9;
@@ -30,7 +34,7 @@ module lna #(
   real tau_atest_s;
   real is_a[0:2];
   real hin_k[0:2], gm1_k[0:2], zd1_k[0:2], tc_k[0:2], gm2_k[0:2], zd2_k[0:2], tout_k[0:2];
-  real shape_3g1_db, shape_4g8_db;
+  real shape_3g1_k[0:2], shape_4g8_k[0:2];   // band shape against 4.0 GHz (dB)
   real k3_per_v2, vsat_v, en_v_rthz;
   real ton_delay_s, ton_tau_s;
 
@@ -63,7 +67,43 @@ module lna #(
   bit    file_used[$];
 
   function automatic bit blank(input byte character);
-    return character == " " || character == "\t" || character == "\r" || character == "\n";
+    return character == " " || character == "\t" || character == "\015" || character == "\n";   // \015 is CR
+  endfunction
+
+  function automatic bit digit(input byte character);
+    return character >= "0" && character <= "9";
+  endfunction
+
+  // Simulators differ on what $sscanf returns for trailing text, so the whole field is checked
+  // here first: [sign] digits [. digits] [e [sign] digits], with a digit before any exponent.
+  function automatic bit number_text(input string text);
+    int i, digits;
+    i = 0;
+    digits = 0;
+    if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+    while (i < text.len() && digit(text[i])) begin
+      i++;
+      digits++;
+    end
+    if (i < text.len() && text[i] == ".") begin
+      i++;
+      while (i < text.len() && digit(text[i])) begin
+        i++;
+        digits++;
+      end
+    end
+    if (digits == 0) return 1'b0;
+    if (i < text.len() && (text[i] == "e" || text[i] == "E")) begin
+      i++;
+      if (i < text.len() && (text[i] == "+" || text[i] == "-")) i++;
+      digits = 0;
+      while (i < text.len() && digit(text[i])) begin
+        i++;
+        digits++;
+      end
+      if (digits == 0) return 1'b0;
+    end
+    return i == text.len();
   endfunction
 
   function automatic string stripped(input string text);
@@ -78,7 +118,7 @@ module lna #(
 
   task automatic read_file();
     int    fd, line_number, equals, count;
-    string line, name, number, rest;
+    string line, name, number;
     real   value;
 
     fd = $fopen(path, "r");
@@ -102,9 +142,11 @@ module lna #(
         $fatal(1, "lna: %s line %0d is not 'name = value': %s", path, line_number, line);
       name = stripped(line.substr(0, equals - 1));
       number = stripped(line.substr(equals + 1, line.len() - 1));
-      count = $sscanf(number, "%f%s", value, rest);
-      if (count != 1)
+      if (!number_text(number))
         $fatal(1, "lna: %s line %0d has no number after '=': %s", path, line_number, line);
+      count = $sscanf(number, "%f", value);
+      if (count != 1 || value - value != 0.0)
+        $fatal(1, "lna: %s line %0d: '%s' does not read as a finite number", path, line_number, number);
       foreach (file_names[i])
         if (file_names[i] == name)
           $fatal(1, "lna: %s line %0d sets %s a second time", path, line_number, name);
@@ -112,6 +154,7 @@ module lna #(
       file_values.push_back(value);
       file_used.push_back(1'b0);
     end
+    if (!$feof(fd)) $fatal(1, "lna: reading %s stopped before its end, after line %0d", path, line_number);
     $fclose(fd);
   endtask
 
@@ -151,9 +194,9 @@ module lna #(
       gm2_k[k] = lookup($sformatf("gm2_%0d", k));
       zd2_k[k] = lookup($sformatf("zd2_%0d", k));
       tout_k[k] = lookup($sformatf("tout_%0d", k));
+      shape_3g1_k[k] = lookup($sformatf("shape_3g1_%0d", k));
+      shape_4g8_k[k] = lookup($sformatf("shape_4g8_%0d", k));
     end
-    shape_3g1_db = lookup("shape_3g1_db");
-    shape_4g8_db = lookup("shape_4g8_db");
     k3_per_v2 = lookup("k3_per_v2");
     vsat_v = lookup("vsat_v");
     en_v_rthz = lookup("en_v_rthz");
@@ -235,9 +278,10 @@ module lna #(
                  ((F_LOW_HZ - F_MID_HZ) * (F_LOW_HZ - F_HIGH_HZ));    // Lagrange weight of 3.1 GHz
     high_weight = (F_CARRIER_HZ - F_LOW_HZ) * (F_CARRIER_HZ - F_MID_HZ) /
                   ((F_HIGH_HZ - F_LOW_HZ) * (F_HIGH_HZ - F_MID_HZ));  // Lagrange weight of 4.8 GHz
-    shape_db = shape_3g1_db * low_weight + shape_4g8_db * high_weight;   // shape(f), 0 dB at 4.0 GHz
-    gain = g4 * $pow(10.0, shape_db / 20.0);   // g = g4 10^(shape/20)
-    s21_db = 20.0 * $log10(gain);              // S21 = 20 log10(g)
+    shape_db = at_stack(shape_3g1_k[0], shape_3g1_k[1], shape_3g1_k[2]) * low_weight +
+               at_stack(shape_4g8_k[0], shape_4g8_k[1], shape_4g8_k[2]) * high_weight;   // shape(f, I)
+    s21_db = 20.0 * $log10(g4) + shape_db;   // S21 = 20 log10(g4) + shape
+    gain = $pow(10.0, s21_db / 20.0);
   endtask
 
   // POWER STATE
@@ -252,7 +296,7 @@ module lna #(
     if (!on) fully_on = 1'b0;
     if (on && !supply_warned && (vdd > vdd_v + 0.03 || vdd < vdd_v - 0.03)) begin
       supply_warned = 1'b1;
-      warn($sformatf("vdd is %.3f V, the parameters were made at %.3f V", vdd, vdd_v));
+      warn($sformatf("vdd is %.3f V, the parameters were made at %.3f V and %.1f C", vdd, vdd_v, temp_c));
     end
   endtask
 
@@ -266,15 +310,27 @@ module lna #(
     return factor;
   endfunction
 
+  // SYNCASYNCNET is a rule for reset nets of flops. Verilator applies it to these event-driven
+  // tasks, whose pins it takes for resets, so it is off from here to the end of the test mux.
+  // verilator lint_off SYNCASYNCNET
+
   // RF PATH
   task automatic evaluate();
     real x, u;
+    integer seed;
     if (!on) begin
       rf_out = 0.0;
       return;
     end
     x = rf_in;
-    if (noise_on) x = x + noise_rms_v * $dist_normal(noise_seed, 0, 1000000) * 1.0e-6;   // x = rf_in + n
+
+    // The seed goes through a local copy. Verilator 5.032 drops the update of a module-level seed
+    // passed to $dist_normal straight, so every sample came out the same.
+    if (noise_on) begin
+      seed = noise_seed;
+      x = x + noise_rms_v * $dist_normal(seed, 0, 1000000) * 1.0e-6;   // x = rf_in + n
+      noise_seed = seed;
+    end
 
     // Past the peak of the cubic at 1/sqrt(3 k3) the input is held at the peak, so a large input
     // saturates instead of folding the output back through zero.
@@ -306,6 +362,8 @@ module lna #(
     atest_since_s = now_s();
     if (atest_en !== 1'b1) atest = 0.0;
   endtask
+
+  // verilator lint_on SYNCASYNCNET
 
   // EVENTS
   // atest is brought up to date before each change of its target, so it settles from where it was.
@@ -344,5 +402,7 @@ module lna #(
     settle_atest();
     evaluate();
   end
+
+  // verilator lint_on BLKSEQ
 
 endmodule

@@ -15,11 +15,27 @@ module lna_measure;
   logic       en = 1'b0;
   logic [3:0] trim = 4'd8;
   logic       atest_en = 1'b0;
-  real        rf_out, atest;
+  real        rf_out, low_out, high_out;
+
+  // The test pin is connected and never read here.
+  // verilator lint_off UNUSEDSIGNAL
+  real        atest, low_atest, high_atest;
+  // verilator lint_on UNUSEDSIGNAL
 
   lna dut (
     .rf_in(rf_in), .rf_out(rf_out), .vdd(vdd), .en(en), .trim(trim),
     .atest_en(atest_en), .atest(atest)
+  );
+
+  // Same pins with the gain read at the band edges
+  lna #(.F_CARRIER_HZ(3.1e9)) low_edge (
+    .rf_in(rf_in), .rf_out(low_out), .vdd(vdd), .en(en), .trim(trim),
+    .atest_en(atest_en), .atest(low_atest)
+  );
+
+  lna #(.F_CARRIER_HZ(4.8e9)) high_edge (
+    .rf_in(rf_in), .rf_out(high_out), .vdd(vdd), .en(en), .trim(trim),
+    .atest_en(atest_en), .atest(high_atest)
   );
 
   // POWER AND AMPLITUDE
@@ -41,19 +57,34 @@ module lna_measure;
   endfunction
 
   // ONE TONE
-  task automatic tone_gain(input real amplitude, input integer cycles, output real gain_db);
-    real phase, with_sin, with_cos;
-    with_sin = 0.0;
-    with_cos = 0.0;
+  // The gains at 4.0, 3.1 and 4.8 GHz come from the same samples.
+  real tone_db[0:2];
+
+  task automatic tone(input real amplitude, input integer cycles);
+    real phase, output_v;
+    real with_sin[0:2], with_cos[0:2];
+    for (int k = 0; k < 3; k++) begin
+      with_sin[k] = 0.0;
+      with_cos[k] = 0.0;
+    end
     for (int n = 0; n < cycles * POINTS; n++) begin
       phase = 2.0 * PI * n / POINTS;
       rf_in = amplitude * $sin(phase);
       #(STEP_PS);
-      with_sin += rf_out * $sin(phase);
-      with_cos += rf_out * $cos(phase);
+      for (int k = 0; k < 3; k++) begin
+        output_v = (k == 0) ? rf_out : (k == 1) ? low_out : high_out;
+        with_sin[k] += output_v * $sin(phase);
+        with_cos[k] += output_v * $cos(phase);
+      end
     end
     rf_in = 0.0;
-    gain_db = 20.0 * $log10(amplitude_from(with_sin, with_cos, cycles * POINTS) / amplitude);
+    for (int k = 0; k < 3; k++)
+      tone_db[k] = 20.0 * $log10(amplitude_from(with_sin[k], with_cos[k], cycles * POINTS) / amplitude);
+  endtask
+
+  task automatic tone_gain(input real amplitude, input integer cycles, output real gain_db);
+    tone(amplitude, cycles);
+    gain_db = tone_db[0];
   endtask
 
   // TWO TONES
@@ -116,7 +147,7 @@ module lna_measure;
   initial begin
     #1;
     vdd = dut.vdd_v;
-    trim = code;
+    trim = 4'(code);
     en = 1'b1;
     #((dut.ton_delay_s + 40.0 * dut.ton_tau_s) * 1.0e12);
 
@@ -128,15 +159,18 @@ module lna_measure;
     // EVERY CODE
     max_step_db = 0.0;
     for (int k = 0; k < 16; k++) begin
-      trim = k;
-      tone_gain(amplitude_of(SMALL_DBM), 4, code_gain_db);
+      trim = 4'(k);
+      tone(amplitude_of(SMALL_DBM), 4);
+      code_gain_db = tone_db[0];
       $display("gain_code_%0d_db = %.4f", k, code_gain_db);
+      $display("gain_3g1_code_%0d_db = %.4f", k, tone_db[1]);
+      $display("gain_4g8_code_%0d_db = %.4f", k, tone_db[2]);
       if (k > 0 && magnitude(code_gain_db - previous_db) > max_step_db)
         max_step_db = magnitude(code_gain_db - previous_db);
       previous_db = code_gain_db;
     end
     $display("max_step_db = %.4f", max_step_db);
-    trim = code;
+    trim = 4'(code);
 
     // POWER SWEEP
     if (csv_path != "") begin

@@ -19,6 +19,7 @@ module lna_tb;
   logic       atest_en = 1'b0;
   real        rf_out, atest;
   real        noisy_out, noisy_atest;
+  real        low_out, low_atest, high_out, high_atest;
 
   integer failures = 0;
 
@@ -31,6 +32,17 @@ module lna_tb;
   lna #(.NOISE(1'b1)) noisy (
     .rf_in(rf_in), .rf_out(noisy_out), .vdd(vdd), .en(en), .trim(trim),
     .atest_en(atest_en), .atest(noisy_atest)
+  );
+
+  // Same pins with the gain read at the band edges
+  lna #(.F_CARRIER_HZ(3.1e9)) low_edge (
+    .rf_in(rf_in), .rf_out(low_out), .vdd(vdd), .en(en), .trim(trim),
+    .atest_en(atest_en), .atest(low_atest)
+  );
+
+  lna #(.F_CARRIER_HZ(4.8e9)) high_edge (
+    .rf_in(rf_in), .rf_out(high_out), .vdd(vdd), .en(en), .trim(trim),
+    .atest_en(atest_en), .atest(high_atest)
   );
 
   // HELPERS
@@ -48,7 +60,7 @@ module lna_tb;
   endfunction
 
   function automatic bit bit_of(input integer code, input integer position);
-    return (code >> position) & 1;
+    return 1'((code >> position) & 1);
   endfunction
 
   function automatic real vbn_of(input integer code);
@@ -88,6 +100,16 @@ module lna_tb;
     product *= quadratic(current, dut.is_a[0], dut.is_a[1], dut.is_a[2],
                          dut.tout_k[0], dut.tout_k[1], dut.tout_k[2]);
     return 20.0 * $log10(product);
+  endfunction
+
+  function automatic real low_edge_db(input integer code);
+    return reference_db(code) + quadratic(stack_of(code), dut.is_a[0], dut.is_a[1], dut.is_a[2],
+                                          dut.shape_3g1_k[0], dut.shape_3g1_k[1], dut.shape_3g1_k[2]);
+  endfunction
+
+  function automatic real high_edge_db(input integer code);
+    return reference_db(code) + quadratic(stack_of(code), dut.is_a[0], dut.is_a[1], dut.is_a[2],
+                                          dut.shape_4g8_k[0], dut.shape_4g8_k[1], dut.shape_4g8_k[2]);
   endfunction
 
   function automatic real turn_on_expected_ps();
@@ -143,23 +165,45 @@ module lna_tb;
   endtask
 
   // OUTPUTS MUST STAY FINITE
-  integer bad_rf_out = 0, bad_atest = 0, bad_noisy = 0;
-  real    first_bad_ps = -1.0;
+  // The counters are two-state, so they start at 0 without an initialiser that a process could race.
+  int  bad_rf_out, bad_atest, bad_noisy, bad_edges;
+  bit  bad_seen;
+  real first_bad_ps;
 
-  always @(rf_out) if (!finite(rf_out)) begin
+  // The monitors watch bit patterns. NaN never equals itself, so Verilator would wake a process
+  // on a real that holds NaN again and again until the time step fails to converge.
+  wire [63:0]  rf_out_bits = $realtobits(rf_out);
+  wire [63:0]  atest_bits = $realtobits(atest);
+  wire [63:0]  noisy_bits = $realtobits(noisy_out);
+  wire [127:0] edge_bits = {$realtobits(low_out), $realtobits(high_out)};
+
+  // As in the model, Verilator 5.032 takes these monitors and what they call for flops (BLKSEQ).
+  // verilator lint_off BLKSEQ
+  function automatic void note_bad();
+    if (!bad_seen) first_bad_ps = $realtime;
+    bad_seen = 1'b1;
+  endfunction
+
+  always @(rf_out_bits) if (!finite(rf_out)) begin
     bad_rf_out++;
-    if (first_bad_ps < 0.0) first_bad_ps = $realtime;
+    note_bad();
   end
 
-  always @(atest) if (!finite(atest)) begin
+  always @(atest_bits) if (!finite(atest)) begin
     bad_atest++;
-    if (first_bad_ps < 0.0) first_bad_ps = $realtime;
+    note_bad();
   end
 
-  always @(noisy_out) if (!finite(noisy_out)) begin
+  always @(noisy_bits) if (!finite(noisy_out)) begin
     bad_noisy++;
-    if (first_bad_ps < 0.0) first_bad_ps = $realtime;
+    note_bad();
   end
+
+  always @(edge_bits) if (!finite(low_out) || !finite(high_out)) begin
+    bad_edges++;
+    note_bad();
+  end
+  // verilator lint_on BLKSEQ
 
   // SEQUENCE
   real    gain_db, expected_db, previous_gain_db, previous_expected_db;
@@ -167,9 +211,14 @@ module lna_tb;
   real    noise_sum, difference, expected_rms, rms;
   real    cycle_gain_db[$];
   integer warnings_before;
+  logic   probe;
+  bit     four_state;
 
   initial begin
+    // x and z exist only in a four-state simulator (Icarus); Verilator has two states.
+    probe = 1'bx;
     #1;
+    four_state = (probe === 1'bx);
     vdd = dut.vdd_v;
     #1;
 
@@ -206,12 +255,18 @@ module lna_tb;
 
     // EVERY CODE
     for (int code = 0; code < 16; code++) begin
-      trim = code;
+      trim = 4'(code);
       #1;
       expected_db = reference_db(code);
       if (!(magnitude(dut.s21_db - expected_db) <= 1.0e-9))
         fail($sformatf("code %0d: s21_db %.6f dB against %.6f dB worked out here", code, dut.s21_db,
                        expected_db));
+      if (!(magnitude(low_edge.s21_db - low_edge_db(code)) <= 1.0e-9))
+        fail($sformatf("code %0d: s21_db at 3.1 GHz %.6f dB against %.6f dB worked out here", code,
+                       low_edge.s21_db, low_edge_db(code)));
+      if (!(magnitude(high_edge.s21_db - high_edge_db(code)) <= 1.0e-9))
+        fail($sformatf("code %0d: s21_db at 4.8 GHz %.6f dB against %.6f dB worked out here", code,
+                       high_edge.s21_db, high_edge_db(code)));
       if (!(magnitude(dut.stack_a - stack_of(code)) <= 1.0e-12))
         fail($sformatf("code %0d: stack_a %.4e A against %.4e A", code, dut.stack_a, stack_of(code)));
       measure_gain(SMALL_V, 4, gain_db);
@@ -244,34 +299,38 @@ module lna_tb;
     if (dut.noise_on) fail("noise is on in dut without being asked for");
 
     // UNKNOWN PINS
-    warnings_before = dut.warnings;
-    trim = 4'b1x01;
-    #1;
-    measure_gain(SMALL_V, 4, gain_db);
-    check_gain("trim 1x01", gain_db, reference_db(9));
-    if (!(magnitude(dut.s21_db - reference_db(9)) <= 1.0e-9))
-      fail($sformatf("trim 1x01: s21_db %.4f dB against code 9's %.4f dB", dut.s21_db, reference_db(9)));
-    if (dut.warnings <= warnings_before) fail("no warning for trim 1x01");
-    trim = 4'd8;
+    if (four_state) begin
+      warnings_before = dut.warnings;
+      trim = 4'b1x01;
+      #1;
+      measure_gain(SMALL_V, 4, gain_db);
+      check_gain("trim 1x01", gain_db, reference_db(9));
+      if (!(magnitude(dut.s21_db - reference_db(9)) <= 1.0e-9))
+        fail($sformatf("trim 1x01: s21_db %.4f dB against code 9's %.4f dB", dut.s21_db, reference_db(9)));
+      if (dut.warnings <= warnings_before) fail("no warning for trim 1x01");
+      trim = 4'd8;
 
-    warnings_before = dut.warnings;
-    atest_en = 1'bx;
-    #1;
-    if (!(atest == 0.0)) fail($sformatf("atest is %g V with atest_en unknown", atest));
-    if (dut.warnings <= warnings_before) fail("no warning for atest_en unknown");
-    atest_en = 1'b0;
+      warnings_before = dut.warnings;
+      atest_en = 1'bx;
+      #1;
+      if (!(atest == 0.0)) fail($sformatf("atest is %g V with atest_en unknown", atest));
+      if (dut.warnings <= warnings_before) fail("no warning for atest_en unknown");
+      atest_en = 1'b0;
 
-    warnings_before = dut.warnings;
-    en = 1'bx;
-    tone_start();
-    tone_cycles(SMALL_V, 2);
-    if (!tone_zero) fail("rf_out is not exactly 0.0 with en unknown");
-    if (dut.warnings <= warnings_before) fail("no warning for en unknown");
-    en = 1'bz;
-    #1;
-    if (!(rf_out == 0.0)) fail("rf_out is not exactly 0.0 with en floating");
-    en = 1'b1;
-    wait_turn_on();
+      warnings_before = dut.warnings;
+      en = 1'bx;
+      tone_start();
+      tone_cycles(SMALL_V, 2);
+      if (!tone_zero) fail("rf_out is not exactly 0.0 with en unknown");
+      if (dut.warnings <= warnings_before) fail("no warning for en unknown");
+      en = 1'bz;
+      #1;
+      if (!(rf_out == 0.0)) fail("rf_out is not exactly 0.0 with en floating");
+      en = 1'b1;
+      wait_turn_on();
+    end else begin
+      $display("en, trim and atest_en not checked at x or z: this simulator has two states only");
+    end
 
     // SUPPLY
     vdd = 0.45 * dut.vdd_v;
@@ -311,12 +370,15 @@ module lna_tb;
     atest_en = 1'b0;
     #1;
     if (!(atest == 0.0)) fail($sformatf("atest is %g V after atest_en fell", atest));
+    if (noisy_atest != atest || low_atest != atest || high_atest != atest)
+      fail("atest differs between instances that differ only in noise or carrier frequency");
 
     // RESULT
     if (bad_rf_out > 0) fail($sformatf("rf_out became NaN or inf %0d times", bad_rf_out));
     if (bad_atest > 0) fail($sformatf("atest became NaN or inf %0d times", bad_atest));
     if (bad_noisy > 0) fail($sformatf("rf_out of noisy became NaN or inf %0d times", bad_noisy));
-    if (first_bad_ps >= 0.0) $display("first NaN or inf output at %.3f ns", first_bad_ps / 1000.0);
+    if (bad_edges > 0) fail($sformatf("rf_out at a band edge became NaN or inf %0d times", bad_edges));
+    if (bad_seen) $display("first NaN or inf output at %.3f ns", first_bad_ps / 1000.0);
     $display("failures = %0d", failures);
     if (failures > 0) $fatal(1, "lna_tb: %0d failures", failures);
     $finish;

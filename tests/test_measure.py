@@ -227,6 +227,25 @@ class NoiseTest(unittest.TestCase):
             self.assertAlmostEqual(figure, expected, delta=0.02)
 
 
+class DifferenceTest(unittest.TestCase):
+    def test_worst_point_either_sign(self):
+        reference = {(0, 3.1e9): 10.3, (0, 4.8e9): 9.4, (15, 3.1e9): 14.0}
+        below = {(0, 3.1e9): 10.0, (0, 4.8e9): 9.5, (15, 3.1e9): 14.1}
+        above = {(0, 3.1e9): 10.4, (0, 4.8e9): 9.7, (15, 3.1e9): 14.0}
+        self.assertAlmostEqual(measure.largest_difference_db(below, reference), 0.3)
+        self.assertAlmostEqual(measure.largest_difference_db(above, reference), 0.3)
+        self.assertAlmostEqual(measure.largest_difference_db(reference, below), 0.3)
+
+    def test_missing_or_garbled_point_fails(self):
+        reference = {(0, 3.1e9): 10.3, (0, 4.8e9): 9.4}
+        with self.assertRaises(MeasureError):
+            measure.largest_difference_db({(0, 3.1e9): 10.3}, reference)
+        with self.assertRaises(MeasureError):
+            measure.largest_difference_db({(0, 3.1e9): 10.3, (0, 4.8e9): float("nan")}, reference)
+        with self.assertRaises(MeasureError):
+            measure.largest_difference_db({}, {})
+
+
 class TwoPortTest(unittest.TestCase):
     def test_matched_attenuator(self):
         k, delta = measure.rollett(0, 0.5, 0.5, 0)
