@@ -17,8 +17,8 @@ CROSSING_CONFIG := crossings/lna_crossings.toml
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSING_CONFIG))
 CROSSING_BENCHES := held whole startup
 
-.PHONY: netlists gds layout-png typical test codes crossings $(CROSSINGS:%=crossing-%) linearity \
-  twotone curves datasheet clean
+.PHONY: netlists gds layout-png typical test model-verilator codes crossings $(CROSSINGS:%=crossing-%) \
+  linearity twotone curves datasheet clean
 .DELETE_ON_ERROR:
 
 # NETLISTS
@@ -66,6 +66,33 @@ test: netlists gds
 	if [ -z "$(CONFIGS)" ]; then echo "no configuration in signoff/"; status=1; fi; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# MODEL IN VERILATOR
+# The testbench and the measuring top on the hand-made parameters. Verilator stops on any lint
+# warning, and a warning from the C++ compiler fails the target too.
+VERILATOR_DIR := build/model-verilator
+MODEL_PARAMS := tests/cases/model_params.txt
+# Every delay in the model and its benches is positive, which Verilator 5.046 must be told
+# (ZERODLY). Debian's 5.032 has no such option and does not ask.
+VERILATOR_ZERO_DELAY := $(shell verilator --no-sched-zero-delay --version > /dev/null 2>&1 && \
+  echo --no-sched-zero-delay)
+VERILATOR_FLAGS := --binary -Wall $(VERILATOR_ZERO_DELAY) --build-jobs 2
+
+model-verilator:
+	rm -rf $(VERILATOR_DIR) && mkdir -p $(VERILATOR_DIR)
+	for top in lna_tb lna_measure; do \
+	  verilator $(VERILATOR_FLAGS) --top-module $$top --Mdir $(VERILATOR_DIR)/$$top model/lna.sv \
+	    model/$$top.sv > $(VERILATOR_DIR)/$$top.build.log 2>&1; status=$$?; \
+	  if [ $$status -ne 0 ] || grep -qi warning $(VERILATOR_DIR)/$$top.build.log; then \
+	    cat $(VERILATOR_DIR)/$$top.build.log; echo "model-verilator: $$top did not build cleanly"; exit 1; \
+	  fi; \
+	done
+	$(VERILATOR_DIR)/lna_tb/Vlna_tb +lna_params=$(MODEL_PARAMS) > $(VERILATOR_DIR)/lna_tb.log 2>&1; \
+	  status=$$?; cat $(VERILATOR_DIR)/lna_tb.log; \
+	  [ $$status -eq 0 ] && grep -q '^failures = 0$$' $(VERILATOR_DIR)/lna_tb.log
+	$(VERILATOR_DIR)/lna_measure/Vlna_measure +lna_params=$(MODEL_PARAMS) +code=8 \
+	  > $(VERILATOR_DIR)/lna_measure.log 2>&1; status=$$?; cat $(VERILATOR_DIR)/lna_measure.log; \
+	  [ $$status -eq 0 ] && grep -q '^iip3_dbm = ' $(VERILATOR_DIR)/lna_measure.log
 
 # ALL 16 CODES FOR EACH MISMATCH SAMPLE, OUTSIDE CI
 # Each corner's figures are kept in runs/, failures too. The process ends take 60 samples,
