@@ -91,7 +91,7 @@ the trim reach over 60 samples are recorded in runs/.
 ## Using it
 
 The tools needed are ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, xschem, Magic,
-KLayout, Icarus Verilog, Python 3 and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff is
+KLayout, Icarus Verilog, Verilator 5, Python 3 and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from signoff is
 signed off; `SIGNOFF OPEN` means every failure is on the pending list.
 
 The drawn core's GDS (build/gds/lna_core.gds, from the layout scripts in layout/, never
@@ -136,9 +136,13 @@ is S21; the datasheet gives its port table. The model bench of signoff/lna.toml 
 parameters at each corner from block simulations of the extracted core, runs the self-checking
 testbench (model/lna_tb.sv, Icarus Verilog 13, `iverilog -g2012`) on them, and measures the model
 with model/lna_measure.sv. The unit tests run the testbench on a hand-made parameter set in
-tests/cases. `make linearity` records the model's power and two-tone sweeps at every corner in
-runs/, and `make twotone` a two-tone run of the transistors at typical to check the model's
-IIP3. Neither runs in CI.
+tests/cases. The same three files build lint-clean in Verilator 5 (`verilator --binary -Wall`),
+where x and z do not exist, so the testbench says that it skipped its checks of unknown pins.
+`make model-verilator`, which CI runs, builds the testbench and the measuring top in build/ and
+runs them on the hand-made parameters, and fails on any warning or testbench failure. `make
+linearity` records the model's power and two-tone sweeps at every corner in runs/, and `make
+twotone` a two-tone run of the transistors at typical to check the model's IIP3. Neither runs in
+CI.
 
 ## Files
 
@@ -151,7 +155,7 @@ IIP3. Neither runs in CI.
 | benches/ | the testbenches that signoff runs, and curves.py, which records their curves for the datasheet |
 | signoff/ | the sign-off configuration, the locked rows and the pending list |
 | crossings/ | the configuration of the crossings run outside CI |
-| tests/ | unit tests; tests/cases holds the inputs we wrote, the model testbench's planted bug among them; tests/faults holds the planted faults of the sign-off |
+| tests/ | unit tests; tests/cases holds the inputs we wrote, the model testbench's planted bugs among them; tests/faults holds the planted faults of the sign-off |
 | model/ | the real-number model, its self-checking testbench, the measuring top and the linearity script |
 | doc/ | the datasheet, design notes, the design review, the picture of the layout, and the datasheet plots (doc/plots/) with their generator plots.py |
 | runs/ | figures recorded by `make codes`, `make crossings`, `make curves`, `make linearity` and `make twotone` |
