@@ -21,7 +21,7 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSING_CONFIG))
 CROSSING_BENCHES := held whole startup
 
 .PHONY: netlists gds layout-png typical test model-verilator codes crossings $(CROSSINGS:%=crossing-%) \
-  linearity twotone curves datasheet mismatch coils touchstone clean
+  linearity twotone curves datasheet mismatch coils clean
 .DELETE_ON_ERROR:
 
 # NETLISTS
