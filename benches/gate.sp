@@ -8,10 +8,10 @@ Lsupply supply supply_l 1n
 Rsupply supply_l vdd 0.5
 xcore vdd_core 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout
 + lg_a g1 src d1 x lc_b d2 g2 ld1_b ld2_a lna_core
-xls src_lead 0 coil l=0.76n
-xld1 d1_lead ld1_b_lead coil l=3.28n
-xld2 ld2_a_lead d2_lead coil l=1.9n
-xlc d1_lead lc_b coil l=2.81n
+xls src_lead 0 coil l=0.76n q={coil_q}
+xld1 d1_lead ld1_b_lead coil l=3.28n q={coil_q}
+xld2 ld2_a_lead d2_lead coil l=1.9n q={coil_q}
+xlc d1_lead lc_b coil l=2.81n q={coil_q}
 xres g1_lead g1 src src_lead d1_lead d1 d2_lead d2 vdd vdd_core ld1_b_lead ld1_b ld2_a_lead
 + ld2_a lna_core_res
 Cpad rfin 0 100f
@@ -39,6 +39,9 @@ Ratest atest_en_drive atest_en 1k
 * TEST CURRENT AT THE GATE, PAST THE GATE PATH
 Itest 0 g1 dc 0 ac 1
 
+* The coils' Q at 4 GHz, 10 for the row and 20 for a low-loss check
+.param coil_q=10
+
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
@@ -50,5 +53,15 @@ ac dec 40 1e8 2e10
 let gate_re = real(v(g1))
 meas ac re_min min gate_re
 echo "gate_re_min_ohm = $&re_min"
+wrdata gate_re.dat gate_re
+
+* LOW-LOSS COILS
+alterparam coil_q=20
+reset
+ac dec 40 1e8 2e10
+let gate_re_lowloss = real(v(g1))
+meas ac re_min_lowloss min gate_re_lowloss
+echo "gate_re_min_lowloss_ohm = $&re_min_lowloss"
+wrdata gate_re_lowloss.dat gate_re_lowloss
 .endc
 .end

@@ -1,3 +1,5 @@
+import math
+
 from lna_bench import (Corner, control, deck_head, device_size, echoed, macro, noise_analysis,
                        noise_source_and_load, ports, report, run, static_pins, trim, write)
 from measure import band, db, noise_figure_db, read_columns, rollett, s_parameters
@@ -111,12 +113,28 @@ def operating_point(point, name):
     write(deck, lines)
     values = echoed(run(deck), list(quantities))
     stack = point["stack"]
-    for device in ("m1", "m2"):
+    for device, size in (("m1", m1), ("m2", m2)):
         current = abs(values[f"{device}_id"])
-        if not 0.97 * stack <= current <= 1.03 * stack:
+        gm_id = abs(values[f"{device}_gm"]) / current
+        tolerance = 0.03 + (4 * mismatch_sigma(size, gm_id) if corner.mismatch else 0.0)
+        if not (1 - tolerance) * stack <= current <= (1 + tolerance) * stack:
             raise SystemExit(f"held: {device.upper()} rebuilt at the measured bias draws "
-                             f"{current * 1e3:.3f} mA against a stack of {stack * 1e3:.3f} mA")
+                             f"{current * 1e3:.3f} mA against a stack of {stack * 1e3:.3f} mA "
+                             f"(tolerance {tolerance * 100:.1f} %)")
     return values
+
+
+# THRESHOLD MISMATCH OF THE DRAWN DEVICES
+# The kit's per-device threshold mismatch in mV um (sg13g2_moslv_mismatch.lib), over a device's
+# whole gate area. A sample's drawn M1 or M2 is off the nominal rebuilt one by its own draws, so
+# under mismatch the current check allows four standard deviations of that on top of its 3 %.
+VTH_MISMATCH_MV_UM = {"sg13_lv_nmos": 3.9, "sg13_lv_pmos": 2.2}
+
+
+def mismatch_sigma(size, gm_id):
+    """Relative standard deviation of a drawn device's current from its threshold mismatch."""
+    area_um2 = float(size["w"].rstrip("u")) * float(size["l"].rstrip("u"))
+    return VTH_MISMATCH_MV_UM[size["model"]] * 1e-3 / math.sqrt(area_um2) * gm_id
 
 
 point = bias_point(code, "held_power")

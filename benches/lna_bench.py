@@ -40,6 +40,8 @@ class Corner:
             raise SystemExit("bench: SIGNOFF_HEADER and SIGNOFF_NETLIST must name files")
         if not (math.isfinite(self.vdd) and math.isfinite(self.temperature)):
             raise SystemExit("bench: SIGNOFF_VDD and SIGNOFF_TEMP must be numbers")
+        # A mismatch sample loads the kit's mismatch sections in its header.
+        self.mismatch = "_mismatch" in Path(self.header).read_text()
 
 
 def bits(code):

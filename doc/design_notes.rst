@@ -166,6 +166,143 @@ the extracted core, one bench at one corner, unless the note names another run.
   most of it. S21 at 4 GHz at code 15 (core bench) is 0.54 to 0.87 dB lower extracted than on
   the schematic at the five corners, against the plan's 0.5 dB.
 
+Low-loss coils
+--------------
+
+The drawn core met every row with the coils at the model's Q of 10, but a drawn coil can reach a
+Q of 15 to 20. The lowloss bench trims the code at 27 C and 1.2 V with the macro's own coils,
+then sweeps S-parameters from 0.1 to 20 GHz with every coil at a Q of 20, which halves its series
+resistance. Figures below are from the extracted core, ``signoff sim signoff/lna.toml lowloss``
+at each corner, unless a note names another run. The sizing runs were decks on the extracted
+netlist of one corner with elements added or changed, and are not kept.
+
+- **K below 1 without the coils' loss.** Before the repair the bench gave a lowest K of 0.20 at
+  typical, 0.08 at slow_cold, 0.15 at slow_hot, 0.32 at fast_cold and 0.34 at fast_hot, all at
+  1.66 GHz. There both ports are nearly lossless (abs(S11) 0.989 and abs(S22) 0.963 at typical),
+  so the little gain that is left puts K under 1. Sizing runs at typical with one coil at a time
+  at Q 20 gave 1.01 for Ld1, 1.27 for Ld2 and above 1.5 for Lg, Ls and Lc, and with every coil
+  but Ld1 (or Ld2) at Q 20, 0.97 (or 0.61). The loss of both drain coils had been holding K.
+- **Cause.** Ld1 and Ld2 both return to x, and Cx (43 pF) is 2.2 ohm there at 1.7 GHz, so the
+  drain currents of M1 and M2 meet in a shared impedance. An ideal 1 nF added from x to ground
+  raised K to 1.33 with the 4 GHz gain unchanged, and 200 pF raised it to 1.12, which would be
+  five times the Cx tiles' area. Below its resonance the d1 load is inductive, so through M1's
+  Cgd the gate also shows a negative real part once Lg is lossless (see the table below).
+- **Repair.** A resistor in series with a coil acts as a shunt of X^2/R across it, so at 1.7 GHz
+  it damps 5.5 times harder than at 4 GHz, where Rd (146 ohm across Ld1) damps both alike. Rx1
+  (rsil, 20 um by 2 um, 1.15 ohm at 27 C) now joins Ld1's return, the new pin ld1_b, to x, and
+  Rx2 (rsil, 20 um by 3 um, 1.5 ohm) joins x to Ld2's return, the new pin ld2_a. Rb falls from 1.8
+  to 1.05 kohm, because its conductance damps the gate where Lg and Cin leave the input lossless.
+  Both resistors are drawn right of the x spine, their x ends joined to it on TopMetal1 and their
+  coil ends run to the bottom edge on TopMetal2. The core stays DRC and LVS clean. Lowest K with
+  every coil at Q 20 is now 1.39 to 1.48, and 1.81 to 1.92 with the coils at Q 10 (``signoff run
+  signoff/lna.toml`` of 2026-12-24).
+- **First attempt: Rx1 2.9 ohm and Rx2 3.4 ohm, Rb unchanged.** K with Q 20 coils was 1.32 to 1.39,
+  but S21 at 4 GHz at code 15 fell by 0.57 to 1.15 dB (core bench) and missed its row at slow_hot
+  (13.65 dB against 14 dB). The rsil resistance rises by about a third from 27 to 105 C, and at
+  code 15 the two resistors took 39 mV of M1's drain voltage at slow_hot.
+- **Second attempt: Rx1 2.2 ohm and Rx2 2.7 ohm.** 13.87 dB at code 15 at slow_hot and K of 0.99
+  at slow_cold, so both rows missed. Sizing runs then showed that Rb buys K at slow_cold for far
+  less gain: Rb of 1.3 kohm with the same resistors gave 1.46. Rb of 0.8 kohm alone, with no Rx,
+  gave 1.12 at slow_cold for 0.3 dB of noise figure at slow_hot.
+- **Kept: Rx1 1.15 ohm, Rx2 1.5 ohm, Rb 1.05 kohm.** S21 at code 15 is 14.12 dB at worst
+  (slow_hot, ``signoff run signoff/lna_core.toml``).
+
+Real part of the impedance into the M1 gate, Lg lossless and taken away, code 15 (gate bench, with
+the other coils at Q 10 and again at Q 20). "Before" is the same deck on the design before the
+repair (Rb 1.8 kohm, no Rx), run on 2026-12-24 at its own commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - design, coil Q
+     - 1.0 GHz (ohm)
+     - 1.7 GHz (ohm)
+     - 2.0 GHz (ohm)
+     - 2.5 GHz (ohm)
+     - 4.0 GHz (ohm)
+     - lowest (ohm)
+   * - slow_cold
+     - before, 10
+     - 33.5
+     - 2.0
+     - 1.9
+     - 9.4
+     - 55.1
+     - 1.41 at 1.89 GHz
+   * - slow_cold
+     - before, 20
+     - 27.1
+     - -4.1
+     - -3.7
+     - 4.8
+     - 61.2
+     - -4.52 at 1.78 GHz
+   * - slow_cold
+     - after, 10
+     - 62.6
+     - 12.5
+     - 9.1
+     - 13.3
+     - 54.3
+     - 9.05 at 2.00 GHz
+   * - slow_cold
+     - after, 20
+     - 57.8
+     - 6.7
+     - 3.6
+     - 8.9
+     - 59.8
+     - 3.57 at 2.00 GHz
+   * - typical
+     - before, 20
+     - 28.7
+     - -2.2
+     - -1.5
+     - 7.2
+     - 69.4
+     - -2.52 at 1.78 GHz
+   * - typical
+     - after, 20
+     - 61.2
+     - 9.5
+     - 6.4
+     - 11.6
+     - 67.1
+     - 6.42 at 2.00 GHz
+   * - fast_hot
+     - before, 20
+     - 31.6
+     - 1.1
+     - 0.9
+     - 8.9
+     - 77.8
+     - 0.38 at 1.89 GHz
+   * - fast_hot
+     - after, 20
+     - 65.4
+     - 13.7
+     - 9.6
+     - 13.9
+     - 74.6
+     - 9.57 at 2.00 GHz
+
+With low-loss coils the lowest real part before the repair was -3.55 ohm at slow_hot and
+-0.70 ohm at fast_cold, and after it 5.89 and 7.36 ohm.
+
+What the repair costs, held bench on the extracted core, before (``signoff run`` of the earlier
+design) and after (``signoff run signoff/lna.toml`` of 2026-12-24), each at its own trimmed code:
+
+- The 4 GHz gain at one code falls by 0.48 to 0.68 dB (core bench at code 15), which the trim takes
+  up with two or three codes more (typical picks 9 in place of 7). Supply power at typical rises
+  from 4.70 to 5.13 mW.
+- Highest noise figure in the band rises from 3.64 to 3.81 dB (slow_hot), from the lower Rb.
+- Lowest in-band S21 goes from 12.37 to 12.42 dB, and the ripple about the 4 GHz value from 1.22
+  to 1.31 dB to 1.11 to 1.31 dB, because Rx2 lowers the peak that Ld2 gives near 3.1 GHz.
+- S11 improves from -11.46 to -12.43 dB at worst, and S22 from -8.08 to -8.22 dB at worst.
+- M1's margin over its saturation voltage at slow_hot falls from 0.218 to 0.184 V at the held
+  code and from 0.169 to 0.154 V at code 15, from the higher codes and the drop across Rx1 and Rx2.
+
 Schematic against extracted
 ---------------------------
 
@@ -491,6 +628,31 @@ signoff/lna.toml model --corner CORNER`` on the extracted core.
   ``sp lin 2 2.45e9 5.5e9`` gave one point, not two. The benches use one-point sweeps and read
   scalars, and a missing figure stops the bench.
 
+- **The model stopped in Verilator.** Verilator 5.046 made WIDTHTRUNC (integers assigned to
+  the trim code and to single bits) and ZERODLY (delays it cannot prove non-zero) fatal, and its
+  ``$sscanf`` returns -1 on a failed match where Icarus returns a count, so the parameter file
+  stopped at its first line. Fix: explicit size casts, ``--no-sched-zero-delay`` (every delay is
+  positive; Debian's 5.032 has no such option and does not ask), and each value checked as a
+  number before it is read, with a read that ends early failing the bench. The CR character is
+  written as an octal escape.
+- **Lint under -Wall.** Verilator flagged unused signals, initialised process variables,
+  SYNCASYNCNET over the RF path and test mux, and, in 5.032, BLKSEQ in event-woken processes. The
+  first two were fixed. The last two are rules for clocked RTL and are turned off around those
+  processes, each with its reason in the source.
+- **The same noise in every sample.** Verilator 5.032 drops the seed update of ``$dist_normal``
+  on a module-level seed, so every noise sample came out equal (4.2e-5 V rms against 9.4e-5).
+  Fix: the seed passes through a local copy.
+- **A NaN hung Verilator.** A NaN never equals itself, so a process that watched a real signal
+  kept waking until Verilator stopped with DIDNOTCONVERGE. The testbench now watches the bit
+  pattern of the real (``$realtobits``). The planted bug that gives an x trim bit cannot fail
+  a two-state simulator, so a second planted bug gives a NaN at code 0 and fails in both.
+- **Band shape fitted at one code.** With the shape at 3.1 and 4.8 GHz taken at code 8 alone,
+  the model was 0.47 dB off at 3.1 GHz at code 0 at fast_hot. Fix: the shape is fitted at codes
+  0, 8 and 15 and interpolated against the stack current. The worst error at the band edges is now
+  0.13 to 0.20 dB (model bench at slow_cold, typical and fast_hot). Most of what is left is at
+  code 15, where the model's linear sum of the DAC bits gives 5.35 mA against 5.18 mA simulated at
+  typical.
+
 Stretch rows
 ------------
 
@@ -538,5 +700,25 @@ Benches and tools
 - **xschem subcircuit netlists.** The Tcl variable is ``top_is_subckt``. ``top_subckt`` is ignored
   silently and the ``.subckt`` lines come out commented. The Makefile also sets PDK, because a
   PDK of another kit in the environment loads the wrong rc file.
+- **Held bench under mismatch samples.** With ``--samples 10`` at slow_cold, 4 of 10 samples
+  stopped the held bench: the one-device deck rebuilt M1 at 2.671 mA against a stack of
+  2.806 mA. The rebuilt device drew its own mismatch, a whole length and threshold for one
+  device, where the drawn M1 averages the draws of 54 fingers. Fix: the rebuilt M1 and M2 take no
+  draw of their own (mm_ok=0). The same run then passed 10 of 10, with the rebuilt M1 within
+  1.7 % of the stack (``signoff sim signoff/lna.toml held --corner slow_cold --samples 10``).
+  The first ``make mismatch`` still stopped 1 of 20 samples at slow_cold and 1.14 V, with the
+  nominal M1 at 3.122 mA against 3.029 mA (3.1 %), because the drawn M1 carries its own draws
+  (0.66 mV of threshold sigma over its 35 um2, 0.9 % of current at a gm/Id of 14). Fix: under
+  mismatch the check allows four standard deviations of that on top of its 3 %, from the kit's
+  threshold mismatch and the device's gate area. A wrong net or size is still far outside it.
+- **S-parameter noise at the circuit temperature.** ngspice 45 refers the noise of its ``sp``
+  analysis to 4kT at the circuit temperature, not to 290 K: on the attenuator NFmin read
+  6.02 dB at every temperature, where .noise with a 290 K source gives 7.21 dB at 105 C. Fix: the
+  touchstone bench scales F - 1 and Rn by T/290 K and keeps the optimum source reflection. The
+  scaled 50 ohm noise figure then matches .noise to 1e-4 dB on the attenuator at -40, 27 and
+  105 C, and to 1.6e-6 dB on the macro, the gap between ngspice's Boltzmann constant and the
+  exact one. Unscaled, the 4 GHz noise figure would read 0.57 dB low at slow_hot.
+- **wrs2p writes nothing without Rbase.** It prints an error, writes no file and ngspice still
+  exits 0. The touchstone bench writes the whole file itself.
 - **Kit MOS width.** ``w`` is the total width over all fingers. A copy of M1 written as w=10u
   ng=36 drew 65 uA instead of milliamperes.
