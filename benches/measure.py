@@ -1,6 +1,7 @@
 import bisect
 import cmath
 import math
+from fractions import Fraction
 
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
@@ -161,6 +162,39 @@ def settling_time(ends, gains, tolerance_db, settled_from):
     return outside[-1], settled_db
 
 
+def recovery(ends, gains, event, tolerance_db):
+    """Lowest gain after an event, and the end of the last window after it whose gain lies
+    more than the tolerance from the gain before it.
+
+    The gain before is the mean of the windows that end before the event; returns the lowest
+    gain, the end of that last window and the gain before.
+    """
+    if len(ends) != len(gains):
+        raise MeasureError("window ends and gains must match")
+    ends = [finite(end, "window end") for end in ends]
+    gains = [finite(gain, "window gain") for gain in gains]
+    event = finite(event, "event time")
+    if any(later <= earlier for earlier, later in zip(ends, ends[1:])):
+        raise MeasureError("window ends must rise")
+    before = [gain for end, gain in zip(ends, gains) if end <= event]
+    after = [(end, gain) for end, gain in zip(ends, gains) if end > event]
+    if len(before) < 2:
+        raise MeasureError(f"{len(before)} windows end before {event:.4g} s, 2 or more are needed")
+    reference_db = sum(before) / len(before)
+    if max(before) - min(before) > tolerance_db / 4:
+        raise MeasureError(f"the gain moves {max(before) - min(before):.3f} dB before the event")
+
+    outside = [index for index, (end, gain) in enumerate(after)
+               if abs(gain - reference_db) > tolerance_db]
+    if not outside:
+        raise MeasureError(f"the gain stays within {tolerance_db} dB of {reference_db:.2f} dB "
+                           "after the event, so there is no recovery to time")
+    if len(after) - outside[-1] - 1 < 4:
+        raise MeasureError(f"the gain is not back within {tolerance_db} dB of "
+                           f"{reference_db:.2f} dB for 4 windows before {ends[-1]:.4g} s")
+    return min(gain for end, gain in after), after[outside[-1]][0], reference_db
+
+
 # RINGING
 
 def ring_ratio_db(times, values, kick, delay, window):
@@ -243,3 +277,53 @@ def impedance(reflection):
     if reflection == 1:
         return cmath.inf
     return Z0 * (1 + reflection) / (1 - reflection)
+
+
+# BLOCKERS
+
+def common_period(frequencies):
+    """Shortest time over which every tone completes whole cycles; frequencies in whole hertz."""
+    if not frequencies:
+        raise MeasureError("no frequency given")
+    whole = []
+    for frequency in frequencies:
+        frequency = finite(frequency, "frequency")
+        if frequency <= 0 or frequency != int(frequency):
+            raise MeasureError(f"{frequency} Hz is not a positive whole number of hertz")
+        whole.append(int(frequency))
+    return float(Fraction(1, math.gcd(*whole)))
+
+
+def compression_level(gain_at, low_dbm, high_dbm, steps, reference_db, drop_db=1.0):
+    """Blocker level at which the gain falls drop_db below the reference, by bisection.
+
+    gain_at(level) runs one level and returns the level as applied and the gain. Both ends
+    of the final bracket are run, so a level outside the bracket fails; the result is
+    interpolated between them. Returns the level and every (level, gain) run.
+    """
+    reference_db = finite(reference_db, "reference gain")
+    limit = reference_db - drop_db
+    runs = {}
+
+    def compressed(level):
+        if level not in runs:
+            applied, gain = gain_at(level)
+            runs[level] = (finite(applied, "applied level"), finite(gain, "gain"))
+        return runs[level][1] < limit
+
+    low, high = low_dbm, high_dbm
+    if not low < high or steps < 1:
+        raise MeasureError("a search needs a rising bracket and one or more steps")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if compressed(middle):
+            high = middle
+        else:
+            low = middle
+    if compressed(low):
+        raise MeasureError(f"the gain is already {drop_db} dB down at {low:.2f} dBm")
+    if not compressed(high):
+        raise MeasureError(f"the gain is not {drop_db} dB down at {high:.2f} dBm")
+    (level_1, gain_1), (level_2, gain_2) = runs[low], runs[high]
+    level = level_1 + (gain_1 - limit) * (level_2 - level_1) / (gain_1 - gain_2)
+    return level, sorted(runs.values())

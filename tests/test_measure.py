@@ -176,6 +176,126 @@ class SettlingTest(unittest.TestCase):
             measure.window_gains(times, values, values, 4e9, 0, 20e-9, self.WINDOW)
 
 
+class RecoveryTest(unittest.TestCase):
+    EVENT = 100e-9
+    TAU = 60e-9
+
+    def windows(self, envelope, stop=1000e-9):
+        # A 1 mV tone in 2 ns windows every 20 ns, read the way the atest bench reads its bursts
+        def source(t):
+            return 1e-3 * math.sin(2 * math.pi * 4e9 * t)
+        ends, gains = [], []
+        for start in [index * 20e-9 for index in range(int(stop / 20e-9))]:
+            times, sources = sampled(source, start, start + 2e-9, 320)
+            outputs = [0.5 * envelope(t - self.EVENT) * value for t, value in zip(times, sources)]
+            gains.append(measure.gain_db(
+                measure.tone_amplitude(times, outputs, 4e9, start, start + 2e-9),
+                measure.tone_amplitude(times, sources, 4e9, start, start + 2e-9)))
+            ends.append(start + 2e-9)
+        return ends, gains
+
+    def dip(self, t):
+        # 5 before the event, pulled down to 0.05 and back with TAU
+        return 5.0 if t < 0 else 5 * (1 - 0.99 * math.exp(-t / self.TAU))
+
+    def test_known_dip(self):
+        ends, gains = self.windows(self.dip)
+        lowest, recovered_at, before = measure.recovery(ends, gains, self.EVENT, 0.2)
+        # 20 log10(1 - 0.99 exp(-t / tau)) is -0.2 dB at tau ln(0.99 / (1 - 10^-0.01))
+        expected = self.TAU * math.log(0.99 / (1 - 10 ** (-0.2 / 20)))
+        self.assertAlmostEqual(recovered_at - self.EVENT, expected, delta=20e-9)
+        self.assertAlmostEqual(before, 20 * math.log10(5), delta=0.01)
+        # The first window after the event reads the mean envelope of its first 2 ns
+        mean = 1 - 0.99 * self.TAU / 2e-9 * (1 - math.exp(-2e-9 / self.TAU))
+        self.assertAlmostEqual(lowest, 20 * math.log10(5 * mean), delta=0.1)
+
+    def test_lowest_window_anywhere_after_the_event(self):
+        # The gain falls for 200 ns before it recovers, so the lowest window is not the first
+        def slow_dip(t):
+            return 5.0 if t < 0 else 5 * (1 - 0.9 * math.sin(math.pi * min(t, 400e-9) / 400e-9))
+        ends, gains = self.windows(slow_dip)
+        lowest, recovered_at, before = measure.recovery(ends, gains, self.EVENT, 0.2)
+        self.assertAlmostEqual(lowest, 20 * math.log10(0.5), delta=0.05)
+        self.assertGreater(recovered_at - self.EVENT, 380e-9)
+
+    def test_rise_counts_as_outside(self):
+        ends, gains = self.windows(lambda t: 5.0 if t < 0 else 5 * (1 + 2 * math.exp(-t / self.TAU)))
+        lowest, recovered_at, before = measure.recovery(ends, gains, self.EVENT, 0.2)
+        expected = self.TAU * math.log(2 / (10 ** (0.2 / 20) - 1))
+        self.assertAlmostEqual(recovered_at - self.EVENT, expected, delta=20e-9)
+        self.assertAlmostEqual(lowest, before, delta=0.01)
+
+    def test_no_dip_or_no_recovery_fails(self):
+        ends, gains = self.windows(lambda t: 5.0)
+        with self.assertRaises(MeasureError):
+            measure.recovery(ends, gains, self.EVENT, 0.2)
+        ends, gains = self.windows(self.dip, stop=300e-9)
+        with self.assertRaises(MeasureError):
+            measure.recovery(ends, gains, self.EVENT, 0.2)
+
+    def test_nothing_before_the_event_fails(self):
+        ends, gains = self.windows(self.dip)
+        with self.assertRaises(MeasureError):
+            measure.recovery(ends, gains, 10e-9, 0.2)
+
+    def test_garbled_input_fails(self):
+        ends, gains = self.windows(self.dip)
+        broken = list(gains)
+        broken[20] = float("nan")
+        with self.assertRaises(MeasureError):
+            measure.recovery(ends, broken, self.EVENT, 0.2)
+        with self.assertRaises(MeasureError):
+            measure.recovery(ends[:-1], gains, self.EVENT, 0.2)
+        with self.assertRaises(MeasureError):
+            measure.recovery(ends[::-1], gains[::-1], self.EVENT, 0.2)
+
+
+class BlockerTest(unittest.TestCase):
+    def test_common_period(self):
+        self.assertAlmostEqual(measure.common_period([4e9, 2.44e9]), 25e-9, delta=1e-18)
+        self.assertAlmostEqual(measure.common_period([5.5e9, 4e9]), 2e-9, delta=1e-18)
+        with self.assertRaises(MeasureError):
+            measure.common_period([4e9, 2.4e9 + 0.5])
+        with self.assertRaises(MeasureError):
+            measure.common_period([4e9, float("nan")])
+
+    def curve(self, level):
+        # flat at 14 dB, then 0.5 dB lost per dB above -25 dBm: 1 dB down at -23 dBm.
+        # The level comes back 0.02 dB low, as a sampled source gives it.
+        return level - 0.02, 14 - max(0, 0.5 * (level + 25))
+
+    def test_known_level(self):
+        levels = []
+
+        def gain_at(level):
+            levels.append(level)
+            return self.curve(level)
+        level, runs = measure.compression_level(gain_at, -34, -10, 6, 14.0)
+        self.assertAlmostEqual(level, -23.02, places=9)
+        self.assertLessEqual(len(levels), 7)
+        self.assertEqual(len(runs), len(set(levels)))
+
+    def test_smooth_curve(self):
+        # 10 log10(1 + 10^((p + 20) / 10)) of loss is 1 dB at -25.87 dBm
+        def gain_at(level):
+            return level, 14 - 10 * math.log10(1 + 10 ** ((level + 20) / 10))
+        expected = -20 + 10 * math.log10(10 ** 0.1 - 1)
+        level, runs = measure.compression_level(gain_at, -34, -10, 6, 14.0)
+        self.assertAlmostEqual(level, expected, delta=0.03)
+
+    def test_level_outside_the_bracket_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.compression_level(self.curve, -40, -24, 5, 14.0)
+        with self.assertRaises(MeasureError):
+            measure.compression_level(self.curve, -20, -10, 5, 14.0)
+
+    def test_garbled_gain_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.compression_level(lambda level: (level, float("nan")), -34, -10, 6, 14.0)
+        with self.assertRaises(MeasureError):
+            measure.compression_level(self.curve, -10, -34, 6, 14.0)
+
+
 class RingTest(unittest.TestCase):
     def test_decay_ratio(self):
         # decays by e every nanosecond after a kick at 1 ns: 5 ns later it is 43.4 dB down
