@@ -1,6 +1,6 @@
 from lna_bench import (EN_AT, PINS_AT, SETTLED_AFTER_EN, Corner, pulse_pins, report, tone,
                        transient)
-from measure import gain_db, tone_amplitude, value_at
+from measure import gain_db, recovery, rising_edge, tone_amplitude, value_at
 
 FREQUENCY = 4e9
 SOURCE_AMPLITUDE = 1e-3
@@ -12,16 +12,29 @@ ON_BURST = MUX_ON_AT + 4e-6
 STOP = ON_BURST + CYCLES / FREQUENCY + 1e-9
 SETTLE_BAND = 1e-3
 
+# BLANKING WHEN THE MUX TURNS ON
+# The tester starts at 0 V, so the mux pulls vbn down as it charges the 50 pF. The gain is
+# sampled in short bursts, as in the turn_on bench, but 40 ns apart over 1 us to hold the
+# steps down. slow_cold needs about 0.6 us to recover.
+BURST_STARTS = [-60e-9, -40e-9, -20e-9] + [index * 40e-9 for index in range(25)]
+BURST_CYCLES = 12
+SKIPPED_CYCLES = 4
+RECOVERY_BAND_DB = 0.2
+
 corner = Corner()
 
-# The mux is checked at midscale, code 8.
+# The mux is checked at midscale, code 8. The short bursts come from a second source in
+# series, at ten points a period to save steps.
+short_bursts = [(MUX_ON_AT + start, BURST_CYCLES, SOURCE_AMPLITUDE) for start in BURST_STARTS]
 sources = tone("Vtone", "tone", FREQUENCY,
-               [(OFF_BURST, CYCLES, SOURCE_AMPLITUDE), (ON_BURST, CYCLES, SOURCE_AMPLITUDE)])
+               [(OFF_BURST, CYCLES, SOURCE_AMPLITUDE), (ON_BURST, CYCLES, SOURCE_AMPLITUDE)],
+               reference="short")
+sources += tone("Vshort", "short", FREQUENCY, short_bursts, points_per_period=10)
 sources += ["Rsource tone rfin 50", "Rload rfout 0 50"]
-times, (output, source, vbn, atest) = transient(
+times, (output, source, vbn, atest, enable) = transient(
     corner, "atest", "Test mux on during a 4 GHz tone, with the tester on atest",
     pulse_pins(8, rise_at=PINS_AT, en_at=EN_AT, atest_en_at=MUX_ON_AT), sources, STOP,
-    ["v(rfout)", "v(tone)", "v(xdut.xcore.vbn)", "v(atest)"])
+    ["v(rfout)", "v(tone)", "v(xdut.xcore.vbn)", "v(atest)", "v(atest_en)"])
 
 
 def burst_gain(start):
@@ -44,4 +57,19 @@ report("vbn_error_mv", abs(atest_on - vbn_off) * 1e3)
 report("ron_kohm", (vbn_on - atest_on) / (atest_on / 1e6) / 1e3)
 report("gain_off_db", burst_gain(OFF_BURST))
 report("s21_change_db", abs(burst_gain(ON_BURST) - burst_gain(OFF_BURST)))
+
+# GAIN OF EACH SHORT BURST
+ends, gains = [], []
+for start, cycles, amplitude in short_bursts:
+    window = (start + SKIPPED_CYCLES / FREQUENCY, start + cycles / FREQUENCY)
+    gains.append(gain_db(tone_amplitude(times, output, FREQUENCY, *window),
+                         tone_amplitude(times, source, FREQUENCY, *window)))
+    ends.append(window[1])
+mux_on = rising_edge(times, enable, corner.vdd / 2)
+(corner.work / "atest_gains.csv").write_text(
+    "end_ns,gain_db\n" + "".join(f"{(end - mux_on) * 1e9:.3f},{gain:.4f}\n"
+                                  for end, gain in zip(ends, gains)))
+dip_db, recovered_at, _ = recovery(ends, gains, mux_on, RECOVERY_BAND_DB)
+report("dip_db", dip_db)
+report("recovery_us", (recovered_at - mux_on) * 1e6)
 report("steps", len(times))

@@ -124,7 +124,7 @@ def pulse_pins(code, rise_at, en_at, atest_en_at=None):
     return lines
 
 
-def tone(name, node, frequency, bursts, points_per_period=40):
+def tone(name, node, frequency, bursts, points_per_period=40, reference="0"):
     """A PWL source of sine bursts, as (start, cycles, amplitude), zero between them.
 
     A PWL tone sets time points only where it moves, so the simulator can take long steps
@@ -142,7 +142,7 @@ def tone(name, node, frequency, bursts, points_per_period=40):
             phase = 2 * math.pi * index / points_per_period
             points.append((start + index * period / points_per_period, amplitude * math.sin(phase)))
     text = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
-    return [f"{name} {node} 0 PWL({text})"]
+    return [f"{name} {node} {reference} PWL({text})"]
 
 
 def ports():
