@@ -16,9 +16,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_CONFIG := crossings/lna_crossings.toml
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSING_CONFIG))
 CROSSING_BENCHES := held whole startup
+BLOCKER_CORNERS := typical slow_cold
 
 .PHONY: netlists gds layout-png typical test codes crossings $(CROSSINGS:%=crossing-%) linearity \
-  twotone curves datasheet clean
+  twotone blockers $(BLOCKER_CORNERS:%=blockers-%) curves datasheet clean
 .DELETE_ON_ERROR:
 
 # NETLISTS
@@ -134,6 +135,28 @@ twotone: netlists gds
 	echo "figure,value" > runs/twotone_typical.csv
 	awk -F' = ' 'NF == 2 {print $$1 "," $$2}' build/twotone/spec/twotone/typical/command.log \
 	  >> runs/twotone_typical.csv
+
+# BLOCKERS, OUTSIDE CI
+# One run folder for each bench and corner, two corners at a time on one core each. The
+# bench feeds no row, so signoff exits non-zero only when the bench failed, and that fails the
+# target. Each corner's figures and log are kept in runs/, failures too; the blockers log ends
+# with the levels that each search ran.
+blockers: netlists gds
+	mkdir -p runs
+	$(MAKE) -j 2 -k $(BLOCKER_CORNERS:%=blockers-%)
+
+$(BLOCKER_CORNERS:%=blockers-%):
+	bench=$(firstword $(subst -, ,$@)); corner=$(word 2,$(subst -, ,$@)); out=build/$$bench/$$corner; \
+	rm -rf $$out; \
+	signoff sim signoff/lna.toml $$bench --corner $$corner -j 1 --out $$out \
+	  > runs/$${bench}_$$corner.log 2>&1; status=$$?; \
+	run=$$out/spec/$$bench/$$corner; \
+	for search in $$run/blockers_*.csv; do \
+	  [ -f $$search ] && { echo "# $$(basename $$search)"; cat $$search; } >> runs/$${bench}_$$corner.log; \
+	done; \
+	echo "figure,value" > runs/$${bench}_$$corner.csv; \
+	awk -F' = ' 'NF == 2 {print $$1 "," $$2}' $$run/command.log >> runs/$${bench}_$$corner.csv; \
+	exit $$status
 
 # CURVES FOR THE DATASHEET, OUTSIDE CI
 # One bench at a time on one core. As for the crossings, a missed row is a finding and leaves

@@ -1,5 +1,6 @@
 from lna_bench import (Corner, control, deck_head, device_size, echoed, macro, noise_analysis,
-                       noise_source_and_load, ports, report, run, static_pins, trim, write)
+                       noise_source_and_load, out_of_band_analyses, out_of_band_s21, ports,
+                       report, run, static_pins, trim, write)
 from measure import band, db, noise_figure_db, read_columns, rollett, s_parameters
 
 corner = Corner()
@@ -13,11 +14,7 @@ lines += macro() + static_pins(code) + ports()
 lines += control(["sp dec 50 1e8 2e10",
                   "wrdata wide.dat s_1_1 s_1_2 s_2_1 s_2_2",
                   "sp lin 18 3.1e9 4.8e9",
-                  "wrdata band.dat s_1_1 s_1_2 s_2_1 s_2_2",
-                  "sp lin 1 2.45e9 2.45e9",
-                  "wrdata outside_2g45.dat s_1_1 s_1_2 s_2_1 s_2_2",
-                  "sp lin 1 5.5e9 5.5e9",
-                  "wrdata outside_5g5.dat s_1_1 s_1_2 s_2_1 s_2_2"])
+                  "wrdata band.dat s_1_1 s_1_2 s_2_1 s_2_2"] + out_of_band_analyses())
 write(deck, lines)
 run(deck)
 
@@ -37,13 +34,8 @@ report("s21_ripple_db", max(abs(db(s21) - centre[0]) for f, s11, s12, s21, s22 i
 report("s11_max_db", max(db(s11) for f, s11, s12, s21, s22 in in_band))
 report("s22_max_db", max(db(s22) for f, s11, s12, s21, s22 in in_band))
 
-# Out of band, at the 2.4 GHz ISM band and the 5 GHz WLAN band
-for label, frequency in (("2g45", 2.45e9), ("5g5", 5.5e9)):
-    outside = s_parameters(corner.work / f"outside_{label}.dat")
-    points = [s21 for f, s11, s12, s21, s22 in outside if abs(f - frequency) < 1e6]
-    if len(points) != 1:
-        raise SystemExit(f"held: no point at {frequency / 1e9} GHz")
-    report(f"s21_{label}_db", db(points[0]))
+for label, s21_db in out_of_band_s21(corner.work).items():
+    report(f"s21_{label}_db", s21_db)
 
 # NOISE
 deck = corner.work / "held_noise.sp"

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from trim.lna_trim import find_trim_code  # noqa: E402
 from trim.ngspice_measure import NgspiceMeasure  # noqa: E402
 
-from measure import read_columns  # noqa: E402
+from measure import db, read_columns, s_parameters  # noqa: E402
 
 # Slope around code 8 and reach of the trim at typical, from make codes (runs/)
 TRIM_SLOPE_DB = 0.25
@@ -145,6 +145,30 @@ def tone(name, node, frequency, bursts, points_per_period=40, reference="0"):
     return [f"{name} {node} {reference} PWL({text})"]
 
 
+# Out of band, at the 2.4 GHz ISM band and the 5 GHz WLAN band
+OUT_OF_BAND = {"2g45": "2.45e9", "5g5": "5.5e9"}
+
+
+def out_of_band_analyses():
+    lines = []
+    for label, frequency in OUT_OF_BAND.items():
+        lines += [f"sp lin 1 {frequency} {frequency}",
+                  f"wrdata outside_{label}.dat s_1_1 s_1_2 s_2_1 s_2_2"]
+    return lines
+
+
+def out_of_band_s21(work):
+    """S21 in dB at each out-of-band point of out_of_band_analyses, by label."""
+    figures = {}
+    for label, frequency in OUT_OF_BAND.items():
+        outside = s_parameters(Path(work) / f"outside_{label}.dat")
+        points = [s21 for f, s11, s12, s21, s22 in outside if abs(f - float(frequency)) < 1e6]
+        if len(points) != 1:
+            raise SystemExit(f"bench: no point at {float(frequency) / 1e9} GHz")
+        figures[label] = db(points[0])
+    return figures
+
+
 def ports():
     return ["* PORTS",
             "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
@@ -189,11 +213,12 @@ def run(deck, log=None):
     return result.stdout
 
 
-def transient(corner, name, title, pins, sources, stop, probes, ramp=True):
+def transient(corner, name, title, pins, sources, stop, probes, ramp=True, options=()):
     """One transient, from a 100 ns supply ramp unless ramp is False; returns the time points
-    and each probe's values."""
+    and each probe's values. Option lines go after the deck's own and override them."""
     deck = corner.work / f"{name}.sp"
-    lines = deck_head(corner, title) + macro(ramp=ramp) + pins + ["* SOURCE AND LOAD"] + sources
+    lines = deck_head(corner, title) + list(options) + macro(ramp=ramp) + pins
+    lines += ["* SOURCE AND LOAD"] + sources
     lines += control([f"save {' '.join(probes)}", f"tran 1n {stop}",
                       f"wrdata {name}.dat {' '.join(probes)}"])
     write(deck, lines)
