@@ -17,9 +17,10 @@ CROSSING_CONFIG := crossings/lna_crossings.toml
 CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSING_CONFIG))
 CROSSING_BENCHES := held whole startup
 BLOCKER_CORNERS := typical slow_cold
+ESD_CORNERS := typical slow_hot
 
 .PHONY: netlists gds layout-png typical test codes crossings $(CROSSINGS:%=crossing-%) linearity \
-  twotone blockers $(BLOCKER_CORNERS:%=blockers-%) curves datasheet clean
+  twotone blockers $(BLOCKER_CORNERS:%=blockers-%) esd $(ESD_CORNERS:%=esd-%) curves datasheet clean
 .DELETE_ON_ERROR:
 
 # NETLISTS
@@ -136,16 +137,20 @@ twotone: netlists gds
 	awk -F' = ' 'NF == 2 {print $$1 "," $$2}' build/twotone/spec/twotone/typical/command.log \
 	  >> runs/twotone_typical.csv
 
-# BLOCKERS, OUTSIDE CI
-# One run folder for each bench and corner, two corners at a time on one core each. The
-# bench feeds no row, so signoff exits non-zero only when the bench failed, and that fails the
+# BLOCKERS AND THE ESD DIODES, OUTSIDE CI
+# One run folder for each bench and corner, two corners at a time on one core each. Neither
+# bench feeds a row, so signoff exits non-zero only when the bench failed, and that fails the
 # target. Each corner's figures and log are kept in runs/, failures too; the blockers log ends
 # with the levels that each search ran.
 blockers: netlists gds
 	mkdir -p runs
 	$(MAKE) -j 2 -k $(BLOCKER_CORNERS:%=blockers-%)
 
-$(BLOCKER_CORNERS:%=blockers-%):
+esd: netlists gds
+	mkdir -p runs
+	$(MAKE) -j 2 -k $(ESD_CORNERS:%=esd-%)
+
+$(BLOCKER_CORNERS:%=blockers-%) $(ESD_CORNERS:%=esd-%):
 	bench=$(firstword $(subst -, ,$@)); corner=$(word 2,$(subst -, ,$@)); out=build/$$bench/$$corner; \
 	rm -rf $$out; \
 	signoff sim signoff/lna.toml $$bench --corner $$corner -j 1 --out $$out \

@@ -1,16 +1,40 @@
-from lna_bench import (Corner, control, deck_head, device_size, echoed, macro, noise_analysis,
-                       noise_source_and_load, out_of_band_analyses, out_of_band_s21, ports,
-                       report, run, static_pins, trim, write)
+import argparse
+
+from lna_bench import (ESD_PAIR, Corner, control, deck_head, device_size, echoed, esd_pair,
+                       macro, noise_analysis, noise_source_and_load, out_of_band_analyses,
+                       out_of_band_s21, ports, report, run, static_pins, trim, write)
 from measure import band, db, noise_figure_db, read_columns, rollett, s_parameters
 
+# The esd bench runs this bench with the pad ring's diode pair at rfin and rfout, trim included.
+parser = argparse.ArgumentParser()
+parser.add_argument("--esd", action="store_true")
+esd = parser.parse_args().esd
+
 corner = Corner()
-code = trim(corner).code
+
+# ESD DIODES ALONE
+# The pair's capacitance at rfin shows that the corner header loaded the kit's diodes.
+if esd:
+    deck = corner.work / "held_esd.sp"
+    lines = deck_head(corner, "Capacitance of the pad ring's diode pair at 4 GHz")
+    lines += ["Vsupply vdd 0 {vdd}", "Vpad pad 0 dc 0 ac 1"]
+    lines += [line.replace(" rfin ", " pad ") for line in esd_pair() if " rfin " in line]
+    lines += control(["ac lin 1 4e9 4e9",
+                      "let esd_ff = -imag(i(Vpad)) / (2 * pi * 4e9) * 1e15",
+                      'echo "esd_ff = $&esd_ff"'])
+    write(deck, lines)
+    esd_ff = echoed(run(deck), ["esd_ff"])["esd_ff"]
+    if esd_ff <= 0:
+        raise SystemExit(f"held: the {' and '.join(ESD_PAIR)} pair reads {esd_ff:.4g} fF")
+    report("esd_pair_ff", esd_ff)
+
+code = trim(corner, esd).code
 report("code", code)
 
 # S-PARAMETERS
 deck = corner.work / "held_sp.sp"
 lines = deck_head(corner, "S-parameters with the trim code held")
-lines += macro() + static_pins(code) + ports()
+lines += macro(esd=esd) + static_pins(code) + ports()
 lines += control(["sp dec 50 1e8 2e10",
                   "wrdata wide.dat s_1_1 s_1_2 s_2_1 s_2_2",
                   "sp lin 18 3.1e9 4.8e9",
@@ -40,7 +64,7 @@ for label, s21_db in out_of_band_s21(corner.work).items():
 # NOISE
 deck = corner.work / "held_noise.sp"
 lines = deck_head(corner, "Noise figure with the trim code held")
-lines += macro() + static_pins(code) + noise_source_and_load(corner.temperature)
+lines += macro(esd=esd) + static_pins(code) + noise_source_and_load(corner.temperature)
 lines += control(noise_analysis())
 write(deck, lines)
 run(deck)
@@ -58,7 +82,7 @@ BIAS_NETS = {"vdd": "v(xdut.vdd_core)", "d1": "v(xdut.d1)", "g1": "v(xdut.g1)", 
 def bias_point(code, name):
     deck = corner.work / f"{name}.sp"
     lines = deck_head(corner, "Supply power and bias point with the trim code held")
-    lines += macro(ramp=True) + static_pins(code)
+    lines += macro(ramp=True, esd=esd) + static_pins(code)
     lines += ["Rsource rfin 0 50", "Rload rfout 0 50"]
     measures = ["tran 1n 3u",
                 "let supply_power = -i(Vsupply) * v(supply)",

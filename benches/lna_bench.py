@@ -60,7 +60,7 @@ def deck_head(corner, title, trim_conditions=False):
     return lines
 
 
-def macro(ramp=False):
+def macro(ramp=False, esd=False):
     lines = ["* SUPPLY AND MACRO",
              "Vsupply supply 0 PWL(0 0 100n {vdd})" if ramp else "Vsupply supply 0 {vdd}",
              "Lsupply supply supply_l 1n",
@@ -69,6 +69,20 @@ def macro(ramp=False):
              "Cpad rfin 0 100f",
              "Rtester atest 0 1meg",
              "Ctester atest 0 50p"]
+    if esd:
+        lines += esd_pair()
+    return lines
+
+
+# The 2 kV diode pair of the pad ring, from the kit's sg13g2_esd.lib, which every corner
+# header loads through its diode corner library. The rows are run without it.
+ESD_PAIR = ("diodevdd_2kv", "diodevss_2kv")
+
+
+def esd_pair():
+    lines = ["* ESD DIODES OF THE PAD RING"]
+    for node in ("rfin", "rfout"):
+        lines += [f"xesd_{node}_{cell[5:8]} vdd {node} 0 {cell}" for cell in ESD_PAIR]
     return lines
 
 
@@ -230,19 +244,19 @@ def transient(corner, name, title, pins, sources, stop, probes, ramp=True, optio
 
 # TRIM
 
-def gain_deck(corner, code, path):
+def gain_deck(corner, code, path, esd=False):
     lines = deck_head(corner, "S21 at 4 GHz for one trim code", trim_conditions=True)
-    lines += macro() + static_pins(code) + ports()
+    lines += macro(esd=esd) + static_pins(code) + ports()
     lines += control(["sp lin 1 4e9 4e9",
                       "let gain_db = db(s_2_1)",
                       'echo "gain_db = $&gain_db"'])
     write(path, lines)
 
 
-def trim(corner):
+def trim(corner, esd=False):
     folder = corner.work / "trim"
     folder.mkdir(exist_ok=True)
-    measure = NgspiceMeasure(lambda code, path: gain_deck(corner, code, path), folder)
+    measure = NgspiceMeasure(lambda code, path: gain_deck(corner, code, path, esd), folder)
     return find_trim_code(measure, slope_db=TRIM_SLOPE_DB, reach_up_db=TRIM_REACH_UP_DB,
                           reach_down_db=TRIM_REACH_DOWN_DB)
 

@@ -52,6 +52,21 @@ class GateDeckTest(unittest.TestCase):
         self.assertIn("Vstack stack_return 0 0", macro)
 
 
+class PadTest(unittest.TestCase):
+    def test_rows_run_without_the_diodes(self):
+        self.assertFalse([line for line in lna_bench.macro() if "esd" in line.lower()])
+        self.assertEqual(lna_bench.macro(ramp=True), lna_bench.macro(ramp=True, esd=False))
+
+    def test_diode_pair_at_both_pads(self):
+        # The kit's pins are VDD PAD VSS
+        diodes = [line.split() for line in lna_bench.macro(esd=True) if line.startswith("xesd")]
+        self.assertEqual(sorted((pad, cell) for name, vdd, pad, vss, cell in diodes),
+                         [("rfin", "diodevdd_2kv"), ("rfin", "diodevss_2kv"),
+                          ("rfout", "diodevdd_2kv"), ("rfout", "diodevss_2kv")])
+        self.assertEqual({(vdd, vss) for name, vdd, pad, vss, cell in diodes}, {("vdd", "0")})
+        self.assertEqual(len({name for name, *rest in diodes}), 4)
+
+
 class EchoedTest(unittest.TestCase):
     def test_values_and_meas_lines(self):
         output = ("power_w             =  5.699687e-03 from=  2.000000e-06 to=  3.000000e-06\n"
