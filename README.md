@@ -122,6 +122,10 @@ crossings are the corners of crossings/lna_crossings.toml, which includes signof
 stays outside signoff/ so that CI does not run it. It takes about eight minutes on two cores and
 records every figure in runs/, failures too.
 
+`make blockers` runs the blockers bench at typical and slow_cold (a 4 GHz tone against a blocker at
+2.44 or 5.5 GHz) and `make esd` the held bench with the pad ring's 2 kV ESD diode pair at rfin and
+rfout at typical and slow_hot. Both run outside CI and record their figures in runs/.
+
 `make curves` runs the held bench at the five corners of signoff/lna.toml and the p1db and
 turn_on benches at typical, one at a time, and records their curves in runs/curves. `make
 datasheet` draws those curves and the trim code sweeps of `make codes` into doc/plots/, with
@@ -154,4 +158,4 @@ IIP3. Neither runs in CI.
 | tests/ | unit tests; tests/cases holds the inputs we wrote, the model testbench's planted bug among them; tests/faults holds the planted faults of the sign-off |
 | model/ | the real-number model, its self-checking testbench, the measuring top and the linearity script |
 | doc/ | the datasheet, design notes, the design review, the picture of the layout, and the datasheet plots (doc/plots/) with their generator plots.py |
-| runs/ | figures recorded by `make codes`, `make crossings`, `make curves`, `make linearity` and `make twotone` |
+| runs/ | figures recorded by `make codes`, `make crossings`, `make curves`, `make linearity`, `make twotone`, `make blockers` and `make esd` |

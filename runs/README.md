@@ -1,7 +1,8 @@
 # Recorded runs
 
-The files here are written by `make codes`, `make crossings`, `make curves`, `make linearity` and
-`make twotone` (generated, not hand-written) and committed as the record of those runs, failures too.
+The files here are written by `make codes`, `make crossings`, `make curves`, `make linearity`,
+`make twotone`, `make blockers` and `make esd` (generated, not hand-written) and committed as the
+record of those runs, failures too.
 
 | file | holds |
 |---|---|
@@ -13,6 +14,10 @@ The files here are written by `make codes`, `make crossings`, `make curves`, `ma
 | linearity_CORNER.log | what signoff printed for that model bench run, then the linearity script's line |
 | twotone_typical.csv | two tones at 4.00 and 4.05 GHz on the extracted core at typical at the trimmed code: output tone, third-order product and IIP3 at -30 and -25 dBm a tone |
 | twotone_typical.log | what signoff printed for that run |
+| blockers_CORNER.csv | the blockers bench at typical and slow_cold, extracted core: the 4 GHz gain alone, the blocker level (available power) that takes 1 dB off it for a blocker at 2.44 and at 5.5 GHz, and S21 at 2.45 and 5.5 GHz, code trimmed at 27 C and 1.2 V and held |
+| blockers_CORNER.log | what signoff printed for that run, then each search's levels and gains |
+| esd_CORNER.csv | every figure of the held bench run with the pad ring's 2 kV diode pair at rfin and rfout (esd bench), at typical and slow_hot, extracted core, trim included |
+| esd_CORNER.log | what signoff printed for that run |
 | curves/s_parameters_CORNER.csv | S11, S21 and S22 in dB from 0.1 to 20 GHz (50 points a decade) with the trim code held, from the held bench |
 | curves/noise_figure_CORNER.csv | noise figure in dB from 3.1 to 4.8 GHz with the trim code held, from the held bench |
 | curves/p1db_typical.csv | gain at 4 GHz against available input power, from the p1db bench |
@@ -53,3 +58,15 @@ less between -40 and -25 dBm a tone.
 
 Last run of `make twotone` (extracted core, typical, code 7, 2026-12-24): IIP3 of -8.36 dBm at
 -30 dBm a tone and -8.40 dBm at -25 dBm, against -8.85 dBm from the model at the same corner.
+
+Last run of `make blockers` (extracted core, 2026-12-24, 593 s on two cores): with a -50 dBm tone
+at 4 GHz, a blocker at 2.44 GHz takes 1 dB off its gain at -21.59 dBm at typical (code 7) and
+-23.11 dBm at slow_cold (code 10), and a blocker at 5.5 GHz at -16.74 and -17.70 dBm. S21 at the
+same code is 10.10 and 10.18 dB at 2.45 GHz and 11.07 and 10.74 dB at 5.5 GHz. Each search took six
+runs and ended in a 0.375 dB bracket.
+
+Last run of `make esd` (extracted core, 2026-12-24, 18 s on two cores): with the 2 kV pair at both
+pads (55 fF at typical, 58 fF at slow_hot, at 4 GHz), the trim picks code 7 at typical and 9 at
+slow_hot (10 without the pair). The highest in-band S11 is -12.35 dB at typical and -10.82 dB at
+slow_hot, against -12.71 and -11.46 dB without the pair, and the highest noise figure 3.10 and
+3.68 dB, against 3.11 and 3.64 dB.
