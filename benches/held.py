@@ -1,25 +1,45 @@
+import argparse
 import math
 
-from lna_bench import (Corner, control, deck_head, device_size, echoed, macro, noise_analysis,
-                       noise_source_and_load, ports, report, run, static_pins, trim, write)
+from lna_bench import (ESD_PAIR, Corner, control, deck_head, device_size, echoed, esd_pair,
+                       macro, noise_analysis, noise_source_and_load, out_of_band_analyses,
+                       out_of_band_s21, ports, report, run, static_pins, trim, write)
 from measure import band, db, noise_figure_db, read_columns, rollett, s_parameters
 
+# The esd bench runs this bench with the pad ring's diode pair at rfin and rfout, trim included.
+parser = argparse.ArgumentParser()
+parser.add_argument("--esd", action="store_true")
+esd = parser.parse_args().esd
+
 corner = Corner()
-code = trim(corner).code
+
+# ESD DIODES ALONE
+# The pair's capacitance at rfin shows that the corner header loaded the kit's diodes.
+if esd:
+    deck = corner.work / "held_esd.sp"
+    lines = deck_head(corner, "Capacitance of the pad ring's diode pair at 4 GHz")
+    lines += ["Vsupply vdd 0 {vdd}", "Vpad pad 0 dc 0 ac 1"]
+    lines += [line.replace(" rfin ", " pad ") for line in esd_pair() if " rfin " in line]
+    lines += control(["ac lin 1 4e9 4e9",
+                      "let esd_ff = -imag(i(Vpad)) / (2 * pi * 4e9) * 1e15",
+                      'echo "esd_ff = $&esd_ff"'])
+    write(deck, lines)
+    esd_ff = echoed(run(deck), ["esd_ff"])["esd_ff"]
+    if esd_ff <= 0:
+        raise SystemExit(f"held: the {' and '.join(ESD_PAIR)} pair reads {esd_ff:.4g} fF")
+    report("esd_pair_ff", esd_ff)
+
+code = trim(corner, esd=esd).code
 report("code", code)
 
 # S-PARAMETERS
 deck = corner.work / "held_sp.sp"
 lines = deck_head(corner, "S-parameters with the trim code held")
-lines += macro() + static_pins(code) + ports()
+lines += macro(esd=esd) + static_pins(code) + ports()
 lines += control(["sp dec 50 1e8 2e10",
                   "wrdata wide.dat s_1_1 s_1_2 s_2_1 s_2_2",
                   "sp lin 18 3.1e9 4.8e9",
-                  "wrdata band.dat s_1_1 s_1_2 s_2_1 s_2_2",
-                  "sp lin 1 2.45e9 2.45e9",
-                  "wrdata outside_2g45.dat s_1_1 s_1_2 s_2_1 s_2_2",
-                  "sp lin 1 5.5e9 5.5e9",
-                  "wrdata outside_5g5.dat s_1_1 s_1_2 s_2_1 s_2_2"])
+                  "wrdata band.dat s_1_1 s_1_2 s_2_1 s_2_2"] + out_of_band_analyses())
 write(deck, lines)
 run(deck)
 
@@ -39,18 +59,13 @@ report("s21_ripple_db", max(abs(db(s21) - centre[0]) for f, s11, s12, s21, s22 i
 report("s11_max_db", max(db(s11) for f, s11, s12, s21, s22 in in_band))
 report("s22_max_db", max(db(s22) for f, s11, s12, s21, s22 in in_band))
 
-# Out of band, at the 2.4 GHz ISM band and the 5 GHz WLAN band
-for label, frequency in (("2g45", 2.45e9), ("5g5", 5.5e9)):
-    outside = s_parameters(corner.work / f"outside_{label}.dat")
-    points = [s21 for f, s11, s12, s21, s22 in outside if abs(f - frequency) < 1e6]
-    if len(points) != 1:
-        raise SystemExit(f"held: no point at {frequency / 1e9} GHz")
-    report(f"s21_{label}_db", db(points[0]))
+for label, s21_db in out_of_band_s21(corner.work).items():
+    report(f"s21_{label}_db", s21_db)
 
 # NOISE
 deck = corner.work / "held_noise.sp"
 lines = deck_head(corner, "Noise figure with the trim code held")
-lines += macro() + static_pins(code) + noise_source_and_load(corner.temperature)
+lines += macro(esd=esd) + static_pins(code) + noise_source_and_load(corner.temperature)
 lines += control(noise_analysis())
 write(deck, lines)
 run(deck)
@@ -68,7 +83,7 @@ BIAS_NETS = {"vdd": "v(xdut.vdd_core)", "d1": "v(xdut.d1)", "g1": "v(xdut.g1)", 
 def bias_point(code, name):
     deck = corner.work / f"{name}.sp"
     lines = deck_head(corner, "Supply power and bias point with the trim code held")
-    lines += macro(ramp=True) + static_pins(code)
+    lines += macro(ramp=True, esd=esd) + static_pins(code)
     lines += ["Rsource rfin 0 50", "Rload rfout 0 50"]
     measures = ["tran 1n 3u",
                 "let supply_power = -i(Vsupply) * v(supply)",

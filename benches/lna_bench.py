@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from trim.lna_trim import find_trim_code  # noqa: E402
 from trim.ngspice_measure import NgspiceMeasure  # noqa: E402
 
-from measure import read_columns  # noqa: E402
+from measure import db, read_columns, s_parameters  # noqa: E402
 
 # Slope around code 8 and reach of the trim at typical, from make codes (runs/)
 TRIM_SLOPE_DB = 0.25
@@ -62,9 +62,9 @@ def deck_head(corner, title, trim_conditions=False):
     return lines
 
 
-def macro(ramp=False, coils=None):
+def macro(ramp=False, coils=None, esd=False):
     """The macro with its supply feed, pad and tester; coils sets lna_top's coil parameters
-    (q, cw, cox), each coil's own model where it is None."""
+    (q, cw, cox), each coil's own model where it is None, and esd adds the pad ring's diodes."""
     top = " ".join(["lna_top"] + [f"{name}={value}" for name, value in (coils or {}).items()])
     lines = ["* SUPPLY AND MACRO",
              "Vsupply supply 0 PWL(0 0 100n {vdd})" if ramp else "Vsupply supply 0 {vdd}",
@@ -74,6 +74,20 @@ def macro(ramp=False, coils=None):
              "Cpad rfin 0 100f",
              "Rtester atest 0 1meg",
              "Ctester atest 0 50p"]
+    if esd:
+        lines += esd_pair()
+    return lines
+
+
+# The 2 kV diode pair of the pad ring, from the kit's sg13g2_esd.lib, which every corner
+# header loads through its diode corner library. The rows are run without it.
+ESD_PAIR = ("diodevdd_2kv", "diodevss_2kv")
+
+
+def esd_pair():
+    lines = ["* ESD DIODES OF THE PAD RING"]
+    for node in ("rfin", "rfout"):
+        lines += [f"xesd_{node}_{cell[5:8]} vdd {node} 0 {cell}" for cell in ESD_PAIR]
     return lines
 
 
@@ -130,7 +144,7 @@ def pulse_pins(code, rise_at, en_at, atest_en_at=None):
     return lines
 
 
-def tone(name, node, frequency, bursts, points_per_period=40):
+def tone(name, node, frequency, bursts, points_per_period=40, reference="0"):
     """A PWL source of sine bursts, as (start, cycles, amplitude), zero between them.
 
     A PWL tone sets time points only where it moves, so the simulator can take long steps
@@ -148,7 +162,31 @@ def tone(name, node, frequency, bursts, points_per_period=40):
             phase = 2 * math.pi * index / points_per_period
             points.append((start + index * period / points_per_period, amplitude * math.sin(phase)))
     text = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
-    return [f"{name} {node} 0 PWL({text})"]
+    return [f"{name} {node} {reference} PWL({text})"]
+
+
+# Out of band, at the 2.4 GHz ISM band and the 5 GHz WLAN band
+OUT_OF_BAND = {"2g45": "2.45e9", "5g5": "5.5e9"}
+
+
+def out_of_band_analyses():
+    lines = []
+    for label, frequency in OUT_OF_BAND.items():
+        lines += [f"sp lin 1 {frequency} {frequency}",
+                  f"wrdata outside_{label}.dat s_1_1 s_1_2 s_2_1 s_2_2"]
+    return lines
+
+
+def out_of_band_s21(work):
+    """S21 in dB at each out-of-band point of out_of_band_analyses, by label."""
+    figures = {}
+    for label, frequency in OUT_OF_BAND.items():
+        outside = s_parameters(Path(work) / f"outside_{label}.dat")
+        points = [s21 for f, s11, s12, s21, s22 in outside if abs(f - float(frequency)) < 1e6]
+        if len(points) != 1:
+            raise SystemExit(f"bench: no point at {float(frequency) / 1e9} GHz")
+        figures[label] = db(points[0])
+    return figures
 
 
 def ports():
@@ -195,11 +233,12 @@ def run(deck, log=None):
     return result.stdout
 
 
-def transient(corner, name, title, pins, sources, stop, probes, ramp=True):
+def transient(corner, name, title, pins, sources, stop, probes, ramp=True, options=()):
     """One transient, from a 100 ns supply ramp unless ramp is False; returns the time points
-    and each probe's values."""
+    and each probe's values. Option lines go after the deck's own and override them."""
     deck = corner.work / f"{name}.sp"
-    lines = deck_head(corner, title) + macro(ramp=ramp) + pins + ["* SOURCE AND LOAD"] + sources
+    lines = deck_head(corner, title) + list(options) + macro(ramp=ramp) + pins
+    lines += ["* SOURCE AND LOAD"] + sources
     lines += control([f"save {' '.join(probes)}", f"tran 1n {stop}",
                       f"wrdata {name}.dat {' '.join(probes)}"])
     write(deck, lines)
@@ -211,19 +250,20 @@ def transient(corner, name, title, pins, sources, stop, probes, ramp=True):
 
 # TRIM
 
-def gain_deck(corner, code, path, coils=None):
+def gain_deck(corner, code, path, coils=None, esd=False):
     lines = deck_head(corner, "S21 at 4 GHz for one trim code", trim_conditions=True)
-    lines += macro(coils=coils) + static_pins(code) + ports()
+    lines += macro(coils=coils, esd=esd) + static_pins(code) + ports()
     lines += control(["sp lin 1 4e9 4e9",
                       "let gain_db = db(s_2_1)",
                       'echo "gain_db = $&gain_db"'])
     write(path, lines)
 
 
-def trim(corner, coils=None):
+def trim(corner, coils=None, esd=False):
     folder = corner.work / "trim"
     folder.mkdir(exist_ok=True)
-    measure = NgspiceMeasure(lambda code, path: gain_deck(corner, code, path, coils), folder)
+    measure = NgspiceMeasure(lambda code, path: gain_deck(corner, code, path, coils, esd),
+                             folder)
     return find_trim_code(measure, slope_db=TRIM_SLOPE_DB, reach_up_db=TRIM_REACH_UP_DB,
                           reach_down_db=TRIM_REACH_DOWN_DB)
 
