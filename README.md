@@ -9,7 +9,9 @@ and gate coils, sets the input and noise match. Its drain feeds the internal nod
 and x is held at AC ground by a MIM capacitor. M2, a PMOS common-source stage with its source at
 vdd, carries the same current down through Ld2 into x. The signal reaches the M2 gate through the
 series coil Lc and a coupling capacitor, and a feedback resistor from the M2 drain to its gate
-holds M2 saturated and sets the 50 ohm output. A constant-gm beta multiplier with start-up feeds a
+holds M2 saturated and sets the 50 ohm output. Ld1 and Ld2 return to x through two small
+resistors, Rx1 and Rx2, which damp both loads below the band, so the stack stays stable with
+coils of less loss than the model's. A constant-gm beta multiplier with start-up feeds a
 base mirror and a 4-bit binary-weighted PMOS trim DAC, whose currents flow into Mref, two fingers
 of M1 drawn as separate devices, which biases the M1 gate. A transmission-gate test mux brings that bias node to a pin.
 
@@ -20,8 +22,10 @@ of M1 drawn as separate devices, which biases the M1 gate. A transmission-gate t
                   │         drain ── d2 ──┬── Cout ── rfout
                   └── Rf ─────────────────┤
                                           Ld2
+                                          Rx2 (1.5 ohm)
                                           x ── Cx ── vss
-                                          Ld1 (damped by Rd)
+                                          Rx1 (1.15 ohm)
+                                          Ld1 (damped by Rd, d1 to x)
   rfin ── Cin ── Lg ── g1 ── M1 (NMOS) ── d1
                        │      source ── Ls ── vss
            vbn ── Rb ──┘
@@ -38,43 +42,61 @@ the last column). Every row runs on the drawn core after capacitance-only extrac
 wire resistance of its RF and stack paths from cells/lna_core_res.spice, the coils and the pad
 lumped outside it; "extracted" marks those figures. The code is chosen at 27 C and 1.2 V for
 each process corner and sample, then held. Figures marked "model" come from the real-number
-model on parameters that the model bench fits to the extracted core at the same corner. The drawn core
-itself is DRC and LVS clean and meets its own row (S21 at 4 GHz at code 15, at least 14 dB:
-14.77 dB at worst, slow_cold) in `signoff run signoff/lna_core.toml`, which signs it off.
+model on parameters that the model bench fits to the extracted core at the same corner. The
+model's band-edge row and the two Touchstone rows were added after that run and come from
+`signoff sim` of their benches on the same design and day. The drawn core itself is DRC and LVS
+clean and meets its own row (S21 at 4 GHz at code 15, at least 14 dB: 14.12 dB at worst,
+slow_hot) in `signoff run signoff/lna_core.toml`, which signs it off.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| gain at 4 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.83 dB (13.83 to 14.14) | fast_hot | trim, extracted |
-| gain at code 8 before trim (reported) | none | 12.79 to 15.32 dB | | trim, extracted |
-| lowest S21, 3.1 to 4.8 GHz, code held | at least 10 dB | 12.37 dB | slow_cold | held, extracted |
-| highest noise figure, 3.1 to 4.8 GHz | at most 5 dB | 3.64 dB (2.63 at slow_cold) | slow_hot | held, extracted |
-| highest S11, 3.1 to 4.8 GHz | at most -6 dB | -11.46 dB | slow_hot | held, extracted |
-| lowest Rollett K, 0.1 to 20 GHz | above 1 | 1.72 | slow_hot | held, extracted |
-| highest abs(delta), 0.1 to 20 GHz | below 1 | 0.959 | slow_hot | held, extracted |
-| supply power, trimmed code | at most 10 mW | 4.70 mW | typical | held, extracted |
-| highest S22, 3.1 to 4.8 GHz (stretch) | at most -8 dB | -8.08 dB | slow_hot | held, extracted |
-| input P1dB at 4 GHz | at least -29 dBm | -19.7 dBm | slow_cold | p1db, extracted |
-| whole macro from power-up, 4 GHz tone gain | 13 to 15 dB at typical | 13.96 dB | typical | whole, extracted |
-| the same at every corner | at least 10 dB | 13.59 dB | slow_cold | whole, extracted |
-| stack current 10 us after each start event | at least 1 mA | 2.58 mA | slow_cold | startup, extracted |
-| output 5 to 15 ns after the kick | at most -40 dB | -79.8 dB | slow_hot | whole, extracted |
+| gain at 4 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.86 dB (13.86 to 14.11) | fast_hot | trim, extracted |
+| gain at code 8 before trim (reported) | none | 12.57 to 14.76 dB | | trim, extracted |
+| lowest S21, 3.1 to 4.8 GHz, code held | at least 10 dB | 12.42 dB | slow_cold | held, extracted |
+| highest noise figure, 3.1 to 4.8 GHz | at most 5 dB | 3.81 dB (2.74 at slow_cold) | slow_hot | held, extracted |
+| highest S11, 3.1 to 4.8 GHz | at most -6 dB | -12.43 dB | slow_hot | held, extracted |
+| lowest Rollett K, 0.1 to 20 GHz | above 1 | 1.81 | fast_hot | held, extracted |
+| highest abs(delta), 0.1 to 20 GHz | below 1 | 0.941 | slow_hot | held, extracted |
+| lowest K with every coil at Q 20 (our row) | above 1 | 1.39 | slow_cold | lowloss, extracted |
+| highest abs(delta) with every coil at Q 20 (our row) | below 1 | 0.941 | slow_hot | lowloss, extracted |
+| supply power, trimmed code | at most 10 mW | 5.13 mW | typical | held, extracted |
+| highest S22, 3.1 to 4.8 GHz (stretch) | at most -8 dB | -8.22 dB | fast_hot | held, extracted |
+| input P1dB at 4 GHz | at least -29 dBm | -19.4 dBm | slow_cold | p1db, extracted |
+| whole macro from power-up, 4 GHz tone gain | 13 to 15 dB at typical | 13.93 dB | typical | whole, extracted |
+| the same at every corner | at least 10 dB | 13.49 dB | slow_hot | whole, extracted |
+| stack current 10 us after each start event | at least 1 mA | 2.57 mA | slow_cold | startup, extracted |
+| output 5 to 15 ns after the kick | at most -40 dB | -79.6 dB | slow_hot | whole, extracted |
 | supply current with en low | at most 5 uA | 2.46 uA | fast_hot | startup, extracted |
 | start-up kick device once settled | at most -100 mV | -190 mV | fast_hot | startup, extracted |
 | bias branches at code 8 | at most 300 uA | 179 uA | typical | startup, extracted |
 | test mux on-resistance | at most 10 kohm | 3.59 kohm | slow_cold | atest, extracted |
 | atest against vbn | at most 5 mV | 2.57 mV | slow_cold | atest, extracted |
 | gain change with the mux on | at most 0.2 dB | 0.02 dB | slow_cold | atest, extracted |
-| M1 drain-source voltage over its saturation voltage, held code | at least 0.15 V | 0.218 V | slow_hot | held, extracted |
-| the same at code 15 | at least 0.10 V | 0.169 V | slow_hot | held, extracted |
-| real part into the M1 gate, Lg lossless, code 15 | at least 0 ohm | 1.41 ohm | slow_cold | gate, extracted |
+| M1 drain-source voltage over its saturation voltage, held code | at least 0.15 V | 0.184 V | slow_hot | held, extracted |
+| the same at code 15 | at least 0.10 V | 0.154 V | slow_hot | held, extracted |
+| real part into the M1 gate, Lg lossless, code 15 | at least 0 ohm | 9.05 ohm | slow_cold | gate, extracted |
 | turn-on time from en to the 4 GHz gain within 0.2 dB | at most 1 us | 0.27 us | slow_cold | turn_on, extracted |
-| model against transistors, S21 at 4 GHz at the trimmed code | at most 1 dB | 0.044 dB | typical | model, extracted |
-| IIP3 at 4 GHz (stretch) | at least -16 dBm | -10.1 dBm | slow_cold | model |
+| model against transistors, S21 at 4 GHz at the trimmed code | at most 1 dB | 0.044 dB | slow_hot | model, extracted |
+| model against transistors at 3.1 and 4.8 GHz, codes 0, 8 and 15 | at most 0.5 dB | 0.20 dB | fast_hot | model, extracted |
+| IIP3 at 4 GHz (stretch) | at least -16 dBm | -10.0 dBm | slow_cold | model |
 | largest gain step between neighbouring codes | at most 1.0 dB | 0.63 dB | slow_cold | model |
+| Touchstone file, NFmin less the 50 ohm noise figure | at most 0.001 dB | -0.046 dB | typical | touchstone, extracted |
+| Touchstone file, 50 ohm noise figure rebuilt from its noise block | within 0.001 dB | 1.6e-6 dB | typical | touchstone, extracted |
 
 Misses and parts not built yet are listed in signoff/pending, which CI prints. The operating
 point of M1 and M2 at each corner is in the design notes, and the crossings of the ranges and
-the trim reach over 60 samples are recorded in runs/.
+the trim reach over 60 samples are recorded in runs/. At one crossing (ss MOS with bcs passives
+at 105 C and 1.14 V) M1's margin over its saturation voltage misses its rows, 0.145 V at the held
+code and 0.087 V at code 15, and stands in signoff/pending.
+
+Outside CI, on the extracted core (2026-12-24):
+- `make mismatch`: 20 samples with draws of their own at each process end, each trimmed at 27 C
+  and 1.2 V and then held at 1.14 and 1.26 V and at -40 and 105 C, keep the 4 GHz gain between
+  13.35 and 14.52 dB, the lowest in-band S21 at 12.11 dB or more and the noise figure at
+  3.93 dB or less.
+- `make coils`: with a pi model of every coil (10 fF across it, 30 fF to a 500 ohm substrate at
+  each end, Q 10) the trim picks codes four to five higher, K stays at 2.27 or more, and the
+  noise figure reaches 4.25 dB at fast_hot, where S22 is -7.64 dB.
 
 ## Pins
 
@@ -122,6 +144,13 @@ crossings are the corners of crossings/lna_crossings.toml, which includes signof
 stays outside signoff/ so that CI does not run it. It takes about eight minutes on two cores and
 records every figure in runs/, failures too.
 
+`make mismatch` runs the held bench with 20 samples (seed 2, apart from CI's draws) at the four
+process-end corners, each at 1.14 and 1.26 V, and records the code, the 4 GHz gain, the lowest
+in-band S21 and the highest noise figure of every run in runs/. It takes about ten minutes on
+five cores (JOBS sets the cores). `make coils` runs the coils bench (every coil as a pi model) at
+typical and fast_hot, and `make touchstone` writes a two-port .s2p file with its noise block for
+each corner into build/touchstone/, never committed. None of them runs in CI.
+
 `make blockers` runs the blockers bench at typical and slow_cold (a 4 GHz tone against a blocker at
 2.44 or 5.5 GHz) and `make esd` the held bench with the pad ring's 2 kV ESD diode pair at rfin and
 rfout at typical and slow_hot. Both run outside CI and record their figures in runs/.
@@ -153,7 +182,7 @@ CI.
 | path | holds |
 |---|---|
 | xschem/ | leaf schematics lna_amp, lna_bias, lna_dac, lna_mux, each edited in xschem as its own source |
-| cells/ | hand-written SPICE: lna_core, lna_top and the coil model; lna_core_res.spice, the drawn core's wire resistance, written by layout/lna_core.tcl |
+| cells/ | hand-written SPICE: lna_core, lna_top and the coil model (Q, its frequency and a pi model's parasitics as parameters); lna_core_res.spice, the drawn core's wire resistance, written by layout/lna_core.tcl |
 | layout/ | the Magic scripts that draw the core (lna_core.tcl, one script for each leaf and the drawing primitives), the writer of the wire resistance include, the EXTBlock step and the picture script |
 | trim/ | the production trim procedure and its ngspice measurement |
 | benches/ | the testbenches that signoff runs, and curves.py, which records their curves for the datasheet |
@@ -162,4 +191,4 @@ CI.
 | tests/ | unit tests; tests/cases holds the inputs we wrote, the model testbench's planted bugs among them; tests/faults holds the planted faults of the sign-off |
 | model/ | the real-number model, its self-checking testbench, the measuring top and the linearity script |
 | doc/ | the datasheet, design notes, the design review, the picture of the layout, and the datasheet plots (doc/plots/) with their generator plots.py |
-| runs/ | figures recorded by `make codes`, `make crossings`, `make curves`, `make linearity`, `make twotone`, `make blockers` and `make esd` |
+| runs/ | figures recorded by `make codes`, `make crossings`, `make curves`, `make linearity`, `make twotone`, `make blockers`, `make esd`, `make mismatch` and `make coils` |
