@@ -13,12 +13,12 @@ bias node to a pin.
 Features
 --------
 
-- 13 to 15 dB of S21 at 4 GHz after trim, over process, mismatch, 1.14 to 1.26 V and -40 to
-  105 C
-- Noise figure 3.7 dB or less from 3.1 to 4.8 GHz at every corner
-- S11 below -11 dB and S22 below -8 dB across the band, unconditionally stable from 0.1 to
-  20 GHz
-- 4.7 mW at typical (3.9 mA from 1.2 V), 2.5 uA or less with en low
+- 13 to 15 dB of S21 at 4 GHz after trim at 27 C and 1.2 V over process and mismatch; held over
+  1.14 to 1.26 V and -40 to 105 C at the process ends, 13.35 to 14.52 dB over 20 samples
+- Noise figure 3.9 dB or less from 3.1 to 4.8 GHz at every corner
+- S11 below -12 dB and S22 below -8 dB across the band, unconditionally stable from 0.1 to
+  20 GHz, also with coils of twice the model's Q
+- 5.1 mW at typical (4.1 mA from 1.2 V), 2.5 uA or less with en low
 - 4-bit binary trim of the stack current, steps of 0.63 dB or less
 - Turn-on to within 0.2 dB of the settled gain in 0.27 us or less
 - Test mux for the bias voltage, with a 1 Mohm and 50 pF tester attached
@@ -59,9 +59,12 @@ Pins
    * - atest
      - analog output
      - vbn through the test mux, for a tester of 1 Mohm and 50 pF
-   * - lg_a, g1, src, d1, x, lc_b, d2, g2
+   * - lg_a, g1, src, d1, ld1_b, ld2_a, lc_b, d2
      - coil terminals
      - the five external coils (below)
+   * - x, g2
+     - probe points
+     - the stack's mid node and the M2 gate, labelled for probing; nothing is connected
 
 The macro has no ESD protection of its own and no logic. The trim and enable pins are static
 levels from the chip's own registers or pads, and the pad ring must provide the ESD path for
@@ -101,7 +104,14 @@ Operating conditions
      -
 
 The figures assume five coils with a Q of 10 at 4 GHz, connected at the coil terminals as in
-cells/lna_top.spice, and the drawn core's wire resistance of cells/lna_core_res.spice.
+cells/lna_top.spice, and the drawn core's wire resistance of cells/lna_core_res.spice. The macro
+stays stable with coils of higher Q: with every coil at a Q of 20 the lowest K from 0.1 to 20 GHz
+is 1.39 (slow_cold) and abs(delta) 0.941 at most (lowloss bench, a row of its own in the
+sign-off). With a pi model of every coil (10 fF across it, 30 fF at each end into a 500 ohm
+substrate, Q 10) the trim picks codes four to five higher, because the 4 GHz gain at one code
+falls by about 1.2 dB; K is then 2.27 or more, the lowest in-band S21 12.39 dB, the highest noise
+figure 3.64 dB at typical and 4.25 dB at fast_hot, and S22 -8.28 dB at typical and -7.64 dB at
+fast_hot (``make coils`` of 2026-12-24, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -120,13 +130,13 @@ cells/lna_top.spice, and the drawn core's wire resistance of cells/lna_core_res.
      - 0.76 nH
      - source degeneration, sets the 50 ohm input
    * - Ld1
-     - d1 to x
+     - d1 to ld1_b
      - 3.28 nH
-     - first-stage load, damped by Rd inside the core
+     - first-stage load, damped by Rd and returned to x through Rx1 inside the core
    * - Ld2
-     - x to d2
+     - ld2_a to d2
      - 1.9 nH
-     - second-stage load, carries the stack current
+     - second-stage load, returned to x through Rx2, carries the stack current
    * - Lc
      - d1 to lc_b
      - 2.81 nH
@@ -156,106 +166,106 @@ bench named there.
      - unit
      - source and bench
    * - S21 at 4 GHz after trim, 27 C and 1.2 V, 20 mismatch samples at each process corner
-     - 13.83
-     - 13.99
-     - 14.14
+     - 13.86
+     - 14.01
+     - 14.11
      - dB
      - extracted, trim (typ is the mean of the typical samples)
    * - S21 at 4 GHz at code 8, before trim, same samples
-     - 12.79
-     - 14.23
-     - 15.32
+     - 12.57
+     - 13.68
+     - 14.76
      - dB
      - extracted, trim
    * - S21 at 4 GHz, code held, corner's supply and temperature
-     - 13.65
-     - 14.02
-     - 14.36
+     - 13.55
+     - 13.99
+     - 14.31
      - dB
      - extracted, held
    * - lowest S21 from 3.1 to 4.8 GHz
-     - 12.37
-     - 12.76
-     - 13.07
+     - 12.42
+     - 12.78
+     - 13.08
      - dB
      - extracted, held
    * - S21 ripple about its 4 GHz value, 3.1 to 4.8 GHz
-     - 1.22
-     - 1.26
+     - 1.11
+     - 1.21
      - 1.31
      - dB
      - extracted, held
    * - S21 at 2.45 GHz (out of band)
-     - 9.70
-     - 10.10
-     - 10.18
+     - 9.63
+     - 10.11
+     - 10.20
      - dB
      - extracted, held
    * - S21 at 5.5 GHz (out of band)
-     - 10.74
-     - 11.07
-     - 11.30
+     - 10.80
+     - 11.09
+     - 11.31
      - dB
      - extracted, held
    * - highest noise figure from 3.1 to 4.8 GHz
-     - 2.63
-     - 3.11
-     - 3.64
+     - 2.74
+     - 3.25
+     - 3.81
      - dB
      - extracted, held
    * - noise figure at 4 GHz
-     - 2.34
-     - 2.80
-     - 3.31
+     - 2.44
+     - 2.93
+     - 3.47
      - dB
      - extracted, model bench
    * - highest S11 from 3.1 to 4.8 GHz
-     - -13.63
-     - -12.71
-     - -11.46
+     - -15.57
+     - -14.09
+     - -12.43
      - dB
      - extracted, held
    * - highest S22 from 3.1 to 4.8 GHz
-     - -8.60
-     - -8.40
-     - -8.08
+     - -8.80
+     - -8.64
+     - -8.22
      - dB
      - extracted, held
    * - lowest Rollett K, 0.1 to 20 GHz
-     - 1.72
-     - 1.76
-     - 1.87
+     - 1.81
+     - 1.84
+     - 1.92
      -
      - extracted, held
    * - input P1dB at 4 GHz
-     - -19.73
-     - -18.2
-     - -17.63
+     - -19.35
+     - -17.8
+     - -17.29
      - dBm
      - extracted, p1db (slow corners only); typ from ``make curves`` of 2026-12-24
    * - input IIP3 at 4 GHz, two tones 50 MHz apart
-     - -10.10
-     - -8.85
-     - -8.09
+     - -9.98
+     - -8.40
+     - -7.61
      - dBm
-     - model, model bench; the transistors give -8.36 dBm at typical (``make twotone`` of
+     - model, model bench; the transistors give -7.94 dBm at typical (``make twotone`` of
        2026-12-24, extracted)
    * - supply power at the trimmed code
-     - 3.40
-     - 4.70
-     - 6.37
+     - 3.69
+     - 5.13
+     - 7.04
      - mW
      - extracted, held
    * - supply power at code 15
-     - 4.16
-     - 6.51
-     - 10.12
+     - 4.14
+     - 6.46
+     - 10.01
      - mW
      - extracted, held
    * - stack current at the trimmed code
-     - 2.84
-     - 3.75
-     - 4.86
+     - 3.08
+     - 4.09
+     - 5.36
      - mA
      - extracted, held
    * - supply current with en low
@@ -271,7 +281,7 @@ bench named there.
      - uA
      - extracted, startup
    * - turn-on, en rising to the gain within 0.2 dB of settled
-     - 0.19
+     - 0.17
      - 0.21
      - 0.27
      - us
@@ -281,7 +291,7 @@ bench named there.
      - 0.57
      - 0.63
      - dB
-     - model, model bench; ``make codes`` gives 0.63 dB at worst over 140 samples (extracted)
+     - model, model bench; ``make codes`` gives 0.61 dB at worst over 140 samples (extracted)
    * - test mux on-resistance at the vbn level
      - 0.18
      - 0.44
@@ -295,8 +305,8 @@ bench named there.
      - mV
      - extracted, atest
    * - atest settling to within 1 mV after atest_en rises, tester attached
-     - 0.27
-     - 0.39
+     - 0.26
+     - 0.38
      - 1.17
      - us
      - extracted, atest
@@ -306,6 +316,89 @@ bench named there.
      - 0.025
      - dB
      - extracted, atest
+
+Held over supply and temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make mismatch`` (2026-12-24, extracted) ran the held bench on 20 mismatch samples with draws of
+their own at each process end (ss MOS with worst-case passives, ff MOS with best-case passives).
+Each sample was trimmed at 27 C and 1.2 V and then held at 1.14 and 1.26 V, at -40 and at 105 C.
+Over those 160 parts and conditions the 4 GHz gain lies within 13.35 to 14.52 dB, the lowest
+in-band S21 is 12.11 dB and the highest noise figure 3.93 dB. The gain rises by about 0.7 dB from
+1.14 to 1.26 V and moves by 0.3 dB or less with temperature, so the lowest figure is at 1.14 V
+(fast process, -40 C) and the highest at 1.26 V (slow process, -40 C). The typical process was not
+run in this way. The trim's window of 13 to 15 dB therefore holds over supply and temperature at
+the process ends, with 0.35 dB of margin below and 0.48 dB above.
+
+Out of band
+~~~~~~~~~~~
+
+With the code trimmed at 27 C and 1.2 V and held, a blocker at 2.44 GHz takes 1 dB off the gain
+of a -50 dBm tone at 4 GHz at -21.1 dBm of available power at typical and -22.6 dBm at slow_cold,
+below the in-band P1dB. A blocker at 5.5 GHz does so at -16.4 and -17.4 dBm. S21 is 10.1 and
+10.2 dB at 2.45 GHz and 11.1 and 10.8 dB at 5.5 GHz (``make blockers`` of 2026-12-24,
+extracted, runs/blockers_CORNER.csv).
+
+ESD option
+~~~~~~~~~~
+
+The macro has no ESD protection of its own. With the kit's 2 kV diode pair (diodevdd_2kv and
+diodevss_2kv, 55 fF at 4 GHz at typical) at rfin and rfout and the trim rerun with it, the
+highest in-band S11 rises from -14.09 to -13.62 dB at typical and from -12.43 to -12.01 dB at
+slow_hot. The highest noise figure moves by 0.01 dB or less (3.24 dB at typical, 3.80 dB at
+slow_hot), and the lowest in-band S21 is 12.75 and 12.43 dB (``make esd`` of 2026-12-24,
+extracted, against the held figures above).
+
+Touchstone files
+~~~~~~~~~~~~~~~~
+
+``make touchstone`` writes lna_top_CORNER.s2p for each of the five corners into
+build/touchstone/. The files are not kept in the project. Each holds the macro's S-parameters
+from 0.1 to 20 GHz (100 MHz steps, 10 MHz from 3.1 to 4.8 GHz) in magnitude and angle for 50 ohm,
+at the code trimmed at 27 C and 1.2 V and held, with the Touchstone 1 noise block at the same
+frequencies: NFmin in dB, the optimum source reflection and Rn normalised to 50 ohm, all for a
+290 K source. The bench reads each file back and checks NFmin against the .noise figure at
+50 ohm. At 4 GHz (``make touchstone`` of 2026-12-24, extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - NFmin (dB)
+     - NF at 50 ohm (dB)
+     - abs(optimum reflection)
+     - Rn (ohm)
+   * - typical
+     - 9
+     - 2.88
+     - 2.93
+     - 0.129
+     - 20.7
+   * - slow_cold
+     - 12
+     - 2.41
+     - 2.44
+     - 0.113
+     - 15.7
+   * - slow_hot
+     - 12
+     - 3.41
+     - 3.46
+     - 0.120
+     - 25.5
+   * - fast_cold
+     - 6
+     - 2.44
+     - 2.49
+     - 0.131
+     - 16.6
+   * - fast_hot
+     - 6
+     - 3.40
+     - 3.47
+     - 0.144
+     - 26.7
 
 The plots below are drawn by ``make datasheet`` from the curves that ``make curves`` recorded in
 runs/curves on 2026-12-24 (held at the five corners, p1db and turn_on at typical, extracted
@@ -337,10 +430,35 @@ measured S21 at 4 GHz in dB, and it works as follows:
 4. While a neighbour of the best code in the direction of the target has not been measured, and
    fewer than seven measurements have been made, measure it and stop once it comes no closer.
 
-A measurement that is missing, not a number or not finite stops the procedure with
-``MeasurementError``. The slope and the reach are those of ``make codes`` on the extracted core.
-Over 20 samples at each of the three process corners the trimmed gain lies within 13.83 to
-14.14 dB, with three to five measurements a part (four on most).
+The slope and the reach are those of ``make codes`` on the extracted core. Over 20 samples at each
+of the three process corners the trimmed gain lies within 13.86 to 14.11 dB, with three or four
+measurements a part (four on most).
+
+A part that cannot be trimmed into the window is failed, and no code is reported for it. Every
+error is a ``TrimError``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - error
+     - raised when
+   * - ``OutOfReachError``
+     - the gain at code 8 puts 14.0 dB beyond the reach plus tolerance
+   * - ``SlopeError``
+     - the gain falls as the code rises: a fall of more than half a nominal step (0.125 dB)
+       from any lower measured code to a higher one, which a falling part meets at its second
+       measurement
+   * - ``OutOfWindowError``
+     - the best code gives less than 13.0 dB or more than 15.0 dB; the message names the code
+       and its gain
+   * - ``MeasurementError``
+     - a measurement is missing (an absent or unreadable result file, no deck, no ngspice), not
+       a number or not finite; the message names the code
+
+Options that must be positive (the slope) or not negative (the reach and the tolerance), a
+window whose ends are out of order or do not hold the target, and options that are not finite
+are refused with ``ValueError`` before anything is measured.
 
 Worked example (fast process at 27 C and 1.2 V, nominal part, extracted core; the trim of the
 model bench at fast_hot in ``signoff run signoff/lna.toml`` of 2026-12-24):
@@ -353,18 +471,18 @@ model bench at fast_hot in ``signoff run signoff/lna.toml`` of 2026-12-24):
      - action
      - result
    * - 1
-     - measure code 8; 14.0 dB lies within the reachable 11.10 to 17.45 dB
-     - 15.05 dB
+     - measure code 8; 14.0 dB lies within the reachable 10.55 to 16.90 dB
+     - 14.50 dB
    * - 2
-     - round(8 + (14.0 - 15.05) / 0.25) = round(3.80)
-     - code 4
+     - round(8 + (14.0 - 14.50) / 0.25) = round(6.02)
+     - code 6
    * - 3
-     - measure codes 4, 3 and 5
-     - 13.88, 13.51 and 14.21 dB
+     - measure codes 6, 5 and 7
+     - 13.96, 13.65 and 14.24 dB
    * - 4
-     - nearest is code 4 (0.12 dB off); code 5 is the step toward 14.0 dB and is already
-       measured, so the search stops
-     - code 4, 13.88 dB, four measurements
+     - nearest is code 6 (0.04 dB off); code 7 is the step toward 14.0 dB and is already
+       measured, so the search stops; 13.96 dB lies within the window
+     - code 6, 13.96 dB, four measurements
 
 Model
 -----
@@ -408,7 +526,8 @@ the file named by ``+lna_params=FILE``, and stops if the file or any parameter i
 A source of available power P drives rf_in with an amplitude of sqrt(2 x 50 ohm x P). Taking
 rf_in as the full open-circuit voltage would read 6 dB too much gain. The model is memoryless:
 its gain is read at the frequency F_CARRIER_HZ (4 GHz by default) from the band shape fitted at
-3.1, 4.0 and 4.8 GHz, and applied to every sample. Compression comes from a third-order term and
+3.1, 4.0 and 4.8 GHz at codes 0, 8 and 15 and interpolated against the stack current, and applied
+to every sample. Compression comes from a third-order term and
 a soft limit fitted to a power sweep of the transistors. Noise is off unless ``+lna_noise`` is
 given, and then adds the amplifier's own input-referred density over 1.7 GHz with a fixed seed.
 
@@ -422,20 +541,31 @@ given, and then adds the amplifier's own input-referred density over 1.7 GHz wit
      - max
      - unit
    * - magnitude of model minus transistor S21 at 4 GHz, trimmed code
-     - 0.004
-     - 0.044
+     - 0.008
+     - 0.008
      - 0.044
      - dB
-   * - model P1dB against the transistors' short sweep
-     - -0.52
-     - -0.30
-     - 0.05
+   * - largest magnitude of model minus transistor S21 at 3.1 and 4.8 GHz, codes 0, 8 and 15
+     - 0.13
+     - 0.18
+     - 0.20
+     - dB
+   * - model P1dB against the p1db bench (slow_cold and slow_hot)
+     - 0.26
+     -
+     - 0.36
      - dB
    * - model turn-on against the turn_on bench
-     - -0.004
-     - 0.012
-     - 0.033
+     - -0.018
+     - 0.015
+     - 0.022
      - us
+
+The model is 0.26 dB (slow_cold) and 0.36 dB (slow_hot) optimistic in P1dB against the p1db
+bench's transient sweep of the transistors (-19.10 against -19.35 dBm, and -16.93 against
+-17.29 dBm). The model and its testbench build lint-clean and pass in Icarus Verilog 13
+(``iverilog -g2012``) and in Verilator 5 (``make model-verilator``), where the checks of x and z
+on the logic inputs do not apply and are reported as not run.
 
 ``make linearity`` sweeps power and two-tone spacing on the model at every corner and records the
 figures in runs/. The model has no memory, so its IIP3 does not depend on the spacing.
@@ -447,7 +577,9 @@ The core is 299.8 by 300 um, DRC and LVS clean in the kit's decks (``signoff run
 signoff/lna_core.toml``). The amplifier runs along the bottom edge, where the coil terminals are
 labelled on TopMetal2, so that the coils sit below the core. rfin leaves at the left edge and
 rfout at the right edge, both on TopMetal2. The bias and the DAC lie above the amplifier, under
-the MIM tiles of Cx and Cd. trim[3:0], atest_en and atest leave at the top edge on Metal3 and en
+the MIM tiles of Cx and Cd. Rx1 and Rx2, the resistors that return Ld1 and Ld2 to x, lie beside
+the x spine, and their coil ends ld1_b and ld2_a are labelled at the bottom edge with the other
+coil terminals. trim[3:0], atest_en and atest leave at the top edge on Metal3 and en
 at the left edge, vss on Metal4 at the left edge and vdd on Metal4 at the right edge. The picture is
 made by ``make layout-png`` from the GDS that ``make gds`` draws.
 
@@ -460,4 +592,11 @@ With atest_en high the test mux connects vbn, the gate bias of M1 through Mref, 
 of 1 Mohm and 50 pF reads it within 2.57 mV of vbn at worst. The pin settles to within 1 mV in
 1.17 us at slow_cold, where the mux is most resistive (3.59 kohm), so a reading should be taken no
 sooner than 2 us after atest_en rises. The 4 GHz gain moves by 0.025 dB or less while the mux is
-on. With atest_en low the mux is off and the pin is left to the tester.
+on once vbn has settled.
+
+When atest_en rises with the tester at 0 V (its 50 pF discharged), the mux pulls vbn down while it
+charges the tester, M1 turns off and the 4 GHz gain falls to -21.2 dB at typical and -20.6 dB at
+slow_cold, where only feedthrough is left. It is back within 0.2 dB of its value before the mux
+turned on 0.28 us after atest_en rises at typical and 0.56 us at slow_cold, read in 3 ns bursts
+40 ns apart, so the slow_cold figure is good to about 0.1 us (atest bench, ``signoff sim`` of
+2026-12-24, extracted). RF measurements should wait 1 us after test mode is entered. With atest_en low the mux is off and the pin is left to the tester.
