@@ -302,18 +302,47 @@ design) and after (``signoff run signoff/lna.toml`` of 2026-12-24), each at its 
 - S11 improves from -11.46 to -12.43 dB at worst, and S22 from -8.08 to -8.22 dB at worst.
 - M1's margin over its saturation voltage at slow_hot falls from 0.218 to 0.184 V at the held
   code and from 0.169 to 0.154 V at code 15, from the higher codes and the drop across Rx1 and Rx2.
+- ``make crossings`` on the repaired core (2026-12-24) meets every row at seven of the eight
+  crossings. At ss MOS with bcs passives, 105 C and 1.14 V, the trim picks code 10 in place of 8
+  and the stack draws 4.95 mA, so M1 keeps 0.145 V at the held code and 0.087 V at code 15
+  (rows of 0.15 and 0.10 V), against 0.183 and 0.103 V before. A wider M2 would give M1 that
+  voltage back, but it cost K and S22 in the budget attempts below, so the case stands in
+  signoff/pending.
+
+Held with mismatch over supply and temperature
+----------------------------------------------
+
+``make mismatch`` (2026-12-24, extracted core, seed 2) runs the held bench on 20 samples at each
+process end. Each sample is trimmed at 27 C and 1.2 V, then held at 1.14 and 1.26 V at -40 and
+105 C. The 4 GHz gain spans 13.35 to 14.52 dB over those 160 parts and conditions, so it comes
+within 0.5 dB of both ends of the trim's 13 to 15 dB window (0.35 dB below, 0.48 dB above).
+
+- **Why.** The trim leaves 13.86 to 14.11 dB at 27 C and 1.2 V. The held gain then follows the
+  supply: with the code held it rises by 0.57 to 0.73 dB from 1.14 to 1.26 V (nominal ss and ff
+  parts), while temperature moves it by 0.3 dB or less, since the constant-gm bias holds gm. The
+  stack's drain voltages, and with them the output conductance of M1 and M2, follow the supply.
+  The lowest figure is a fast part at 1.14 V and -40 C, the highest a slow part at 1.26 V and
+  -40 C. Drift at one code is 0.82 dB at ss and 0.87 dB at ff, within the 1.0 dB budget.
+- **What would widen the margin.** The spread is set by the supply, so a trim target that moves
+  can only trade one end for the other (13.94 dB would centre it). Supply rejection would widen
+  both: a stack fed from a regulated rail, or a bias whose current falls with the supply by about
+  15 % over 1.14 to 1.26 V (the gain moves about 4.4 dB for each e-fold of stack current), would
+  take most of the 0.7 dB. Neither is built, and the datasheet states only the range this run
+  shows.
+- **First run.** Before the side-deck check allowed for the drawn devices' own mismatch, the
+  run stopped one sample at slow_cold and 1.14 V (see Benches and tools).
 
 Schematic against extracted
 ---------------------------
 
-The same design (Rb of 1.8 kohm, Ld2 of 1.9 nH, RS of 28.8 um, the wire resistance include in
-lna_top) run on the schematic core with no wire capacitance (``signoff sim signoff/lna.toml held
---schematic``) and on the extracted core (``signoff run signoff/lna.toml``), both on 2026-12-24,
-each at the code it picks for itself. The extracted core picks two to four codes higher, since
-extraction costs 0.54 to 0.87 dB at 4 GHz at any one code (core bench at code 15,
-``signoff sim signoff/lna_core.toml core`` with and without ``--schematic``). Its lower S11 and
-S22 come from the extra capacitance at g1 and d2, which the input and the output were retuned
-for (Rb, Ld2), so the schematic now misses S22's stretch row that the extracted core meets.
+The same design (Rb of 1.05 kohm, Rx1 and Rx2, Ld2 of 1.9 nH, RS of 28.8 um, the wire resistance
+include in lna_top) run on the schematic core with no wire capacitance (``signoff sim
+signoff/lna.toml held --schematic``) and on the extracted core (``signoff run signoff/lna.toml``),
+both on 2026-12-24, each at the code it picks for itself. The extracted core picks two to four
+codes higher, since extraction costs 0.56 to 0.89 dB at 4 GHz at any one code (core bench at
+code 15, ``signoff sim signoff/lna_core.toml core`` with and without ``--schematic``). Its lower
+S11 and ripple come from the extra capacitance at g1 and d2, which the input and the output were
+retuned for (Rb, Ld2).
 
 .. list-table::
    :header-rows: 1
@@ -330,104 +359,104 @@ for (Rb, Ld2), so the schematic now misses S22's stretch row that the extracted 
      - stack (mA)
    * - typical
      - schematic
-     - 4
-     - 12.31
-     - 1.57
-     - 3.07
-     - -8.97
-     - -7.51
-     - 2.23
-     - 3.21
+     - 6
+     - 12.47
+     - 1.52
+     - 3.22
+     - -10.43
+     - -8.76
+     - 2.33
+     - 3.57
    * - typical
      - extracted
-     - 7
-     - 12.76
-     - 1.26
-     - 3.11
-     - -12.71
-     - -8.40
-     - 1.76
-     - 3.75
-   * - slow_cold
-     - schematic
-     - 6
-     - 11.67
-     - 1.66
-     - 2.65
-     - -8.36
-     - -7.14
-     - 2.33
-     - 2.34
-   * - slow_cold
-     - extracted
-     - 10
-     - 12.37
-     - 1.28
-     - 2.63
-     - -12.22
-     - -8.41
+     - 9
+     - 12.78
+     - 1.21
+     - 3.25
+     - -14.09
+     - -8.64
      - 1.84
-     - 2.84
-   * - slow_hot
+     - 4.09
+   * - slow_cold
      - schematic
-     - 6
-     - 12.10
-     - 1.57
-     - 3.58
-     - -7.69
-     - -6.80
-     - 2.21
-     - 3.32
-   * - slow_hot
-     - extracted
-     - 10
-     - 12.56
-     - 1.22
-     - 3.64
-     - -11.46
-     - -8.08
-     - 1.72
-     - 3.98
-   * - fast_cold
-     - schematic
-     - 2
-     - 12.22
+     - 8
+     - 11.87
      - 1.60
-     - 2.64
-     - -10.28
-     - -7.83
-     - 2.34
-     - 3.06
+     - 2.75
+     - -9.67
+     - -8.33
+     - 2.45
+     - 2.59
+   * - slow_cold
+     - extracted
+     - 12
+     - 12.42
+     - 1.23
+     - 2.74
+     - -13.47
+     - -8.80
+     - 1.92
+     - 3.08
+   * - slow_hot
+     - schematic
+     - 8
+     - 12.12
+     - 1.46
+     - 3.75
+     - -8.86
+     - -8.36
+     - 2.36
+     - 3.64
+   * - slow_hot
+     - extracted
+     - 12
+     - 12.44
+     - 1.11
+     - 3.81
+     - -12.43
+     - -8.65
+     - 1.83
+     - 4.27
+   * - fast_cold
+     - schematic
+     - 4
+     - 12.50
+     - 1.60
+     - 2.76
+     - -12.20
+     - -8.84
+     - 2.39
+     - 3.47
    * - fast_cold
      - extracted
-     - 4
-     - 12.61
+     - 6
+     - 12.77
      - 1.31
-     - 2.66
-     - -13.63
-     - -8.60
-     - 1.87
-     - 3.45
+     - 2.77
+     - -15.57
+     - -8.47
+     - 1.92
+     - 3.85
    * - fast_hot
      - schematic
-     - 2
-     - 12.89
-     - 1.55
-     - 3.53
-     - -9.72
-     - -7.86
-     - 2.16
-     - 4.35
+     - 4
+     - 13.00
+     - 1.51
+     - 3.72
+     - -11.33
+     - -9.05
+     - 2.24
+     - 4.88
    * - fast_hot
      - extracted
-     - 4
-     - 13.07
-     - 1.29
-     - 3.62
-     - -13.24
-     - -8.26
-     - 1.72
-     - 4.86
+     - 6
+     - 13.08
+     - 1.24
+     - 3.79
+     - -14.75
+     - -8.22
+     - 1.81
+     - 5.36
 
 Operating points
 ----------------
@@ -450,50 +479,50 @@ measured terminal voltages.
      - M2 gm/Id (1/V)
      - M1 VDS - Vdsat at code 15 (V)
    * - typical
-     - 7
-     - 3.75
-     - 0.345
-     - 11.8
-     - 0.624
-     - 0.397
-     - 8.2
-     - 0.267
+     - 9
+     - 4.09
+     - 0.314
+     - 11.5
+     - 0.634
+     - 0.401
+     - 7.9
+     - 0.254
    * - slow_cold
-     - 10
-     - 2.84
-     - 0.270
-     - 14.2
-     - 0.683
-     - 0.505
-     - 10.1
-     - 0.231
+     - 12
+     - 3.08
+     - 0.247
+     - 13.8
+     - 0.691
+     - 0.507
+     - 9.7
+     - 0.223
    * - slow_hot
-     - 10
-     - 3.98
-     - 0.218
-     - 10.7
-     - 0.668
-     - 0.409
-     - 7.1
-     - 0.169
-   * - fast_cold
-     - 4
-     - 3.45
-     - 0.477
-     - 12.9
-     - 0.576
-     - 0.379
-     - 9.5
-     - 0.364
-   * - fast_hot
-     - 4
-     - 4.86
-     - 0.428
-     - 9.8
-     - 0.553
-     - 0.276
+     - 12
+     - 4.27
+     - 0.184
+     - 10.4
+     - 0.677
+     - 0.413
      - 6.9
-     - 0.288
+     - 0.154
+   * - fast_cold
+     - 6
+     - 3.85
+     - 0.446
+     - 12.5
+     - 0.587
+     - 0.383
+     - 9.1
+     - 0.354
+   * - fast_hot
+     - 6
+     - 5.36
+     - 0.384
+     - 9.5
+     - 0.566
+     - 0.281
+     - 6.7
+     - 0.267
 
 Budgets still missed
 --------------------
@@ -510,24 +539,27 @@ stands at on the extracted core is given last, from ``signoff run signoff/lna.to
   (sizing run): 0.634 V, but S22 -6.0 dB, K 1.02 at slow_hot and the lowest in-band S21 10.47 dB
   at slow_cold. A wide M2 in moderate inversion has a gm near 50 mS, so its output sits near
   1/gm, well below 50 ohm. M1 keeps at least 0.246 V of margin with the M2 kept. Extracted: 0.683 V at slow_cold, and M1
-  keeps 0.218 V.
+  keeps 0.218 V. After the low-loss repair: 0.691 V at slow_cold, with 0.184 V for M1 at slow_hot.
 - **S21 ripple about the 4 GHz value, at most 1.0 dB.** (1) First cut: 3.5 dB. (2) Kept: 1.72 to
   1.82 dB. (3) A sizing run that weighted the ripple ten times harder: 1.45 to 1.60 dB, but K
   fell to 0.71 at slow_hot. The gain of the inductively degenerated stage falls as 1/f across the
   band, about 3.8 dB from 3.1 to 4.8 GHz, and the peaking that would cancel it costs K.
   (4) On the extracted core, Ld2 of 1.9 nH (kept): 1.22 to 1.31 dB; 1.6 nH gave 0.80 to 0.86 dB
-  at slow_hot and fast_hot but S22 of -5.5 dB (held, ``signoff sim``).
+  at slow_hot and fast_hot but S22 of -5.5 dB (held, ``signoff sim``). (5) The low-loss repair,
+  whose Rx2 lowers the peak near 3.1 GHz: 1.11 to 1.31 dB.
 - **S22, at most -10 dB.** (1) First cut: -6.0 dB. (2) Sizing runs with S22 in their cost, before
   Rb and the bias changed: -9.6 to -9.9 dB at the worst corner. (3) -9.21 dB at slow_hot on the schematic with wire loads. (4) The extracted core gave -6.8 to
   -7.3 dB with Ld2 of 2.11 nH; Ld2 of 1.9 nH (kept) gives -8.08 dB at worst (slow_hot), while
-  2.0 nH gave -7.57 dB and 1.75 nH -6.85 dB at slow_hot (held, ``signoff sim``). The stretch row
-  (-8 dB) is met.
+  2.0 nH gave -7.57 dB and 1.75 nH -6.85 dB at slow_hot (held, ``signoff sim``). After the
+  low-loss repair -8.22 dB at worst (fast_hot). The stretch row (-8 dB) is met.
 - **Stack current at code 8, typical, 3.5 mA.** (1) First cut: 3.9 mA. (2) Centred on 14.05 dB
   at code 8 with a 10 % longer bias resistor (sizing run): 3.48 mA, but the slowest of 30 ss
   samples reached only 14.52 dB at code 15, with no margin left for 60. (3) Kept, centred for
   reach: 3.82 mA at code 8 (startup bench), while typical picks code 6 and runs at 3.46 mA.
   Extracted: 3.93 mA at code 8, where S21 averages 14.23 dB over 20 typical samples (trim
-  bench); typical picks code 7 and runs at 3.75 mA.
+  bench); typical picks code 7 and runs at 3.75 mA. After the low-loss repair 3.91 mA at code 8
+  (startup bench), where S21 averages 13.68 dB over 20 typical samples (``make codes``); typical
+  picks code 9 and runs at 4.09 mA.
 - **Trim reach at the process ends, 15.0 dB at code 15 (ss) and 13.0 dB at code 0 (ff).** The
   plan's table asks for these, and the review's reach budget for 14.5 and 13.5 dB. (1) Kept on
   the schematic with wire loads: ``make codes`` over 60 samples gave 14.94 dB at worst at ss and
@@ -538,7 +570,10 @@ stands at on the extracted core is given last, from ``signoff run signoff/lna.to
   (4) On the extracted core every code lost about 0.6 dB and the ss end fell to 14.39 dB, under
   the review's budget. RS shortened from 30 to 28.8 um (kept) lifts every code by about 0.13 dB:
   14.53 dB at worst at ss and 12.89 dB at worst at ff (``make codes``, extracted), which meets
-  the review's budget and the plan's ff end, and misses the plan's ss end by 0.47 dB.
+  the review's budget and the plan's ff end, and misses the plan's ss end by 0.47 dB. (5) The
+  low-loss repair took 0.5 to 0.7 dB at every code: 14.23 dB at worst at ss and 12.23 dB at worst
+  at ff (``make codes`` of 2026-12-24, extracted), 0.27 dB under the review's ss figure. Every ss
+  sample still reaches the 14 dB target.
 
 - **Trim span, +-3 dB about code 8 at typical.** (1) Kept: +1.41 and -2.97 dB on the
   schematic with no mismatch (``signoff sim signoff/lna.toml codes --schematic --samples 0``),
@@ -554,7 +589,8 @@ stands at on the extracted core is given last, from ``signoff run signoff/lna.to
   3.9 dB near code 15. With the step held to 1.0 dB and the current at code 15 held to the power
   budget, the span upward cannot pass about +1.8 dB. +3 dB would take 2.3 times the code-8
   current at code 15, near 17 mW at fast_hot. The span is out of reach of a linear current DAC,
-  and the steps meet their own budget.
+  and the steps meet their own budget. After the low-loss repair: +1.49 and -3.14 dB on average
+  over 20 typical samples, steps of 0.61 dB at most and 0.29 dB from code 8 up (``make codes``).
 
 - **Wiring capacitance, at most 20 fF on each of g1, d1, g2 and d2, and S21 at code 15 at most
   0.5 dB below the schematic's.** (1) The core as drawn: 52, 108 (88.5 of it to src), 57 and
@@ -574,13 +610,17 @@ stands at on the extracted core is given last, from ``signoff run signoff/lna.to
   39 fF of d1 to src is the sideways coupling between neighbouring Metal1 columns inside the
   kit's 54-finger device, which only shorter contacts would reduce, at the cost of M1's match
   to Mref. Taking the Metal1 off the top and bottom of M1's tie ring took 11.5 fF from g1 to
-  vss, but weakens the substrate tie for about 0.05 dB, so it was not kept either.
+  vss, but weakens the substrate tie for about 0.05 dB, so it was not kept either. After the
+  low-loss repair the same nets carry 52, 109, 58 and 105 fF, and S21 at code 15 is 0.56 to
+  0.89 dB below the schematic's.
 
 - **Supply power, at most 4.6 mW at typical and 10 mW at code 15 at fast_hot.** (1) Schematic
   with wire loads: 4.35 mW at typical. (2) Extracted core with RS of 30 um: 4.59 mW at typical
   and 9.90 mW at code 15 at fast_hot (held). (3) Kept, RS of 28.8 um, which buys the trim's
   reach at ss (14.53 dB against 14.39 dB): 4.70 mW and 10.12 mW (held, ``signoff run`` of
-  2026-12-24). The specification's 10 mW at typical is met with room to spare.
+  2026-12-24). (4) The low-loss repair, which moved typical from code 7 to code 9: 5.13 mW and
+  10.01 mW (held, ``signoff run`` of 2026-12-24). The specification's 10 mW at typical is met with
+  room to spare.
 
 Model
 -----
