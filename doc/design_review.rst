@@ -6,7 +6,10 @@ plan. They worked by calculation from the plan's figures, with no simulation, an
 they could show (R1 to R10). A second reading of the plan added cases C1 to C4. The first cut on
 schematic was then reviewed by running its netlists and benches again at the corners, the
 crossings of the ranges and 60 mismatch samples at each process end (D1 to D7), and the work after
-it was read against the plan and the sign-off tool's own help pages (E1 to E5).
+it was read against the plan and the sign-off tool's own help pages (E1 to E5). The drawn and
+extracted low band was then run again past CI, with coils of other losses, the kit's ESD
+diodes, blockers, mismatch samples through the held bench, the model at the band edges and in
+Verilator, and the trim procedure on parts outside its window (F1 to F7).
 
 The table keeps each finding, what was done about it and the run or test that covers it.
 "Pending" in the last column means the covering row exists and is run, but it is on the pending
@@ -215,6 +218,67 @@ that brings the cover is a later step.
      - minor
      - the repairs and the drawn core are separate steps, in that order.
      - none needed
+   * - F1
+     - K rests on the drain coils' series loss: with Ld1 alone at a Q near 12, K falls to 0.85 at
+       1.7 GHz, and with every coil at Q 20 the extracted core gave K of 0.08 to 0.34 at
+       1.66 GHz.
+     - serious
+     - Ld1 and Ld2 return to x through Rx1 (1.15 ohm) and Rx2 (1.5 ohm), drawn in the core,
+       which damp both loads below the band, and Rb falls from 1.8 to 1.05 kohm; coil.spice takes
+       the Q and its frequency as parameters.
+     - lowloss_k and lowloss_delta at every corner (every coil at Q 20, K 1.39 or more);
+       rollett_k (1.81 or more with Q 10); gate_conductance, whose deck also prints the
+       low-loss figure; ``make coils`` with a pi model of every coil at typical and fast_hot
+   * - F2
+     - The held bench cannot run with mismatch samples: its one-device deck draws its own
+       mismatch, and its current check failed 4 of 10 slow_cold samples.
+     - serious
+     - the rebuilt M1 and M2 take no draw of their own (mm_ok=0), since the drawn devices
+       average the draws of 54 and 23 fingers; the datasheet states only what a run with samples
+       shows.
+     - held with ``--samples 10`` at slow_cold (10 of 10 pass); ``make mismatch``, 20 samples
+       at each process end at both ends of supply and temperature, recorded in runs/
+   * - F3
+     - The trim procedure reports a code outside the 13 to 15 dB window without an error, does
+       not notice a gain that falls with the code, and lets a missing file escape.
+     - serious
+     - OutOfWindowError for a best code outside the window, SlopeError for a gain that falls
+       by more than half a step as the code rises, MeasurementError for any missing
+       measurement, ValueError for a negative tolerance or another bad option.
+     - tests/test_trim.py, a case each (12.9 dB top, 12.5 dB flat, 15.6 dB bottom, falling gain,
+       missing file, negative tolerance)
+   * - F4
+     - The model fails in Verilator (fatal WIDTHTRUNC and ZERODLY warnings, a different
+       ``$sscanf`` count), and yosys read_slang stops on a non-standard escape.
+     - minor
+     - the model and its benches build with ``verilator --binary -Wall`` and pass, every
+       warning turned off has its reason, values are checked before they are read, standard
+       escapes only; x and z checks are listed as not run under two states.
+     - ``make model-verilator`` in .ci/run; tests/test_model.py with the planted NaN at code 0
+       in both simulators. yosys read_slang still stops with an internal assertion on
+       elaboration of lna.sv (not an escape), which is not worked round.
+   * - F5
+     - The model's band shape was fitted at code 8 only and is 0.47 dB off at 3.1 GHz at
+       code 0 at fast_hot.
+     - minor
+     - band shape fitted at codes 0, 8 and 15 and interpolated against the stack current.
+     - model_band_edge at every corner (0.5 dB; 0.13 to 0.20 dB at typical, slow_cold and
+       fast_hot)
+   * - F6
+     - The datasheet omitted that atest_en rising with a tester at 0 V blanks the gain for about
+       0.3 us, and compared the model's P1dB with the model itself.
+     - minor
+     - the atest bench prints the gain dip and the recovery time; the datasheet states them and
+       compares the model's P1dB with the p1db bench.
+     - atest bench figures dip_db and recovery_us (-21.2 dB and 0.28 us at typical, -20.6 dB and
+       0.56 us at slow_cold); the datasheet's model table
+   * - F7
+     - No out-of-band figures: S21 at 2.45 GHz is only about 4 dB under the band, and a 2.44 GHz
+       blocker compresses the in-band gain below the in-band P1dB.
+     - minor
+     - blocker levels at 2.44 and 5.5 GHz and S21 there in the datasheet, and the kit's 2 kV
+       diode pair at rfin and rfout as an option of the benches' pad model.
+     - ``make blockers`` and ``make esd``, recorded in runs/
 
 The specification asks for the latch-up rule LU.b and the wide-metal spacings to be measured by
 a script of our own as well. The sign-off's DRC runs the kit's own rules for both (LU.b in the
