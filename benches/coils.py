@@ -1,6 +1,6 @@
 from lna_bench import (Corner, control, deck_head, macro, noise_analysis, noise_source_and_load,
                        ports, report, run, static_pins, trim, write)
-from measure import band, db, noise_figure_db, read_columns, rollett, s_parameters
+from measure import band, db, noise_figure_db, read_columns, s_parameters, stability
 
 # Pi model of every coil: the lumped coil at Q 10 and 4 GHz with 10 fF of winding capacitance
 # and 30 fF of oxide capacitance at each end through 500 ohm of substrate. The part is trimmed
@@ -21,12 +21,10 @@ lines += control(["sp dec 50 1e8 2e10",
 write(deck, lines)
 run(deck)
 
-points = band(s_parameters(corner.work / "wide.dat"), 1e8, 2e10)
-stability = [(rollett(*point[1:]), point[0]) for point in points]
-(k_min, _), k_frequency = min(stability, key=lambda item: item[0][0])
+k_min, k_frequency, delta_max = stability(band(s_parameters(corner.work / "wide.dat"), 1e8, 2e10))
 report("k_min", k_min)
 report("k_min_ghz", k_frequency / 1e9)
-report("delta_max", max(delta for (k, delta), frequency in stability))
+report("delta_max", delta_max)
 
 in_band = band(s_parameters(corner.work / "band.dat"), 3.1e9, 4.8e9)
 report("s21_min_db", min(db(s21) for f, s11, s12, s21, s22 in in_band))

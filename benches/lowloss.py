@@ -1,5 +1,5 @@
 from lna_bench import Corner, control, deck_head, macro, ports, report, run, static_pins, trim, write
-from measure import band, rollett, s_parameters
+from measure import band, s_parameters, stability
 
 # A drawn coil can reach a Q of 15 to 20 where the lumped model has 10, so stability must not
 # rest on the coils' loss.
@@ -17,9 +17,7 @@ lines += control(["sp dec 50 1e8 2e10",
 write(deck, lines)
 run(deck)
 
-points = band(s_parameters(corner.work / "wide.dat"), 1e8, 2e10)
-stability = [(rollett(*point[1:]), point[0]) for point in points]
-(k_min, _), k_frequency = min(stability, key=lambda item: item[0][0])
+k_min, k_frequency, delta_max = stability(band(s_parameters(corner.work / "wide.dat"), 1e8, 2e10))
 report("k_min", k_min)
 report("k_min_ghz", k_frequency / 1e9)
-report("delta_max", max(delta for (k, delta), frequency in stability))
+report("delta_max", delta_max)

@@ -259,6 +259,16 @@ def largest_difference_db(model_db, reference_db):
                for key in reference_db)
 
 
+def stability(points):
+    """Lowest Rollett K with its frequency, and the highest abs(delta), over (f, s11, s12, s21,
+    s22) points."""
+    if not points:
+        raise MeasureError("stability needs one or more S-parameter points")
+    figures = [(rollett(*point[1:]), point[0]) for point in points]
+    (k_min, _), k_frequency = min(figures, key=lambda item: item[0][0])
+    return k_min, k_frequency, max(delta for (k, delta), frequency in figures)
+
+
 def db(value):
     magnitude = abs(value)
     return -math.inf if magnitude == 0 else 20 * math.log10(magnitude)

@@ -377,6 +377,19 @@ class TwoPortTest(unittest.TestCase):
         self.assertEqual(k, math.inf)
         self.assertAlmostEqual(delta, 0.1)
 
+    def test_stability_picks_the_lowest_k_in_either_order(self):
+        attenuator = (1e9, 0, 0.5, 0.5, 0)     # K 2.125, delta 0.25
+        mismatched = (2e9, 0.5, 0.5, 0.5, 0.5)  # K 1.0, delta 0
+        for points in ([attenuator, mismatched], [mismatched, attenuator]):
+            k, frequency, delta = measure.stability(points)
+            self.assertAlmostEqual(k, 1.0)
+            self.assertEqual(frequency, 2e9)
+            self.assertAlmostEqual(delta, 0.25)
+
+    def test_stability_of_nothing_fails(self):
+        with self.assertRaises(MeasureError):
+            measure.stability([])
+
     def test_read_s_parameters(self):
         with tempfile.TemporaryDirectory() as folder:
             path = Path(folder) / "s.dat"
