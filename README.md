@@ -43,9 +43,8 @@ wire resistance of its RF and stack paths from cells/lna_core_res.spice, the coi
 lumped outside it; "extracted" marks those figures. The code is chosen at 27 C and 1.2 V for
 each process corner and sample, then held. Figures marked "model" come from the real-number
 model on parameters that the model bench fits to the extracted core at the same corner. The
-drawn core itself is DRC and LVS
-clean and meets its own row (S21 at 4 GHz at code 15, at least 14 dB: 14.12 dB at worst,
-slow_hot) in `signoff run signoff/lna_core.toml`, which signs it off.
+drawn core itself is DRC and LVS clean and meets its own row (S21 at 4 GHz at code 15, at least
+14 dB: 14.12 dB at worst, slow_hot) in `signoff run signoff/lna_core.toml`, which signs it off.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
