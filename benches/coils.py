@@ -1,6 +1,6 @@
-from lna_bench import (Corner, control, deck_head, macro, noise_analysis, noise_source_and_load,
-                       ports, report, run, static_pins, trim, write)
-from measure import band, db, noise_figure_db, read_columns, s_parameters, stability
+from lna_bench import (Corner, coil_sweep, control, deck_head, macro, noise_analysis,
+                       noise_source_and_load, report, run, static_pins, trim, write)
+from measure import band, db, noise_figure_db, read_columns, s_parameters
 
 # Pi model of every coil: the lumped coil at Q 10 and 4 GHz with 10 fF of winding capacitance
 # and 30 fF of oxide capacitance at each end through 500 ohm of substrate. The part is trimmed
@@ -11,20 +11,7 @@ corner = Corner()
 code = trim(corner, coils=COILS).code
 report("code", code)
 
-deck = corner.work / "coils_sp.sp"
-lines = deck_head(corner, "S-parameters with pi-model coils, trim code held")
-lines += macro(coils=COILS) + static_pins(code) + ports()
-lines += control(["sp dec 50 1e8 2e10",
-                  "wrdata wide.dat s_1_1 s_1_2 s_2_1 s_2_2",
-                  "sp lin 18 3.1e9 4.8e9",
-                  "wrdata band.dat s_1_1 s_1_2 s_2_1 s_2_2"])
-write(deck, lines)
-run(deck)
-
-k_min, k_frequency, delta_max = stability(band(s_parameters(corner.work / "wide.dat"), 1e8, 2e10))
-report("k_min", k_min)
-report("k_min_ghz", k_frequency / 1e9)
-report("delta_max", delta_max)
+coil_sweep(corner, "coils", "S-parameters with pi-model coils, trim code held", code, COILS)
 
 in_band = band(s_parameters(corner.work / "band.dat"), 3.1e9, 4.8e9)
 report("s21_min_db", min(db(s21) for f, s11, s12, s21, s22 in in_band))

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from trim.lna_trim import find_trim_code  # noqa: E402
 from trim.ngspice_measure import NgspiceMeasure  # noqa: E402
 
-from measure import db, read_columns, s_parameters  # noqa: E402
+from measure import band, db, read_columns, s_parameters, stability  # noqa: E402
 
 # Slope around code 8 and reach of the trim at typical, from make codes (runs/)
 TRIM_SLOPE_DB = 0.25
@@ -292,6 +292,26 @@ def echoed(output, names):
     if missing:
         raise SystemExit(f"bench: no {', '.join(missing)} in the deck's output")
     return values
+
+
+# STABILITY WITH OTHER COILS
+
+def coil_sweep(corner, name, title, code, coils):
+    """S-parameters from 0.1 to 20 GHz (wide.dat) and 3.1 to 4.8 GHz (band.dat) with the code
+    held and the given coils; reports the lowest K, its frequency and the highest abs(delta)."""
+    deck = corner.work / f"{name}_sp.sp"
+    lines = deck_head(corner, title) + macro(coils=coils) + static_pins(code) + ports()
+    lines += control(["sp dec 50 1e8 2e10",
+                      "wrdata wide.dat s_1_1 s_1_2 s_2_1 s_2_2",
+                      "sp lin 18 3.1e9 4.8e9",
+                      "wrdata band.dat s_1_1 s_1_2 s_2_1 s_2_2"])
+    write(deck, lines)
+    run(deck)
+    k_min, k_frequency, delta_max = stability(band(s_parameters(corner.work / "wide.dat"),
+                                                    1e8, 2e10))
+    report("k_min", k_min)
+    report("k_min_ghz", k_frequency / 1e9)
+    report("delta_max", delta_max)
 
 
 # DEVICE SIZES
