@@ -760,5 +760,19 @@ Benches and tools
   exact one. Unscaled, the 4 GHz noise figure would read 0.57 dB low at slow_hot.
 - **wrs2p writes nothing without Rbase.** It prints an error, writes no file and ngspice still
   exits 0. The touchstone bench writes the whole file itself.
+- **Blocker gain moved between windows.** At reltol 1e-4 the 4 GHz tone's gain changed by up to
+  0.09 dB from one 25 ns window to the next (2.44 GHz blocker at -20 dBm, typical), because the
+  blocker is about 30 dB above the tone and the simulator's allowed error on its swing lands on
+  the tone. Fix: the blockers bench runs its transients at reltol 1e-5, where the windows agree
+  within 0.005 dB for about 30 % more steps.
+- **A recorded target passed a failed bench.** The first ``make blockers`` exited 0 when its bench
+  failed, because it followed the crossings' rule (fail only on "not measured" or exit 2), and a
+  bench that feeds no row never prints "not measured". Fix: the blockers and esd targets fail on
+  any non-zero exit of ``signoff sim``.
+- **Recovery time read from sparse bursts.** In the atest bench the burst gains scatter by about
+  0.03 dB (simulator error at reltol 1e-4) while the gain returns slowly at slow_cold. With bursts
+  20 ns apart one window landed 0.2016 dB off and the recovery read 0.66 us, with bursts 40 ns
+  apart 0.56 us. The bench keeps 40 ns, and the datasheet gives the slow_cold figure to about
+  0.1 us.
 - **Kit MOS width.** ``w`` is the total width over all fingers. A copy of M1 written as w=10u
   ng=36 drew 65 uA instead of milliamperes.
