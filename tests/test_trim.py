@@ -9,8 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from trim.lna_trim import (MeasurementError, OutOfReachError, OutOfWindowError,
-                           SlopeError, TrimError, find_trim_code)
+from trim.lna_trim import (BANDS, MeasurementError, OutOfReachError, OutOfWindowError,
+                           SlopeError, TrimError, UnknownBandError, find_trim_code, trim_band)
 from trim.ngspice_measure import NgspiceMeasure
 
 
@@ -372,6 +372,60 @@ class AdapterTest(unittest.TestCase):
         result = find_trim_code(measure)
         self.assertEqual(result.code, 5)
         self.assertTrue((self.work / "runs" / "deck_c05.log").is_file())
+
+
+# BANDS
+class BandPart:
+    """A part whose two paths follow their own gain laws, measured at a frequency."""
+
+    def __init__(self, laws):
+        self.laws = laws
+        self.calls = []
+
+    def __call__(self, code, frequency_hz):
+        self.calls.append((code, frequency_hz))
+        return self.laws[frequency_hz](code)
+
+
+class BandTest(unittest.TestCase):
+    def test_high_band_measured_at_7_ghz(self):
+        part = BandPart({4.0e9: linear(20.0, -1.0), 7.0e9: linear(13.0, 0.5)})
+        result = trim_band(part, 1, slope_db=0.5)
+        self.assertEqual({frequency for code, frequency in part.calls}, {7.0e9})
+        self.assertEqual(result.code, 10)
+        self.assertAlmostEqual(result.gain_db, 14.0)
+
+    def test_high_band_predicts_from_its_own_slope(self):
+        # With the high band's slope doubled, a part 1 dB low is predicted 2 codes up
+        # where the low band's slope would predict 4; the first code after midscale shows it.
+        slope = BANDS[1].slope_db
+        part = BandPart({7.0e9: linear(13.0, 2 * slope)})
+        trim_band(part, 1, slope_db=2 * slope)
+        self.assertEqual(part.calls[1][0], 8 + round(1.0 / (2 * slope)))
+        self.assertNotEqual(part.calls[1][0], 8 + round(1.0 / slope))
+
+    def test_band_names_and_levels_agree(self):
+        for level, band in BANDS.items():
+            by_level = BandPart({band.frequency_hz: linear(14.5, 0.25)})
+            by_name = BandPart({band.frequency_hz: linear(14.5, 0.25)})
+            self.assertEqual(trim_band(by_level, level), trim_band(by_name, band.name))
+            self.assertEqual(by_level.calls, by_name.calls)
+
+    def test_low_band_at_4_ghz(self):
+        part = BandPart({4.0e9: linear(13.5, 0.25), 7.0e9: linear(20.0, -1.0)})
+        result = trim_band(part, 0)
+        self.assertEqual({frequency for code, frequency in part.calls}, {4.0e9})
+        self.assertEqual(result.code, 10)
+
+    def test_unknown_band_refused(self):
+        for band in (2, -1, "mid", "nokit", None, True, 1.0, "1"):
+            with self.subTest(band=band):
+                part = BandPart({})
+                with self.assertRaises(UnknownBandError) as caught:
+                    trim_band(part, band)
+                self.assertEqual(part.calls, [])
+                self.assertIn(repr(band), str(caught.exception))
+        self.assertTrue(issubclass(UnknownBandError, TrimError))
 
 
 if __name__ == "__main__":

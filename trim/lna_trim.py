@@ -30,6 +30,40 @@ class OutOfWindowError(TrimError):
     pass
 
 
+class UnknownBandError(TrimError):
+    pass
+
+
+# BANDS
+# The band pin's level selects the path. Slope and reach are the simulated figures around
+# code 8 at typical, which the prediction and the midscale check use.
+@dataclass(frozen=True)
+class Band:
+    name: str
+    frequency_hz: float
+    slope_db: float
+    reach_up_db: float
+    reach_down_db: float
+
+
+BANDS = {
+    0: Band("low", 4.0e9, slope_db=0.25, reach_up_db=1.4, reach_down_db=2.95),
+    1: Band("high", 7.0e9, slope_db=0.25, reach_up_db=1.4, reach_down_db=2.95),
+}
+
+
+def band_of(band):
+    """The band for a band-pin level (0 or 1) or a band's name ("low" or "high")."""
+    if isinstance(band, str):
+        for known in BANDS.values():
+            if band == known.name:
+                return known
+    elif isinstance(band, int) and not isinstance(band, bool) and band in BANDS:
+        return BANDS[band]
+    raise UnknownBandError(f"band {band!r} is not one of "
+                           + ", ".join(f"{level} ({known.name})" for level, known in BANDS.items()))
+
+
 @dataclass
 class TrimResult:
     code: int
@@ -159,3 +193,13 @@ def find_trim_code(measure, *, target_db=TARGET_DB, slope_db=0.45,
             f"{low_db} to {high_db} dB")
 
     return TrimResult(best, gains[best], gain_mid, measurements)
+
+
+def trim_band(measure, band, **options):
+    """The trim of one band: measure(code, frequency_hz) is called at that band's frequency,
+    and the band's slope and reach are used unless options name others."""
+    selected = band_of(band)
+    settings = dict(slope_db=selected.slope_db, reach_up_db=selected.reach_up_db,
+                    reach_down_db=selected.reach_down_db)
+    settings.update(options)
+    return find_trim_code(lambda code: measure(code, selected.frequency_hz), **settings)
