@@ -1,15 +1,25 @@
 import argparse
 import math
 
-from lna_bench import (ESD_PAIR, Corner, control, deck_head, device_size, echoed, esd_pair,
-                       macro, noise_analysis, noise_source_and_load, out_of_band_analyses,
-                       out_of_band_s21, ports, report, run, static_pins, trim, write)
+from lna_bench import (ESD_PAIR, PATHS, SPANS, WIDE_STOP, Corner, band_of, control, deck_head,
+                       device_size, echoed, esd_pair, macro, noise_analysis, noise_source_and_load,
+                       out_of_band_analyses, out_of_band_s21, ports, report, run, static_pins,
+                       trim, write)
 from measure import band, db, noise_figure_db, read_columns, rollett, s_parameters
 
-# The esd bench runs this bench with the pad ring's diode pair at rfin and rfout, trim included.
+# The esd bench runs this bench with the pad ring's diode pair at rfin and rfout, trim included,
+# and held_hb runs it in the high band.
 parser = argparse.ArgumentParser()
 parser.add_argument("--esd", action="store_true")
-esd = parser.parse_args().esd
+parser.add_argument("--band", type=int, default=0, choices=(0, 1))
+options = parser.parse_args()
+esd = options.esd
+selected = band_of(options.band)
+level = selected.level
+low, high, points = SPANS[level]
+wide_stop = WIDE_STOP[level]
+if esd and level:
+    raise SystemExit("held: the pad ring's diodes are modelled at rfin and rfout only")
 
 corner = Corner()
 
@@ -29,66 +39,80 @@ if esd:
         raise SystemExit(f"held: the {' and '.join(ESD_PAIR)} pair reads {esd_ff:.4g} fF")
     report("esd_pair_ff", esd_ff)
 
-code = trim(corner, esd=esd).code
+code = trim(corner, esd=esd, band=level).code
 report("code", code)
 
 # S-PARAMETERS
+# Out-of-band points are the low band's (the 2.4 and 5 GHz bands lie below the high band's).
 deck = corner.work / "held_sp.sp"
 lines = deck_head(corner, "S-parameters with the trim code held")
-lines += macro(esd=esd) + static_pins(code) + ports()
-lines += control(["sp dec 50 1e8 2e10",
+lines += macro(esd=esd, band=level) + static_pins(code, band=level) + ports(level)
+lines += control([f"sp dec 50 1e8 {wide_stop:g}",
                   "wrdata wide.dat s_1_1 s_1_2 s_2_1 s_2_2",
-                  "sp lin 18 3.1e9 4.8e9",
-                  "wrdata band.dat s_1_1 s_1_2 s_2_1 s_2_2"] + out_of_band_analyses())
+                  f"sp lin {points} {low:g} {high:g}",
+                  "wrdata band.dat s_1_1 s_1_2 s_2_1 s_2_2"]
+                 + (out_of_band_analyses() if level == 0 else []))
 write(deck, lines)
 run(deck)
 
 wide = s_parameters(corner.work / "wide.dat")
-stability = [rollett(*point[1:]) for point in band(wide, 1e8, 2e10)]
+stability = [rollett(*point[1:]) for point in band(wide, 1e8, wide_stop)]
 report("k_min", min(k for k, delta in stability))
 report("delta_max", max(delta for k, delta in stability))
 
-in_band = band(s_parameters(corner.work / "band.dat"), 3.1e9, 4.8e9)
+in_band = band(s_parameters(corner.work / "band.dat"), low, high)
+if len(in_band) != points:
+    raise SystemExit(f"held: the band sweep has {len(in_band)} points, not {points}")
 report("s21_min_db", min(db(s21) for f, s11, s12, s21, s22 in in_band))
 report("s21_max_db", max(db(s21) for f, s11, s12, s21, s22 in in_band))
-centre = [db(s21) for f, s11, s12, s21, s22 in in_band if abs(f - 4e9) < 1e6]
+centre = [db(s21) for f, s11, s12, s21, s22 in in_band if abs(f - selected.frequency_hz) < 1e6]
 if len(centre) != 1:
-    raise SystemExit("held: the band sweep has no point at 4 GHz")
+    raise SystemExit(f"held: the band sweep has no point at {selected.frequency_hz / 1e9:g} GHz")
 report("s21_centre_db", centre[0])
 report("s21_ripple_db", max(abs(db(s21) - centre[0]) for f, s11, s12, s21, s22 in in_band))
 report("s11_max_db", max(db(s11) for f, s11, s12, s21, s22 in in_band))
 report("s22_max_db", max(db(s22) for f, s11, s12, s21, s22 in in_band))
 
-for label, s21_db in out_of_band_s21(corner.work).items():
-    report(f"s21_{label}_db", s21_db)
+if level == 0:
+    for label, s21_db in out_of_band_s21(corner.work).items():
+        report(f"s21_{label}_db", s21_db)
 
 # NOISE
 deck = corner.work / "held_noise.sp"
 lines = deck_head(corner, "Noise figure with the trim code held")
-lines += macro(esd=esd) + static_pins(code) + noise_source_and_load(corner.temperature)
-lines += control(noise_analysis())
+lines += macro(esd=esd, band=level) + static_pins(code, band=level)
+lines += noise_source_and_load(corner.temperature, level)
+lines += control(noise_analysis(band=level))
 write(deck, lines)
 run(deck)
-report("nf_max_db", max(noise_figure_db(row[1])
-                        for row in read_columns(corner.work / "noise.dat", 2)))
+noise = read_columns(corner.work / "noise.dat", 2)
+if len(noise) != points:
+    raise SystemExit(f"held: the noise sweep has {len(noise)} points, not {points}")
+report("nf_max_db", max(noise_figure_db(row[1]) for row in noise))
 
 # SUPPLY POWER AND BIAS POINT
 # Idle current comes from a transient, because a failed operating point would
 # silently leave the bias in its zero state.
 # Core-side nets: the drawn core's supply strap drops some millivolts before M2's source.
-BIAS_NETS = {"vdd": "v(xdut.vdd_core)", "d1": "v(xdut.d1)", "g1": "v(xdut.g1)", "src": "v(xdut.src)",
-             "d2": "v(xdut.d2)"}
+# The high band's leaf sits behind its wire-load estimates in lna_hb.
+BIAS_NETS = {0: {"vdd": "v(xdut.vdd_core)", "d1": "v(xdut.d1)", "g1": "v(xdut.g1)",
+                 "src": "v(xdut.src)", "d2": "v(xdut.d2)"},
+             1: {"vdd": "v(xdut.xhb.vdd_amp)", "d1": "v(xdut.xhb.d1)", "g1": "v(xdut.xhb.g1)",
+                 "src": "v(xdut.xhb.src)", "d2": "v(xdut.xhb.d2)"}}[level]
+STACK = {0: "i(l.xdut.xls.l1)", 1: "i(l.xdut.xhb.xls.l1)"}[level]
+AMPLIFIER = {0: "lna_amp", 1: "lna_amp_hb"}[level]
 
 
 def bias_point(code, name):
     deck = corner.work / f"{name}.sp"
     lines = deck_head(corner, "Supply power and bias point with the trim code held")
-    lines += macro(ramp=True, esd=esd) + static_pins(code)
-    lines += ["Rsource rfin 0 50", "Rload rfout 0 50"]
+    lines += macro(ramp=True, esd=esd, band=level) + static_pins(code, band=level)
+    rf_in, rf_out = PATHS[level]
+    lines += [f"Rsource {rf_in} 0 50", f"Rload {rf_out} 0 50"]
     measures = ["tran 1n 3u",
                 "let supply_power = -i(Vsupply) * v(supply)",
                 "meas tran power_w avg supply_power from=2u to=3u",
-                "meas tran stack avg i(l.xdut.xls.l1) from=2u to=3u",
+                f"meas tran stack avg {STACK} from=2u to=3u",
                 'echo "power_w = $&power_w"',
                 'echo "stack = $&stack"']
     for net, probe in BIAS_NETS.items():
@@ -105,8 +129,8 @@ def bias_point(code, name):
 # length once, where the sample's drawn M1 and M2 average the draws of 54 and 23 fingers, so
 # under --samples the check compared two unrelated draws and failed 4 of 10 slow_cold samples.
 def operating_point(point, name):
-    m1 = device_size("lna_amp", "M1")
-    m2 = device_size("lna_amp", "M2")
+    m1 = device_size(AMPLIFIER, "M1")
+    m2 = device_size(AMPLIFIER, "M2")
     deck = corner.work / f"{name}.sp"
     lines = ["Operating point of M1 and M2 at the bias measured in the macro",
              f".include {corner.header}",

@@ -8,15 +8,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from trim.lna_trim import find_trim_code  # noqa: E402
+from trim.lna_trim import band_of, trim_band  # noqa: E402
 from trim.ngspice_measure import NgspiceMeasure  # noqa: E402
 
-from measure import band, db, read_columns, s_parameters, stability  # noqa: E402
+from measure import band as within, db, read_columns, s_parameters, stability  # noqa: E402
 
-# Slope around code 8 and reach of the trim at typical, from make codes (runs/)
-TRIM_SLOPE_DB = 0.25
-TRIM_REACH_UP_DB = 1.4
-TRIM_REACH_DOWN_DB = 2.95
+# RF PINS OF EACH BAND
+# The band pin's level, its input and output, and the span of its sweeps
+PATHS = {0: ("rfin", "rfout"), 1: ("rfin_hb", "rfout_hb")}
+SPANS = {0: (3.1e9, 4.8e9, 18), 1: (6.0e9, 8.3e9, 24)}
+WIDE_STOP = {0: 2e10, 1: 3e10}
 
 PIN_RESISTANCE = "1k"
 EDGE = "100p"
@@ -62,17 +63,22 @@ def deck_head(corner, title, trim_conditions=False):
     return lines
 
 
-def macro(ramp=False, coils=None, esd=False):
-    """The macro with its supply feed, pad and tester; coils sets lna_top's coil parameters
-    (q, cw, cox), each coil's own model where it is None, and esd adds the pad ring's diodes."""
+def macro(ramp=False, coils=None, esd=False, band=0):
+    """The macro with its supply feed, pads and tester; coils sets lna_top's coil parameters
+    (q, cw, cox), each coil's own model where it is None, and esd adds the pad ring's diodes.
+    The path that band leaves unselected is terminated in 50 ohm at both pins; with band None
+    the deck terminates both paths itself."""
     top = " ".join(["lna_top"] + [f"{name}={value}" for name, value in (coils or {}).items()])
+    unused = [] if band is None else PATHS[1 - band_of(band).level]
     lines = ["* SUPPLY AND MACRO",
              "Vsupply supply 0 PWL(0 0 100n {vdd})" if ramp else "Vsupply supply 0 {vdd}",
              "Lsupply supply supply_l 1n",
              "Rsupply supply_l vdd 0.5",
-             f"xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout {top}",
+             f"xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout band rfin_hb rfout_hb {top}",
              "Cpad rfin 0 100f",
-             "Rtester atest 0 1meg",
+             "Cpad_hb rfin_hb 0 100f"]
+    lines += [f"Rterm_{pin} {pin} 0 50" for pin in unused]
+    lines += ["Rtester atest 0 1meg",
              "Ctester atest 0 50p"]
     if esd:
         lines += esd_pair()
@@ -113,8 +119,8 @@ def probed_macro():
             "Ctester atest 0 50p"]
 
 
-def static_pins(code, en=1, atest_en=0):
-    levels = dict(en=en, atest_en=atest_en)
+def static_pins(code, en=1, atest_en=0, band=0):
+    levels = dict(en=en, atest_en=atest_en, band=band_of(band).level)
     levels.update({f"trim{index}": bit for index, bit in enumerate(bits(code))})
     lines = ["* PINS"]
     for pin, level in levels.items():
@@ -123,8 +129,8 @@ def static_pins(code, en=1, atest_en=0):
     return lines
 
 
-def pulse_pins(code, rise_at, en_at, atest_en_at=None):
-    """Pins that rise once, through the pin resistance with 100 ps edges.
+def pulse_pins(code, rise_at, en_at, atest_en_at=None, band=0):
+    """Pins that rise once, through the pin resistance with 100 ps edges, and band held.
 
     With rise_at None the trim pins hold the code from the start.
     """
@@ -141,6 +147,8 @@ def pulse_pins(code, rise_at, en_at, atest_en_at=None):
         else:
             lines.append(f"V{pin} {pin}_drive 0 PULSE(0 {{vdd}} {at} {EDGE} {EDGE} 1 2)")
         lines.append(f"R{pin} {pin}_drive {pin} {PIN_RESISTANCE}")
+    lines += [f"Vband band_drive 0 {{{band_of(band).level}*vdd}}",
+              f"Rband band_drive band {PIN_RESISTANCE}"]
     return lines
 
 
@@ -189,24 +197,28 @@ def out_of_band_s21(work):
     return figures
 
 
-def ports():
+def ports(band=0):
+    rf_in, rf_out = PATHS[band_of(band).level]
     return ["* PORTS",
-            "V1 rfin 0 dc 0 ac 1 portnum 1 z0 50",
-            "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50"]
+            f"V1 {rf_in} 0 dc 0 ac 1 portnum 1 z0 50",
+            f"V2 {rf_out} 0 dc 0 ac 1 portnum 2 z0 50"]
 
 
-def noise_source_and_load(temperature):
+def noise_source_and_load(temperature, band=0):
     # The source resistor is held at 290 K and the output termination is noiseless,
     # whatever the corner temperature. The offset goes in dtemp, because an instance
     # temp= on a resistor read 0.1 dB high on a matched attenuator.
+    rf_in, rf_out = PATHS[band_of(band).level]
     return ["* SOURCE AND LOAD",
             "Vsource source 0 dc 0 ac 1",
-            f"Rsource source rfin 50 dtemp={16.85 - temperature:.4f}",
-            "Rload rfout 0 50 noisy=0"]
+            f"Rsource source {rf_in} 50 dtemp={16.85 - temperature:.4f}",
+            f"Rload {rf_out} 0 50 noisy=0"]
 
 
-def noise_analysis(data="noise.dat"):
-    return ["noise v(rfout) Vsource lin 18 3.1e9 4.8e9",
+def noise_analysis(data="noise.dat", band=0):
+    rf_out = PATHS[band_of(band).level][1]
+    low, high, points = SPANS[band_of(band).level]
+    return [f"noise v({rf_out}) Vsource lin {points} {low:.4g} {high:.4g}",
             "setplot noise1",
             f"wrdata {data} inoise_spectrum"]
 
@@ -233,11 +245,11 @@ def run(deck, log=None):
     return result.stdout
 
 
-def transient(corner, name, title, pins, sources, stop, probes, ramp=True, options=()):
+def transient(corner, name, title, pins, sources, stop, probes, ramp=True, options=(), band=0):
     """One transient, from a 100 ns supply ramp unless ramp is False; returns the time points
     and each probe's values. Option lines go after the deck's own and override them."""
     deck = corner.work / f"{name}.sp"
-    lines = deck_head(corner, title) + list(options) + macro(ramp=ramp) + pins
+    lines = deck_head(corner, title) + list(options) + macro(ramp=ramp, band=band) + pins
     lines += ["* SOURCE AND LOAD"] + sources
     lines += control([f"save {' '.join(probes)}", f"tran 1n {stop}",
                       f"wrdata {name}.dat {' '.join(probes)}"])
@@ -250,22 +262,32 @@ def transient(corner, name, title, pins, sources, stop, probes, ramp=True, optio
 
 # TRIM
 
-def gain_deck(corner, code, path, coils=None, esd=False):
-    lines = deck_head(corner, "S21 at 4 GHz for one trim code", trim_conditions=True)
-    lines += macro(coils=coils, esd=esd) + static_pins(code) + ports()
-    lines += control(["sp lin 1 4e9 4e9",
+def gain_deck(corner, code, path, coils=None, esd=False, band=0):
+    frequency = band_of(band).frequency_hz
+    lines = deck_head(corner, f"S21 at {frequency / 1e9:g} GHz for one trim code",
+                      trim_conditions=True)
+    lines += macro(coils=coils, esd=esd, band=band) + static_pins(code, band=band) + ports(band)
+    lines += control([f"sp lin 1 {frequency:g} {frequency:g}",
                       "let gain_db = db(s_2_1)",
                       'echo "gain_db = $&gain_db"'])
     write(path, lines)
 
 
-def trim(corner, coils=None, esd=False):
-    folder = corner.work / "trim"
+def trim(corner, coils=None, esd=False, band=0):
+    """The production trim of one band at 27 C and 1.2 V, measured on the macro."""
+    selected = band_of(band)
+    folder = corner.work / ("trim" if selected.level == 0 else f"trim_{selected.name}")
     folder.mkdir(exist_ok=True)
-    measure = NgspiceMeasure(lambda code, path: gain_deck(corner, code, path, coils, esd),
-                             folder)
-    return find_trim_code(measure, slope_db=TRIM_SLOPE_DB, reach_up_db=TRIM_REACH_UP_DB,
-                          reach_down_db=TRIM_REACH_DOWN_DB)
+    simulate = NgspiceMeasure(lambda code, path: gain_deck(corner, code, path, coils, esd, band),
+                              folder)
+
+    def measure(code, frequency_hz):
+        if frequency_hz != selected.frequency_hz:
+            raise SystemExit(f"bench: the trim asked for {frequency_hz:g} Hz in the "
+                             f"{selected.name} band")
+        return simulate(code)
+
+    return trim_band(measure, selected.level)
 
 
 def report(name, value):
@@ -296,22 +318,27 @@ def echoed(output, names):
 
 # STABILITY WITH OTHER COILS
 
-def coil_sweep(corner, name, title, code, coils):
-    """S-parameters from 0.1 to 20 GHz (wide.dat) and 3.1 to 4.8 GHz (band.dat) with the code
-    held and the given coils; reports the lowest K, its frequency and the highest abs(delta)."""
-    deck = corner.work / f"{name}_sp.sp"
-    lines = deck_head(corner, title) + macro(coils=coils) + static_pins(code) + ports()
-    lines += control(["sp dec 50 1e8 2e10",
-                      "wrdata wide.dat s_1_1 s_1_2 s_2_1 s_2_2",
-                      "sp lin 18 3.1e9 4.8e9",
-                      "wrdata band.dat s_1_1 s_1_2 s_2_1 s_2_2"])
+def coil_sweep(corner, name, title, code, coils, band=0):
+    """S-parameters from 0.1 GHz to the band's wide stop (wide.dat) and over the band
+    (band.dat) with the code held and the given coils; reports the lowest K, its frequency and
+    the highest abs(delta), with the band's suffix in the high band."""
+    level = band_of(band).level
+    suffix = "" if level == 0 else "_hb"
+    low, high, points = SPANS[level]
+    deck = corner.work / f"{name}{suffix}_sp.sp"
+    lines = deck_head(corner, title) + macro(coils=coils, band=level)
+    lines += static_pins(code, band=level) + ports(level)
+    lines += control([f"sp dec 50 1e8 {WIDE_STOP[level]:g}",
+                      f"wrdata wide{suffix}.dat s_1_1 s_1_2 s_2_1 s_2_2",
+                      f"sp lin {points} {low:g} {high:g}",
+                      f"wrdata band{suffix}.dat s_1_1 s_1_2 s_2_1 s_2_2"])
     write(deck, lines)
     run(deck)
-    k_min, k_frequency, delta_max = stability(band(s_parameters(corner.work / "wide.dat"),
-                                                    1e8, 2e10))
-    report("k_min", k_min)
-    report("k_min_ghz", k_frequency / 1e9)
-    report("delta_max", delta_max)
+    k_min, k_frequency, delta_max = stability(within(s_parameters(corner.work / f"wide{suffix}.dat"),
+                                                    1e8, WIDE_STOP[level]))
+    report(f"k_min{suffix}", k_min)
+    report(f"k_min{suffix}_ghz", k_frequency / 1e9)
+    report(f"delta_max{suffix}", delta_max)
 
 
 # DEVICE SIZES

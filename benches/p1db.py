@@ -1,8 +1,15 @@
-from lna_bench import (EN_AT, PINS_AT, SETTLED_AFTER_EN, Corner, pulse_pins, report, tone,
-                       transient, trim)
+import argparse
+
+from lna_bench import (EN_AT, PATHS, PINS_AT, SETTLED_AFTER_EN, Corner, band_of, pulse_pins,
+                       report, tone, transient, trim)
 from measure import gain_db, p1db_dbm, source_amplitude, tone_amplitude
 
-FREQUENCY = 4e9
+# p1db_hb runs the same sweep at 7 GHz in the high band.
+parser = argparse.ArgumentParser()
+parser.add_argument("--band", type=int, default=0, choices=(0, 1))
+selected = band_of(parser.parse_args().band)
+FREQUENCY = selected.frequency_hz
+RF_IN, RF_OUT = PATHS[selected.level]
 POWERS_DBM = list(range(-40, -9))
 # The sweep starts the turn_on row's full 1 us after en, four times the slowest
 # turn-on measured (0.25 us at slow_hot). With no tone the simulator takes 1 ns steps,
@@ -13,7 +20,7 @@ SETTLE_CYCLES = 4
 SETTLED_DB = 0.05  # largest gain step between the two lowest levels
 
 corner = Corner()
-code = trim(corner).code
+code = trim(corner, band=selected.level).code
 
 # One amplitude level each 5 ns, levels back to back; the first cycles of a level settle.
 level = LEVEL_CYCLES / FREQUENCY
@@ -21,10 +28,12 @@ bursts = [(SWEEP_FROM + index * level, LEVEL_CYCLES, source_amplitude(power))
           for index, power in enumerate(POWERS_DBM)]
 stop = SWEEP_FROM + len(POWERS_DBM) * level
 
-sources = tone("Vtone", "tone", FREQUENCY, bursts) + ["Rsource tone rfin 50", "Rload rfout 0 50"]
-times, (output, source) = transient(corner, "p1db", "Input compression at 4 GHz, one power sweep",
-                                    pulse_pins(code, rise_at=PINS_AT, en_at=EN_AT), sources, stop,
-                                    ["v(rfout)", "v(tone)"])
+sources = tone("Vtone", "tone", FREQUENCY, bursts)
+sources += [f"Rsource tone {RF_IN} 50", f"Rload {RF_OUT} 0 50"]
+times, (output, source) = transient(
+    corner, "p1db", f"Input compression at {FREQUENCY / 1e9:g} GHz, one power sweep",
+    pulse_pins(code, rise_at=PINS_AT, en_at=EN_AT, band=selected.level), sources, stop,
+    [f"v({RF_OUT})", "v(tone)"], band=selected.level)
 gains = []
 for start, cycles, amplitude in bursts:
     window = (start + SETTLE_CYCLES / FREQUENCY, start + cycles / FREQUENCY)

@@ -39,6 +39,7 @@ class UnknownBandError(TrimError):
 # code 8 at typical, which the prediction and the midscale check use.
 @dataclass(frozen=True)
 class Band:
+    level: int
     name: str
     frequency_hz: float
     slope_db: float
@@ -47,8 +48,8 @@ class Band:
 
 
 BANDS = {
-    0: Band("low", 4.0e9, slope_db=0.25, reach_up_db=1.4, reach_down_db=2.95),
-    1: Band("high", 7.0e9, slope_db=0.25, reach_up_db=1.4, reach_down_db=2.95),
+    0: Band(0, "low", 4.0e9, slope_db=0.25, reach_up_db=1.4, reach_down_db=2.95),
+    1: Band(1, "high", 7.0e9, slope_db=0.25, reach_up_db=1.4, reach_down_db=2.95),
 }
 
 
