@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from trim.lna_trim import band_of, trim_band  # noqa: E402
+from trim.lna_trim import UnknownBandError, band_of, trim_band  # noqa: E402, F401
 from trim.ngspice_measure import NgspiceMeasure  # noqa: E402
 
 from measure import band as within, db, read_columns, s_parameters, stability  # noqa: E402

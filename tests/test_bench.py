@@ -53,6 +53,42 @@ class GateDeckTest(unittest.TestCase):
         self.assertIn("Vstack stack_return 0 0", macro)
 
 
+class BandTest(unittest.TestCase):
+    def terminations(self, lines):
+        return sorted(line.split()[1] for line in lines if line.startswith("Rterm_"))
+
+    def test_unselected_path_terminated(self):
+        self.assertEqual(self.terminations(lna_bench.macro(band=0)), ["rfin_hb", "rfout_hb"])
+        self.assertEqual(self.terminations(lna_bench.macro(band=1)), ["rfin", "rfout"])
+        self.assertEqual(self.terminations(lna_bench.macro(band=None)), [])
+
+    def test_both_inputs_have_the_pad(self):
+        for band in (0, 1, None):
+            pads = [line.split()[1:4] for line in lna_bench.macro(band=band) if line.startswith("Cpad")]
+            self.assertEqual(sorted(pads), [["rfin", "0", "100f"], ["rfin_hb", "0", "100f"]])
+
+    def test_ports_and_noise_follow_the_band(self):
+        self.assertIn("V1 rfin_hb 0 dc 0 ac 1 portnum 1 z0 50", lna_bench.ports(1))
+        self.assertIn("V2 rfout_hb 0 dc 0 ac 1 portnum 2 z0 50", lna_bench.ports(1))
+        self.assertIn("V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", lna_bench.ports(0))
+        self.assertTrue(lna_bench.noise_analysis(band=1)[0].startswith(
+            "noise v(rfout_hb) Vsource lin 24 6e+09 8.3e+09"))
+        self.assertTrue(lna_bench.noise_analysis()[0].startswith(
+            "noise v(rfout) Vsource lin 18 3.1e+09 4.8e+09"))
+
+    def test_band_pin_driven(self):
+        for band, level in ((0, 0), (1, 1), ("high", 1)):
+            self.assertIn(f"Vband band_drive 0 {{{level}*vdd}}", lna_bench.static_pins(8, band=band))
+            self.assertIn(f"Vband band_drive 0 {{{level}*vdd}}",
+                          lna_bench.pulse_pins(8, None, 1e-7, band=band))
+
+    def test_unknown_band_refused(self):
+        for call in (lambda: lna_bench.macro(band=2), lambda: lna_bench.ports("nokit"),
+                     lambda: lna_bench.static_pins(8, band=-1)):
+            with self.assertRaises(lna_bench.UnknownBandError):
+                call()
+
+
 class PadTest(unittest.TestCase):
     def test_rows_run_without_the_diodes(self):
         self.assertFalse([line for line in lna_bench.macro() if "esd" in line.lower()])
