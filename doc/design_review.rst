@@ -9,7 +9,8 @@ crossings of the ranges and 60 mismatch samples at each process end (D1 to D7), 
 it was read against the plan and the sign-off tool's own help pages (E1 to E5). The drawn and
 extracted low band was then run again past CI, with coils of other losses, the kit's ESD
 diodes, blockers, mismatch samples through the held bench, the model at the band edges and in
-Verilator, and the trim procedure on parts outside its window (F1 to F7).
+Verilator, and the trim procedure on parts outside its window (F1 to F7). The plan's high band
+was read by calculation before it was built (G1 to G5).
 
 The table keeps each finding, what was done about it and the run or test that covers it.
 "Pending" in the last column means the covering row exists and is run, but it is on the pending
@@ -279,6 +280,41 @@ that brings the cover is a later step.
      - blocker levels at 2.44 and 5.5 GHz and S21 there in the datasheet, and the kit's 2 kV
        diode pair at rfin and rfout as an option of the benches' pad model.
      - ``make blockers`` and ``make esd``, recorded in runs/
+   * - G1
+     - A shared rfin needs a clamp on g1 in the high band. At 3 ohm (slow_hot) it is 500 to 750 um
+       of NMOS with 0.6 to 0.9 pF on g1 in the low band, which divides the Ls real part by 5 to 8,
+       moves the input resonance to about 2.7 GHz and takes NF to 6 to 8 dB.
+     - serious
+     - the high band has its own input pin, rfin_hb, as it has its own output, rfout_hb.
+     - held and held_hb at every corner; the band bench's cross-band rows
+   * - G2
+     - M1_hb mirroring the low band's Mref runs at about 15 uA/um, where the effective fT near
+       12 GHz gives 31 ohm with Ls of 0.4 nH and NF near 4.5 dB at typical.
+     - serious
+     - in the high band the reference flows into one of Mref's two instances, so M1_hb (about
+       150 um) runs at twice the density; fT from the one-device deck (the ft bench) before the
+       coils were sized.
+     - held_hb NF row at every corner; startup and atest with band = 1 (recorded in the design
+       notes, not a row)
+   * - G3
+     - A band switch between Rb and its AC ground makes Rb act several kohm larger, which gave a
+       negative gate real part and K near 1 on the drawn core.
+     - serious
+     - a MIM of about 2 pF from vbn_lb and from vbn_hb to vss, after the switches.
+     - gate and gate_hb at every corner, the K rows of both bands with both coil losses
+   * - G4
+     - The high band's off input branch resonates near 9.2 GHz and loads a shared input with
+       0.25 to 0.28 pF across the low band.
+     - minor
+     - removed by the separate input (G1).
+     - none needed
+   * - G5
+     - The planted band fault starved the high band instead of turning the low band on, because
+       a clamp held g1 low.
+     - minor
+     - no clamp (G1); the fault swaps the gates of the two band switches in the schematic and
+       the layout script, so band = 1 turns the low band on and the high band off.
+     - the band [[fault]], which fails hb_main_typical
 
 The specification asks for the latch-up rule LU.b and the wide-metal spacings to be measured by
 a script of our own as well. The sign-off's DRC runs the kit's own rules for both (LU.b in the
