@@ -104,8 +104,8 @@ def probed_macro():
             "Vsupply supply 0 {vdd}",
             "Lsupply supply supply_l 1n",
             "Rsupply supply_l vdd 0.5",
-            "xcore vdd_core 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout",
-            "+ lg_a g1 src d1 x lc_b d2 g2 ld1_b ld2_a lna_core",
+            "xcore vdd_core 0 en trim0 trim1 trim2 trim3 atest_en atest band rfin rfout",
+            "+ lg_a g1 src d1 x lc_b d2 g2 ld1_b ld2_a vbn_hb lna_core",
             "xlg lg_a g1_lead coil l=2.77n",
             "xls src_lead stack_return coil l=0.76n",
             "Vstack stack_return 0 0",
@@ -130,9 +130,10 @@ def static_pins(code, en=1, atest_en=0, band=0):
 
 
 def pulse_pins(code, rise_at, en_at, atest_en_at=None, band=0):
-    """Pins that rise once, through the pin resistance with 100 ps edges, and band held.
+    """Pins that rise once, through the pin resistance with 100 ps edges.
 
-    With rise_at None the trim pins hold the code from the start.
+    With rise_at None the trim pins hold the code from the start. band holds its level
+    throughout.
     """
     lines = ["* PINS"]
     trims = {f"trim{index}": bit for index, bit in enumerate(bits(code))}
