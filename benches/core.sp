@@ -5,8 +5,11 @@ S21 of the drawn core at 4 GHz with the coil models, highest code
 Vsupply supply 0 {vdd}
 Lsupply supply supply_l 1n
 Rsupply supply_l vdd 0.5
-xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout band lna_top
+xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout band rfin_hb rfout_hb lna_top
 Cpad rfin 0 100f
+Cpad_hb rfin_hb 0 100f
+Rterm_rfin_hb rfin_hb 0 50
+Rterm_rfout_hb rfout_hb 0 50
 Rtester atest 0 1meg
 Ctester atest 0 50p
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50

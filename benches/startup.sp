@@ -5,10 +5,13 @@ LNA start-up after a fast and a slow supply ramp and after en is cycled
 Vsupply supply 0 PWL(0 0 1u {vdd} 20u {vdd} 21u 0 30u 0 130u {vdd})
 Lsupply supply supply_l 1n
 Rsupply supply_l vdd 0.5
-xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout band lna_top
+xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout band rfin_hb rfout_hb lna_top
 Cpad rfin 0 100f
 Rsource rfin 0 50
 Rload rfout 0 50
+Cpad_hb rfin_hb 0 100f
+Rsource_hb rfin_hb 0 50
+Rload_hb rfout_hb 0 50
 Rtester atest 0 1meg
 Ctester atest 0 50p
 
