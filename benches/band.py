@@ -10,15 +10,16 @@ FREQUENCIES = {0: 4e9, 1: 7e9}
 # Supply up from the start and en rising early; the band rises, then falls, each time with the
 # code of the band it selects, as the register bank presents it.
 EN_AT = 40e-9
-BAND_UP_AT = 1.2e-6
-BAND_DOWN_AT = 2.7e-6
-STOP = 4.2e-6
-SETTLED_SPAN = 150e-9
+BAND_UP_AT = 1.1e-6
+BAND_DOWN_AT = 2.4e-6
+STOP = 3.7e-6
+SETTLED_SPAN = 200e-9
 
 # Bursts as in the turn_on bench, 3 ns long with the first nanosecond skipped for the tanks'
-# own start. Each path's bursts begin two bursts before its band is selected, so the windows
-# show it off before they show it settling.
-BURST_EVERY = 20e-9
+# own start, one each 40 ns. Each path's bursts begin two bursts before its band is selected,
+# so the windows show it off before they show it settling; the low band needs none before
+# that, as en has settled it by the first change.
+BURST_EVERY = 40e-9
 BURST_SPAN = 3e-9
 SKIPPED_SPAN = 1e-9
 POINTS_PER_PERIOD = 10
@@ -38,8 +39,7 @@ def bursts(frequency, start, stop):
 
 
 # Phases of each path's tone
-low_bursts = (bursts(FREQUENCIES[0], 0.0, BAND_UP_AT)
-              + bursts(FREQUENCIES[0], BAND_DOWN_AT - 2 * BURST_EVERY, STOP))
+low_bursts = bursts(FREQUENCIES[0], BAND_DOWN_AT - 2 * BURST_EVERY, STOP)
 high_bursts = bursts(FREQUENCIES[1], BAND_UP_AT - 2 * BURST_EVERY, BAND_DOWN_AT)
 
 
@@ -100,12 +100,14 @@ down_us, low_db = settling(low_bursts, low_out, low_source, FREQUENCIES[0], BAND
 
 
 # STACK CURRENT OF THE UNSELECTED PATH
-# Each is read over the last 150 ns before the next change, or before the end.
+# Each is read over the last 200 ns before the next change, or before the end, as a time
+# average, so that the tone a burst drives through the off path's coils cancels.
 def mean_current(values, start, stop):
-    chosen = [abs(value) for time, value in zip(times, values) if start <= time <= stop]
+    chosen = [(time, value) for time, value in zip(times, values) if start <= time <= stop]
     if len(chosen) < 4:
         raise SystemExit(f"band: only {len(chosen)} points between {start} and {stop} s")
-    return sum(chosen) / len(chosen)
+    area = sum(0.5 * (t2 - t1) * (v1 + v2) for (t1, v1), (t2, v2) in zip(chosen, chosen[1:]))
+    return abs(area / (chosen[-1][0] - chosen[0][0]))
 
 
 off_low = mean_current(low_stack, BAND_DOWN_AT - SETTLED_SPAN, BAND_DOWN_AT)

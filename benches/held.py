@@ -101,6 +101,7 @@ BIAS_NETS = {0: {"vdd": "v(xdut.vdd_core)", "d1": "v(xdut.d1)", "g1": "v(xdut.g1
                  "src": "v(xdut.xhb.src)", "d2": "v(xdut.xhb.d2)"}}[level]
 STACK = {0: "i(l.xdut.xls.l1)", 1: "i(l.xdut.xhb.xls.l1)"}[level]
 AMPLIFIER = {0: "lna_amp", 1: "lna_amp_hb"}[level]
+DEVICES = {0: ("M1", "M2"), 1: ("M1_hb", "M2_hb")}[level]
 
 
 def bias_point(code, name):
@@ -129,8 +130,8 @@ def bias_point(code, name):
 # length once, where the sample's drawn M1 and M2 average the draws of 54 and 23 fingers, so
 # under --samples the check compared two unrelated draws and failed 4 of 10 slow_cold samples.
 def operating_point(point, name):
-    m1 = device_size(AMPLIFIER, "M1")
-    m2 = device_size(AMPLIFIER, "M2")
+    m1 = device_size(AMPLIFIER, DEVICES[0])
+    m2 = device_size(AMPLIFIER, DEVICES[1])
     deck = corner.work / f"{name}.sp"
     lines = ["Operating point of M1 and M2 at the bias measured in the macro",
              f".include {corner.header}",
