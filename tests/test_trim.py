@@ -396,13 +396,13 @@ class BandTest(unittest.TestCase):
         self.assertAlmostEqual(result.gain_db, 14.0)
 
     def test_high_band_predicts_from_its_own_slope(self):
-        # With the high band's slope doubled, a part 1 dB low is predicted 2 codes up
-        # where the low band's slope would predict 4; the first code after midscale shows it.
-        slope = BANDS[1].slope_db
-        part = BandPart({7.0e9: linear(13.0, 2 * slope)})
-        trim_band(part, 1, slope_db=2 * slope)
-        self.assertEqual(part.calls[1][0], 8 + round(1.0 / (2 * slope)))
-        self.assertNotEqual(part.calls[1][0], 8 + round(1.0 / slope))
+        # A part 1.5 dB low is predicted 6 codes up with the low band's slope and 7 with the
+        # high band's; the first code after midscale shows which slope was used.
+        high, low = BANDS[1].slope_db, BANDS[0].slope_db
+        self.assertNotEqual(round(1.5 / high), round(1.5 / low))
+        part = BandPart({7.0e9: linear(12.5, high)})
+        trim_band(part, 1)
+        self.assertEqual(part.calls[1][0], 8 + round(1.5 / high))
 
     def test_band_names_and_levels_agree(self):
         for level, band in BANDS.items():
