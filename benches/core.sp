@@ -5,7 +5,7 @@ S21 of the drawn core at 4 GHz with the coil models, highest code
 Vsupply supply 0 {vdd}
 Lsupply supply supply_l 1n
 Rsupply supply_l vdd 0.5
-xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout lna_top
+xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout band lna_top
 Cpad rfin 0 100f
 Rtester atest 0 1meg
 Ctester atest 0 50p
@@ -25,6 +25,8 @@ Vtrim3 trim3_drive 0 {vdd}
 Rtrim3 trim3_drive trim3 1k
 Vatest atest_en_drive 0 0
 Ratest atest_en_drive atest_en 1k
+Vband band_drive 0 0
+Rband band_drive band 1k
 
 .option method=gear reltol=1e-4
 .control

@@ -6,8 +6,8 @@ M1 gate resistance below and above the band, Lg lossless, highest code
 Vsupply supply 0 {vdd}
 Lsupply supply supply_l 1n
 Rsupply supply_l vdd 0.5
-xcore vdd_core 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout
-+ lg_a g1 src d1 x lc_b d2 g2 ld1_b ld2_a lna_core
+xcore vdd_core 0 en trim0 trim1 trim2 trim3 atest_en atest band rfin rfout
++ lg_a g1 src d1 x lc_b d2 g2 ld1_b ld2_a vbn_hb lna_core
 xls src_lead 0 coil l=0.76n q={coil_q}
 xld1 d1_lead ld1_b_lead coil l=3.28n q={coil_q}
 xld2 ld2_a_lead d2_lead coil l=1.9n q={coil_q}
@@ -35,6 +35,8 @@ Vtrim3 trim3_drive 0 {vdd}
 Rtrim3 trim3_drive trim3 1k
 Vatest atest_en_drive 0 0
 Ratest atest_en_drive atest_en 1k
+Vband band_drive 0 0
+Rband band_drive band 1k
 
 * TEST CURRENT AT THE GATE, PAST THE GATE PATH
 Itest 0 g1 dc 0 ac 1

@@ -70,7 +70,7 @@ def macro(ramp=False, coils=None, esd=False):
              "Vsupply supply 0 PWL(0 0 100n {vdd})" if ramp else "Vsupply supply 0 {vdd}",
              "Lsupply supply supply_l 1n",
              "Rsupply supply_l vdd 0.5",
-             f"xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout {top}",
+             f"xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout band {top}",
              "Cpad rfin 0 100f",
              "Rtester atest 0 1meg",
              "Ctester atest 0 50p"]
@@ -98,8 +98,8 @@ def probed_macro():
             "Vsupply supply 0 {vdd}",
             "Lsupply supply supply_l 1n",
             "Rsupply supply_l vdd 0.5",
-            "xcore vdd_core 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout",
-            "+ lg_a g1 src d1 x lc_b d2 g2 ld1_b ld2_a lna_core",
+            "xcore vdd_core 0 en trim0 trim1 trim2 trim3 atest_en atest band rfin rfout",
+            "+ lg_a g1 src d1 x lc_b d2 g2 ld1_b ld2_a vbn_hb lna_core",
             "xlg lg_a g1_lead coil l=2.77n",
             "xls src_lead stack_return coil l=0.76n",
             "Vstack stack_return 0 0",
@@ -113,8 +113,8 @@ def probed_macro():
             "Ctester atest 0 50p"]
 
 
-def static_pins(code, en=1, atest_en=0):
-    levels = dict(en=en, atest_en=atest_en)
+def static_pins(code, en=1, atest_en=0, band=0):
+    levels = dict(en=en, atest_en=atest_en, band=band)
     levels.update({f"trim{index}": bit for index, bit in enumerate(bits(code))})
     lines = ["* PINS"]
     for pin, level in levels.items():
@@ -123,10 +123,11 @@ def static_pins(code, en=1, atest_en=0):
     return lines
 
 
-def pulse_pins(code, rise_at, en_at, atest_en_at=None):
+def pulse_pins(code, rise_at, en_at, atest_en_at=None, band=0):
     """Pins that rise once, through the pin resistance with 100 ps edges.
 
-    With rise_at None the trim pins hold the code from the start.
+    With rise_at None the trim pins hold the code from the start. band holds its level
+    throughout.
     """
     lines = ["* PINS"]
     trims = {f"trim{index}": bit for index, bit in enumerate(bits(code))}
@@ -141,6 +142,8 @@ def pulse_pins(code, rise_at, en_at, atest_en_at=None):
         else:
             lines.append(f"V{pin} {pin}_drive 0 PULSE(0 {{vdd}} {at} {EDGE} {EDGE} 1 2)")
         lines.append(f"R{pin} {pin}_drive {pin} {PIN_RESISTANCE}")
+    lines.append(f"Vband band_drive 0 {{{band}*vdd}}")
+    lines.append(f"Rband band_drive band {PIN_RESISTANCE}")
     return lines
 
 

@@ -5,7 +5,7 @@ LNA start-up after a fast and a slow supply ramp and after en is cycled
 Vsupply supply 0 PWL(0 0 1u {vdd} 20u {vdd} 21u 0 30u 0 130u {vdd})
 Lsupply supply supply_l 1n
 Rsupply supply_l vdd 0.5
-xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout lna_top
+xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout band lna_top
 Cpad rfin 0 100f
 Rsource rfin 0 50
 Rload rfout 0 50
@@ -25,6 +25,8 @@ Vtrim0 trim0_drive 0 0
 Rtrim0 trim0_drive trim0 1k
 Vatest atest_en_drive 0 0
 Ratest atest_en_drive atest_en 1k
+Vband band_drive 0 0
+Rband band_drive band 1k
 
 .option method=gear reltol=1e-4
 .control

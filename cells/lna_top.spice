@@ -2,9 +2,9 @@
 .include coil.spice
 .include lna_core_res.spice
 
-.subckt lna_top vdd vss en trim0 trim1 trim2 trim3 atest_en atest rfin rfout q=10 cw=0 cox=0
-xcore vdd_core vss en trim0 trim1 trim2 trim3 atest_en atest rfin rfout
-+ lg_a g1 src d1 x lc_b d2 g2 ld1_b ld2_a lna_core
+.subckt lna_top vdd vss en trim0 trim1 trim2 trim3 atest_en atest rfin rfout band q=10 cw=0 cox=0
+xcore vdd_core vss en trim0 trim1 trim2 trim3 atest_en atest band rfin rfout
++ lg_a g1 src d1 x lc_b d2 g2 ld1_b ld2_a vbn_hb lna_core
 
 * COILS
 xlg lg_a g1_lead coil l=2.77n q={q} cw={cw} cox={cox}
