@@ -29,9 +29,9 @@ proc draw_lna_amp {} {
     dev CIN cap_cmim 8 18 w 75 l 75 lmax 75 wmax 75
     dev CGS cap_cmim 95 8 w 7.1 l 7.1
     dev M1 sg13_lv_nmos 110 16 w 5 l 0.13 nf 54 conn_gates 1 guard 1
-    # Mref rings share M1's right ring side, as both are copies of the same finger
-    dev MREF1 sg13_lv_nmos 138.56 16 w 5 l 0.13 nf 1 guard 1 viagate 0
-    dev MREF0 sg13_lv_nmos 140.09 16 w 5 l 0.13 nf 1 guard 1 viagate 0
+    # The Mref ring shares M1's right ring side, as both are copies of the same finger. The
+    # band-switched Mref instance is drawn in the bias, beside its steering switch.
+    dev MREF0 sg13_lv_nmos 138.56 16 w 5 l 0.13 nf 1 guard 1 viagate 0
     dev RB rppd 105 25 w 1 l 4 bar 0
     dev RD rppd 141.5 1.5 w 5 l 2.8 bar 0
     dev CC cap_cmim 170 14 w 34 l 34 lmax 75 wmax 75
@@ -87,15 +87,28 @@ proc draw_lna_amp {} {
     rect via6 97 9.3 101 15.0
 
     # BIAS
-    # Rb runs from vbn down into the top gate plate
+    # Rb runs from vbn_lb down into the top gate plate. vbn_lb passes under vbn and meets
+    # the CBL tab.
     rect metal2 105.63 23.0 106.49 25.9
-    rect metal2 105.56 [expr {[lindex [at RB R1] 1] - 0.22}] 106.56 44.0
-    apply $stack 2 3 105.56 43.0 106.56 44.0
+    rect metal2 105.56 [expr {[lindex [at RB R1] 1] - 0.22}] 106.56 48.2
+    rect metal2 105.56 47.2 126.6 48.2
     wire 3 2 140.5 20.5 140.5 43.5 106.06 43.5 106.06 107
     pin vbn 3 105.06 104 107.06 110
 
+    # CBL over the free space beside the vbn climb, its bottom plate down to the vss trunk
+    dev CBL cap_cmim 107 52 w 36 l 36 lmax 75 wmax 75
+    rect metal6 123.6 46.2 127.6 53.8
+    rect metal5 123.6 46.2 127.6 50.6
+    vias 2 6 124.6 47.2 126.6 49.2
+    rect metal3 122.8 47.2 126.6 49.2
+    rect metal3 122.8 47.2 123.6 110
+    pin vbn_lb 3 122.8 104 123.6 110
+    rect metal5 143 60 148.5 70
+    rect metal4 143.5 60.5 148.5 69.5
+    vias 3 5 143.6 60.6 148.4 69.4
+
     # Mref: drain and gate tied by Metal1 at both gate straps
-    foreach cx {139.325 140.855} {
+    foreach cx {139.325} {
         set xd1 [expr {$cx - 0.405}]
         set xd2 [expr {$cx - 0.105}]
         rect metal1 $xd1 21.5 $xd2 21.89
@@ -114,7 +127,8 @@ proc draw_lna_amp {} {
     # Rb and Rd rings tie into the M1 and Mref rings
     rect metal1 107.0 24.92 110.3 25.4
     rect metal1 109.9 22.1 110.3 25.4
-    rect metal1 141.3 6.0 141.7 16.08
+    rect metal1 139.95 16.85 141.7 18.65
+    rect metal1 141.3 6.0 141.7 16.9
     # Ground bus to the second vss pin
     rect metal2 143 99.5 276 103.5
     apply $stack 2 3 143 99.5 149 103.5

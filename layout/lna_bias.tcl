@@ -16,8 +16,8 @@ proc draw_lna_bias {} {
     set vdd_y 173.5
 
     # Metal3 tracks above RS and RSIL
-    set track {ngate 62 vbp 65 start 68 vbn 71 en_n 74 en 77}
-    foreach net {ngate vbp start vbn en_n en} {
+    set track {ngate 62 vbp 65 start 68 vbn 71 en_n 74 en 77 vbn_hb 80 vbn_lb 83 mref_d 86 band 89 band_n 92}
+    foreach net {ngate vbp start vbn en_n en vbn_hb vbn_lb mref_d band band_n} {
         set taps($net) {}
     }
 
@@ -144,6 +144,16 @@ proc draw_lna_bias {} {
     wire 2 0.3 18.6 134.0 18.6 [dict get $track vbn]
     lappend taps(vbn) 18.6
 
+    # CBH
+    # Below CD, with its tab beside the CD strap
+    dev CBH cap_cmim 0 91.8 w 36 l 36 lmax 75 wmax 75
+    vias 2 5 0.7 93.0 1.3 93.6
+    rect metal6 2.6 86.0 6.6 93.6
+    rect metal5 2.6 86.0 6.6 90.4
+    vias 2 6 3.6 87.0 5.6 89.0
+    wire 2 0.3 4.6 88.0 4.6 [dict get $track vbn_hb]
+    lappend taps(vbn_hb) 4.6
+
     # ENABLE, CLAMPS AND START-UP
     # PMOS hang under the vdd rail and NMOS stand on the vss rail. Their vias are
     # drawn here, because the generator's drain and gate vias break M2.b at
@@ -161,12 +171,34 @@ proc draw_lna_bias {} {
         MSD nmos 0.5 0.13 start en_n vss
         MSN nmos 4 0.5 start vbn vss
         MSI nmos 0.5 0.5 vbp start ngate
+        MPB pmos 1 0.13 band_n band vdd
+        MLP pmos 16 0.13 vbn band vbn_lb
+        MHP pmos 16 0.13 vbn band_n vbn_hb
+        MNB nmos 0.5 0.13 band_n band vss
+        MLN upper 8 0.13 vbn band_n vbn_lb
+        MHN upper 8 0.13 vbn band vbn_hb
+        MLD upper 1 0.13 vbn_lb band vss
+        MHD upper 1 0.13 vbn_hb band_n vss
+        MST nmos 40 0.13 vbn band_n mref_d
+        MREF1 nmos 5 0.13 mref_d vbn vss
     }
     set next_x(pmos) 44.5
     set next_x(nmos) 74.0
+    set next_x(upper) 24.2
+
+    # The band switches stand on a Metal1 rail above the pair, since the bottom row is full
+    set upper_y 27.8
+    rect metal1 0.7 [expr {$upper_y - 0.3}] 41.5 [expr {$upper_y + 0.3}]
+    rect via1 0.8 [expr {$upper_y - 0.2}] 1.2 [expr {$upper_y + 0.2}]
     foreach {name type w l drain gate source} $small {
-        if {$type eq "pmos"} {
-            dev $name sg13_lv_pmos $next_x(pmos) 165 w $w l $l guard 1 viagate 0 viasrc 0 viadrn 0
+        if {$type eq "upper"} {
+            dev $name sg13_lv_nmos $next_x(upper) 30 w $w l $l guard 1 viagate 0 viasrc 0 viadrn 0
+            set rail_y $upper_y
+            set toward 1
+        } elseif {$type eq "pmos"} {
+            # Wide PMOS hang lower, so their rings stop at the same height
+            set py [expr {165 - max(0, $w - 2)}]
+            dev $name sg13_lv_pmos $next_x(pmos) $py w $w l $l guard 1 viagate 0 viasrc 0 viadrn 0
             set rail_y $vdd_y
             set toward -1   ;# tracks lie below
         } else {
@@ -210,6 +242,9 @@ proc draw_lna_bias {} {
         set right [expr {$x2 + 0.5}]
         if {$drain in {vdd vss}} {
             wire 2 0.2 $dx $dy $left $dy $left $rail_y
+            if {$type eq "upper"} {
+                rect via1 [expr {$left - 0.1}] [expr {$rail_y - 0.1}] [expr {$left + 0.1}] [expr {$rail_y + 0.1}]
+            }
         } else {
             wire 2 0.2 $dx $dy $left $dy $left [dict get $track $drain]
             lappend taps($drain) $left
@@ -218,6 +253,9 @@ proc draw_lna_bias {} {
         lappend taps($gate) $gx
         if {$source in {vdd vss}} {
             wire 2 0.2 $sx $sy $right $sy $right $rail_y
+            if {$type eq "upper"} {
+                rect via1 [expr {$right - 0.1}] [expr {$rail_y - 0.1}] [expr {$right + 0.1}] [expr {$rail_y + 0.1}]
+            }
         } else {
             wire 2 0.2 $sx $sy $right $sy $right [dict get $track $source]
             lappend taps($source) $right
@@ -226,18 +264,19 @@ proc draw_lna_bias {} {
         # Ring tie
         set tie_y [expr {$toward > 0 ? min($by, 2 * $centre_y - $by) : max($by, 2 * $centre_y - $by)}]
         rect metal1 [expr {$bx - 0.15}] [expr {min($tie_y, $rail_y)}] [expr {$bx + 0.15}] [expr {max($tie_y, $rail_y)}]
-        set next_x($type) [expr {$x2 + 2.6}]
+        set next_x($type) [expr {$x2 + ($type eq "upper" ? 1.6 : 2.6)}]
     }
+    puts "bias leaf: next pmos at $next_x(pmos), next nmos at $next_x(nmos), upper at $next_x(upper), ngate taps $taps(ngate)"
 
     # TRACKS AND PINS
-    foreach net {ngate vbp start vbn en_n en} {
+    foreach net {ngate vbp start vbn en_n en vbn_hb vbn_lb band band_n mref_d} {
         set y [dict get $track $net]
         foreach x $taps($net) {
             vias 2 3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
         }
         set xa [tcl::mathfunc::min {*}$taps($net)]
         set xb [tcl::mathfunc::max {*}$taps($net)]
-        if {$net in {ngate vbp start vbn}} {
+        if {$net in {ngate vbp start vbn vbn_hb vbn_lb band}} {
             set xb 114.6
             pin $net 3 113 [expr {$y - 1}] 115 [expr {$y + 1}]
         } elseif {$net eq "en"} {

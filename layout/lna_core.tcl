@@ -103,7 +103,7 @@ proc climb {net x1 x2 ybottom} {
     rect metal3 $x1 287.2 $x2 300
     pin $net 3 $x1 298 $x2 300
 }
-foreach {net x1 x2} {start 115.9 116.7 ngate 117.2 118.0 vbn 118.6 119.6} {
+foreach {net x1 x2} {start 115.9 116.7 ngate 117.2 118.0 vbn 118.6 119.6 band 120.2 121.0 vbn_hb 121.5 122.3} {
     lassign [pinbox xbias $net] px1 py1 px2 py2
     set ym [expr {($py1 + $py2) / 2.0}]
     rect metal3 $px1 $py1 $x2 $py2
@@ -114,6 +114,14 @@ foreach {net x1 x2} {start 115.9 116.7 ngate 117.2 118.0 vbn 118.6 119.6} {
         climb $net $x1 $x2 $py1
     }
 }
+
+# vbn_lb down the channel to Rb
+lassign [pinbox xbias vbn_lb] px1 py1 px2 py2
+rect metal3 $px1 $py1 123.6 $py2
+vias 3 4 122.8 $py1 123.6 $py2
+rect metal4 122.8 111.0 123.6 $py2
+vias 3 4 122.8 111.0 123.6 111.8
+rect metal3 122.8 109 123.6 111.8
 
 # vbn from the amplifier and into the DAC
 lassign [pinbox xamp vbn] px1 py1 px2 py2
