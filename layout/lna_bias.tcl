@@ -244,6 +244,7 @@ proc draw_lna_bias {} {
             wire 2 0.2 $dx $dy $left $dy $left $rail_y
             if {$type eq "upper"} {
                 rect via1 [expr {$left - 0.1}] [expr {$rail_y - 0.1}] [expr {$left + 0.1}] [expr {$rail_y + 0.1}]
+                rect metal2 [expr {$left - 0.1}] [expr {$rail_y - 0.15}] [expr {$left + 0.1}] [expr {$rail_y + 0.15}]
             }
         } else {
             wire 2 0.2 $dx $dy $left $dy $left [dict get $track $drain]
@@ -255,6 +256,7 @@ proc draw_lna_bias {} {
             wire 2 0.2 $sx $sy $right $sy $right $rail_y
             if {$type eq "upper"} {
                 rect via1 [expr {$right - 0.1}] [expr {$rail_y - 0.1}] [expr {$right + 0.1}] [expr {$rail_y + 0.1}]
+                rect metal2 [expr {$right - 0.1}] [expr {$rail_y - 0.15}] [expr {$right + 0.1}] [expr {$rail_y + 0.15}]
             }
         } else {
             wire 2 0.2 $sx $sy $right $sy $right [dict get $track $source]
@@ -264,9 +266,8 @@ proc draw_lna_bias {} {
         # Ring tie
         set tie_y [expr {$toward > 0 ? min($by, 2 * $centre_y - $by) : max($by, 2 * $centre_y - $by)}]
         rect metal1 [expr {$bx - 0.15}] [expr {min($tie_y, $rail_y)}] [expr {$bx + 0.15}] [expr {max($tie_y, $rail_y)}]
-        set next_x($type) [expr {$x2 + ($type eq "upper" ? 1.6 : 2.6)}]
+        set next_x($type) [expr {$x2 + 2.6}]
     }
-    puts "bias leaf: next pmos at $next_x(pmos), next nmos at $next_x(nmos), upper at $next_x(upper), ngate taps $taps(ngate)"
 
     # TRACKS AND PINS
     foreach net {ngate vbp start vbn en_n en vbn_hb vbn_lb band band_n mref_d} {
