@@ -12,6 +12,8 @@ XSCHEM ?= xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; se
 
 NETLIST_DIR := build/netlist
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
+# The high band's amplifier is not drawn in the core yet, so the core's LVS schematic leaves it out.
+CORE_CELLS := $(filter-out lna_amp_hb,$(CELLS))
 
 # The *.limits.toml files are included by the configurations, never run alone.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -28,10 +30,10 @@ ESD_CORNERS := typical slow_hot
 .DELETE_ON_ERROR:
 
 # NETLISTS
-netlists: $(NETLIST_DIR)/lna_core.spice
+netlists: $(NETLIST_DIR)/lna_core.spice $(CELLS:%=$(NETLIST_DIR)/%.spice)
 
 # The core's schematic for signoff: the leaf netlists, then the hand-written core.
-$(NETLIST_DIR)/lna_core.spice: $(CELLS:%=$(NETLIST_DIR)/%.spice) cells/lna_core.spice
+$(NETLIST_DIR)/lna_core.spice: $(CORE_CELLS:%=$(NETLIST_DIR)/%.spice) cells/lna_core.spice
 	cat $^ > $@
 
 # xschem exits 1 without a netlist when HOME/.xschem cannot be created, as on CI.

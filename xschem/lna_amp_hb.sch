@@ -1,0 +1,225 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {input DC block, 4.2 pF. Less
+than 3 pF raised S11 and the
+noise figure in sizing runs.} -60 -60 0 0 0.3 0.3 {}
+T {bias feed, 3.1 kohm. Its
+conductance damps the gate
+below the band. Less costs
+noise, more gives up K at
+Q 20 near 5 GHz.} 260 -60 0 0 0.3 0.3 {}
+T {45 fF lowers Cgd against
+the gate's own capacitance,
+which K with Q 20 coils
+needed near 5 GHz.} 580 -60 0 0 0.3 0.3 {}
+T {36 times one 5 um Mref
+instance. 30 times gave
+3.75 mA, as M1_hb has
+0.45 V across it against
+Mref's 0.61 V.} 920 -60 0 0 0.3 0.3 {}
+T {137 ohm damps d1, as in
+the low band. With no
+cascode, Cgd of M1_hb
+sees the d1 load.} 1240 -60 0 0 0.3 0.3 {}
+T {14 pF in two tiles, 0.6 ohm
+at 20 GHz of the loop that
+both loads close through x.} -60 390 0 0 0.3 0.3 {}
+T {d1 to M2_hb gate via Lc} 260 390 0 0 0.3 0.3 {}
+T {160 um, 0.69 V at typical.
+Wider loads g2 and d2
+and lowers the band.} 600 390 0 0 0.3 0.3 {}
+T {1.66 kohm: d2 DC level and
+stage gain. Above 1.9 kohm
+K at Q 20 fell below 1.2.} 920 390 0 0 0.3 0.3 {}
+T {0.44 pF, output DC block,
+with Ld2 the output match} 1240 390 0 0 0.3 0.3 {}
+T {Supply decoupling, 9.4 pF
+in two tiles} 1560 390 0 0 0.3 0.3 {}
+T {Ld1 returns to x through
+3.8 ohm, which damps the
+gain peak near 5 GHz that
+Q 20 coils leave.} 0 640 0 0 0.3 0.3 {}
+T {Ld2 returns to x
+through 1.5 ohm.} 320 640 0 0 0.3 0.3 {}
+C {iopin.sym} -400 -320 0 0 {name=p1 lab=vdd sim_pinnumber=1}
+C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss sim_pinnumber=2}
+C {ipin.sym} -400 -240 0 0 {name=p3 lab=vbn_hb sim_pinnumber=3}
+C {ipin.sym} -400 -200 0 0 {name=p4 lab=rfin_hb sim_pinnumber=4}
+C {opin.sym} -380 -160 0 0 {name=p5 lab=rfout_hb sim_pinnumber=5}
+C {iopin.sym} -400 -120 0 0 {name=p6 lab=lg_a sim_pinnumber=6}
+C {iopin.sym} -400 -80 0 0 {name=p7 lab=g1 sim_pinnumber=7}
+C {iopin.sym} -400 -40 0 0 {name=p8 lab=src sim_pinnumber=8}
+C {iopin.sym} -400 0 0 0 {name=p9 lab=d1 sim_pinnumber=9}
+C {iopin.sym} -400 40 0 0 {name=p10 lab=x sim_pinnumber=10}
+C {iopin.sym} -400 80 0 0 {name=p11 lab=lc_b sim_pinnumber=11}
+C {iopin.sym} -400 120 0 0 {name=p12 lab=d2 sim_pinnumber=12}
+C {iopin.sym} -400 160 0 0 {name=p13 lab=g2 sim_pinnumber=13}
+C {iopin.sym} -400 200 0 0 {name=p14 lab=ld1_b sim_pinnumber=14}
+C {iopin.sym} -400 240 0 0 {name=p15 lab=ld2_a sim_pinnumber=15}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=Cin_hb
+model=cap_cmim
+w=53u
+l=53u
+m=1
+spiceprefix=X
+}
+N 0 -230 0 -260 {lab=rfin_hb}
+C {lab_pin.sym} 0 -260 1 0 {name=l1 sig_type=std_logic lab=rfin_hb}
+N 0 -170 0 -140 {lab=lg_a}
+C {lab_pin.sym} 0 -140 3 0 {name=l2 sig_type=std_logic lab=lg_a}
+C {sg13g2_pr/rppd.sym} 320 -200 0 0 {name=Rb_hb
+w=1u
+l=12u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 320 -230 320 -260 {lab=vbn_hb}
+C {lab_pin.sym} 320 -260 1 0 {name=l3 sig_type=std_logic lab=vbn_hb}
+N 320 -170 320 -140 {lab=g1}
+C {lab_pin.sym} 320 -140 3 0 {name=l4 sig_type=std_logic lab=g1}
+C {sg13g2_pr/cap_cmim.sym} 640 -200 0 0 {name=Cgs_hb
+model=cap_cmim
+w=5u
+l=5u
+m=1
+spiceprefix=X
+}
+N 640 -230 640 -260 {lab=g1}
+C {lab_pin.sym} 640 -260 1 0 {name=l5 sig_type=std_logic lab=g1}
+N 640 -170 640 -140 {lab=src}
+C {lab_pin.sym} 640 -140 3 0 {name=l6 sig_type=std_logic lab=src}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -200 0 0 {name=M1_hb
+l=0.13u
+w=180u
+ng=36
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1000 -230 1000 -260 {lab=d1}
+C {lab_pin.sym} 1000 -260 1 0 {name=l7 sig_type=std_logic lab=d1}
+N 1000 -170 1000 -140 {lab=src}
+C {lab_pin.sym} 1000 -140 3 0 {name=l8 sig_type=std_logic lab=src}
+N 960 -200 920 -200 {lab=g1}
+C {lab_pin.sym} 920 -200 0 0 {name=l9 sig_type=std_logic lab=g1}
+N 1000 -200 1080 -200 {lab=vss}
+C {lab_pin.sym} 1080 -200 0 1 {name=l10 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=Rd_hb
+w=5u
+l=2.6u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1300 -230 1300 -260 {lab=d1}
+C {lab_pin.sym} 1300 -260 1 0 {name=l11 sig_type=std_logic lab=d1}
+N 1300 -170 1300 -140 {lab=x}
+C {lab_pin.sym} 1300 -140 3 0 {name=l12 sig_type=std_logic lab=x}
+C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=Cx_hb[1:0]
+model=cap_cmim
+w=69.4u
+l=69.4u
+m=1
+spiceprefix=X
+}
+N 0 220 0 190 {lab=x}
+C {lab_pin.sym} 0 190 1 0 {name=l13 sig_type=std_logic lab=x}
+N 0 280 0 310 {lab=vss}
+C {lab_pin.sym} 0 310 3 0 {name=l14 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 320 250 0 0 {name=Cc_hb
+model=cap_cmim
+w=26u
+l=26u
+m=1
+spiceprefix=X
+}
+N 320 220 320 190 {lab=lc_b}
+C {lab_pin.sym} 320 190 1 0 {name=l15 sig_type=std_logic lab=lc_b}
+N 320 280 320 310 {lab=g2}
+C {lab_pin.sym} 320 310 3 0 {name=l16 sig_type=std_logic lab=g2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 660 250 0 0 {name=M2_hb
+l=0.13u
+w=160u
+ng=16
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 680 220 680 190 {lab=vdd}
+C {lab_pin.sym} 680 190 1 0 {name=l17 sig_type=std_logic lab=vdd}
+N 680 280 680 310 {lab=d2}
+C {lab_pin.sym} 680 310 3 0 {name=l18 sig_type=std_logic lab=d2}
+N 640 250 600 250 {lab=g2}
+C {lab_pin.sym} 600 250 0 0 {name=l19 sig_type=std_logic lab=g2}
+N 680 250 760 250 {lab=vdd}
+C {lab_pin.sym} 760 250 0 1 {name=l20 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/rppd.sym} 980 250 0 0 {name=Rf_hb
+w=4u
+l=25.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 980 220 980 190 {lab=d2}
+C {lab_pin.sym} 980 190 1 0 {name=l21 sig_type=std_logic lab=d2}
+N 980 280 980 310 {lab=g2}
+C {lab_pin.sym} 980 310 3 0 {name=l22 sig_type=std_logic lab=g2}
+C {sg13g2_pr/cap_cmim.sym} 1300 250 0 0 {name=Cout_hb
+model=cap_cmim
+w=16.7u
+l=16.7u
+m=1
+spiceprefix=X
+}
+N 1300 220 1300 190 {lab=d2}
+C {lab_pin.sym} 1300 190 1 0 {name=l23 sig_type=std_logic lab=d2}
+N 1300 280 1300 310 {lab=rfout_hb}
+C {lab_pin.sym} 1300 310 3 0 {name=l24 sig_type=std_logic lab=rfout_hb}
+C {sg13g2_pr/cap_cmim.sym} 1620 250 0 0 {name=Cd_hb[1:0]
+model=cap_cmim
+w=56u
+l=56u
+m=1
+spiceprefix=X
+}
+N 1620 220 1620 190 {lab=vdd}
+C {lab_pin.sym} 1620 190 1 0 {name=l25 sig_type=std_logic lab=vdd}
+N 1620 280 1620 310 {lab=vss}
+C {lab_pin.sym} 1620 310 3 0 {name=l26 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rsil.sym} 0 850 0 0 {name=Rx1_hb
+w=20u
+l=9.6u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 0 820 0 790 {lab=ld1_b}
+C {lab_pin.sym} 0 790 1 0 {name=l27 sig_type=std_logic lab=ld1_b}
+N 0 880 0 910 {lab=x}
+C {lab_pin.sym} 0 910 3 0 {name=l28 sig_type=std_logic lab=x}
+C {sg13g2_pr/rsil.sym} 320 850 0 0 {name=Rx2_hb
+w=20u
+l=3u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 320 820 320 790 {lab=x}
+C {lab_pin.sym} 320 790 1 0 {name=l29 sig_type=std_logic lab=x}
+N 320 880 320 910 {lab=ld2_a}
+C {lab_pin.sym} 320 910 3 0 {name=l30 sig_type=std_logic lab=ld2_a}
