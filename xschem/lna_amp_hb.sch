@@ -19,7 +19,7 @@ needed near 5 GHz.} 580 -60 0 0 0.3 0.3 {}
 T {36 times one 5 um Mref
 instance. 30 times gave
 3.75 mA, as M1_hb has
-0.45 V across it against
+0.43 V across it against
 Mref's 0.61 V.} 920 -60 0 0 0.3 0.3 {}
 T {137 ohm damps d1, as in
 the low band. With no
