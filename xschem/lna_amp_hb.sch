@@ -4,38 +4,36 @@ K {}
 V {}
 S {}
 E {}
-T {input DC block, 4.2 pF. Less
-than 3 pF raised S11 and the
-noise figure in sizing runs.} -60 -60 0 0 0.3 0.3 {}
-T {bias feed, 3.1 kohm. Its
+T {input DC block, 2.4 pF. 4.2 pF
+gave the same gain and noise
+figure within 0.03 dB.} -60 -60 0 0 0.3 0.3 {}
+T {bias feed, 1.6 kohm. Its
 conductance damps the gate
-below the band. Less costs
-noise, more gives up K at
-Q 20 near 5 GHz.} 260 -60 0 0 0.3 0.3 {}
-T {45 fF lowers Cgd against
-the gate's own capacitance,
-which K with Q 20 coils
-needed near 5 GHz.} 580 -60 0 0 0.3 0.3 {}
-T {36 times one 5 um Mref
-instance. 30 times gave
-3.75 mA, as M1_hb has
-0.43 V across it against
-Mref's 0.61 V.} 920 -60 0 0 0.3 0.3 {}
-T {137 ohm damps d1, as in
+below the band, where Lg_hb
+and Cin_hb leave it lossless.} 260 -60 0 0 0.3 0.3 {}
+T {38 fF adds gate capacitance
+without Cgd, which K with
+Q 20 coils needed near 5 GHz.} 580 -60 0 0 0.3 0.3 {}
+T {34 times one 5 um Mref
+instance, 4.1 mA. 30 times
+gave 3.75 mA at 150 um, as
+M1_hb has 0.40 V across it
+against Mref's 0.61 V.} 920 -60 0 0 0.3 0.3 {}
+T {149 ohm damps d1, as in
 the low band. With no
 cascode, Cgd of M1_hb
 sees the d1 load.} 1240 -60 0 0 0.3 0.3 {}
-T {14 pF in two tiles, 0.6 ohm
-at 20 GHz of the loop that
-both loads close through x.} -60 390 0 0 0.3 0.3 {}
+T {14.5 pF in two tiles, for
+the loop that both loads
+close through x} -60 390 0 0 0.3 0.3 {}
 T {d1 to M2_hb gate via Lc} 260 390 0 0 0.3 0.3 {}
-T {160 um, 0.69 V at typical.
-Wider loads g2 and d2
-and lowers the band.} 600 390 0 0 0.3 0.3 {}
-T {1.66 kohm: d2 DC level and
-stage gain. Above 1.9 kohm
-K at Q 20 fell below 1.2.} 920 390 0 0 0.3 0.3 {}
-T {0.44 pF, output DC block,
+T {120 um, less capacitance
+on g2 and d2 for 0.72 V
+at typical. 140 um gave
+K 1.06 with Q 20 coils.} 600 390 0 0 0.3 0.3 {}
+T {2.0 kohm: d2 DC level and
+stage gain} 920 390 0 0 0.3 0.3 {}
+T {0.42 pF, output DC block,
 with Ld2 the output match} 1240 390 0 0 0.3 0.3 {}
 T {Supply decoupling, 9.4 pF
 in two tiles} 1560 390 0 0 0.3 0.3 {}
@@ -44,7 +42,7 @@ T {Ld1 returns to x through
 gain peak near 5 GHz that
 Q 20 coils leave.} 0 640 0 0 0.3 0.3 {}
 T {Ld2 returns to x
-through 1.5 ohm.} 320 640 0 0 0.3 0.3 {}
+through 2.2 ohm.} 320 640 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -320 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=vbn_hb sim_pinnumber=3}
@@ -62,8 +60,8 @@ C {iopin.sym} -400 200 0 0 {name=p14 lab=ld1_b sim_pinnumber=14}
 C {iopin.sym} -400 240 0 0 {name=p15 lab=ld2_a sim_pinnumber=15}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=Cin_hb
 model=cap_cmim
-w=53u
-l=53u
+w=40u
+l=40u
 m=1
 spiceprefix=X
 }
@@ -73,7 +71,7 @@ N 0 -170 0 -140 {lab=lg_a}
 C {lab_pin.sym} 0 -140 3 0 {name=l2 sig_type=std_logic lab=lg_a}
 C {sg13g2_pr/rppd.sym} 320 -200 0 0 {name=Rb_hb
 w=1u
-l=12u
+l=6.1u
 model=rppd
 body=vss
 spiceprefix=X
@@ -97,8 +95,8 @@ N 640 -170 640 -140 {lab=src}
 C {lab_pin.sym} 640 -140 3 0 {name=l6 sig_type=std_logic lab=src}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 -200 0 0 {name=M1_hb
 l=0.13u
-w=180u
-ng=36
+w=170u
+ng=34
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -148,8 +146,8 @@ N 320 280 320 310 {lab=g2}
 C {lab_pin.sym} 320 310 3 0 {name=l16 sig_type=std_logic lab=g2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 250 0 0 {name=M2_hb
 l=0.13u
-w=160u
-ng=16
+w=120u
+ng=12
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -164,7 +162,7 @@ N 680 250 760 250 {lab=vdd}
 C {lab_pin.sym} 760 250 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 980 250 0 0 {name=Rf_hb
 w=4u
-l=25.5u
+l=30.6u
 model=rppd
 body=vss
 spiceprefix=X
@@ -212,7 +210,7 @@ N 0 880 0 910 {lab=x}
 C {lab_pin.sym} 0 910 3 0 {name=l28 sig_type=std_logic lab=x}
 C {sg13g2_pr/rsil.sym} 320 850 0 0 {name=Rx2_hb
 w=20u
-l=3u
+l=5.1u
 model=rsil
 body=vss
 spiceprefix=X
