@@ -41,6 +41,17 @@ class GateDeckTest(unittest.TestCase):
         for line in coils:
             self.assertIn(line.replace(" vss ", " 0 ").replace(" q={q} cw={cw} cox={cox}", ""), deck)
 
+    def test_high_band_gate_deck_uses_its_coils(self):
+        # The same for the high band's path, whose nets carry an hb_ prefix in the deck.
+        path = (ROOT / "cells/lna_hb.spice").read_text().splitlines()
+        deck = (ROOT / "benches/gate_hb.sp").read_text()
+        coils = [line for line in path if line.startswith(("xls ", "xld1 ", "xld2 ", "xlc "))]
+        self.assertEqual(len(coils), 4)
+        for line in coils:
+            name, a, b, model, size = line.split()[:5]
+            ends = " ".join("0" if node == "vss" else f"hb_{node}" for node in (a, b))
+            self.assertIn(f"{name}_hb {ends} {model} {size} q={{coil_q}} fq=7e9", deck)
+
     def test_probed_macro_is_the_macro(self):
         # The model's block runs wire the macro themselves, with Ls returned through a 0 V source.
         top = (ROOT / "cells/lna_top.spice").read_text().splitlines()

@@ -1,3 +1,4 @@
+import dataclasses
 import errno
 import math
 import stat
@@ -5,6 +6,7 @@ import sys
 import tempfile
 import textwrap
 import unittest
+from unittest import mock
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -396,13 +398,16 @@ class BandTest(unittest.TestCase):
         self.assertAlmostEqual(result.gain_db, 14.0)
 
     def test_high_band_predicts_from_its_own_slope(self):
-        # A part 1.5 dB low is predicted 6 codes up with the low band's slope and 7 with the
-        # high band's; the first code after midscale shows which slope was used.
-        high, low = BANDS[1].slope_db, BANDS[0].slope_db
-        self.assertNotEqual(round(1.5 / high), round(1.5 / low))
-        part = BandPart({7.0e9: linear(12.5, high)})
-        trim_band(part, 1)
-        self.assertEqual(part.calls[1][0], 8 + round(1.5 / high))
+        # With the high band's slope set to 0.5 dB, a part 1.5 dB low is predicted 3 codes up,
+        # where the low band's 0.25 dB would predict 6; the first code after midscale shows it.
+        steep = dataclasses.replace(BANDS[1], slope_db=0.5)
+        with mock.patch.dict(BANDS, {1: steep}):
+            part = BandPart({7.0e9: linear(12.5, 0.5)})
+            trim_band(part, 1)
+        self.assertEqual(part.calls[1][0], 11)
+        low = BandPart({4.0e9: linear(12.5, 0.5)})
+        trim_band(low, 0)
+        self.assertEqual(low.calls[1][0], 8 + round(1.5 / BANDS[0].slope_db))
 
     def test_band_names_and_levels_agree(self):
         for level, band in BANDS.items():
