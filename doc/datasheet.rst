@@ -460,6 +460,32 @@ Options that must be positive (the slope) or not negative (the reach and the tol
 window whose ends are out of order or do not hold the target, and options that are not finite
 are refused with ``ValueError`` before anything is measured.
 
+Each band is trimmed on its own with ``trim_band(measure, band)``, where band is the band pin's
+level (0 or 1) or the band's name ("low" or "high"), and measure(code, frequency) returns S21
+at that frequency. The band sets the frequency, the slope and the reach from the band's own
+``make codes`` sweep at typical:
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - frequency
+     - slope
+     - reach up, down from code 8
+   * - 0 (low)
+     - 4.0 GHz
+     - 0.25 dB a step
+     - 1.4, 2.95 dB
+   * - 1 (high)
+     - 7.0 GHz
+     - 0.25 dB a step
+     - 1.28, 3.14 dB
+
+Any other band is refused with ``UnknownBandError`` (a ``TrimError``) before anything is
+measured. The high band's figures come from ``signoff sim signoff/lna.toml codes_hb --corner
+typical`` on 2026-12-24 (extracted core, the high band's leaf from its schematic with wire-load
+estimates).
+
 Worked example (fast process at 27 C and 1.2 V, nominal part, extracted core; the trim of the
 model bench at fast_hot in ``signoff run signoff/lna.toml`` of 2026-12-24):
 

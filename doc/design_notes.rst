@@ -776,3 +776,101 @@ Benches and tools
   0.1 us.
 - **Kit MOS width.** ``w`` is the total width over all fingers. A copy of M1 written as w=10u
   ng=36 drew 65 uA instead of milliamperes.
+
+High band
+---------
+
+The high band (6.0 to 8.3 GHz) repeats the low band's complementary current reuse in its own
+leaf, lna_amp_hb, with its own pins rfin_hb and rfout_hb. It shares the bias, the trim DAC and
+the test mux. Its coils are lumped models at a Q of 10 at 7 GHz, outside the core like the low
+band's, and the leaf is simulated from its schematic with the wire-load estimates of
+cells/lna_amp_hb_wires.spice until it is drawn. The figures in this section are the first cut's,
+from schematic decks of the leaf with an ideal reference (sizing) and from ``signoff sim`` on
+the extracted core with the leaf's schematic (the benches), all run on 2026-12-24.
+
+Sizing from the one-device deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ft bench (benches/nmos_ft.sp) runs one 5 um by 0.13 um finger of sg13_lv_nmos at a VDS of
+0.5 V at the two current densities (``signoff sim signoff/lna.toml ft --corner C``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 30 uA/um: VGS, fT, gm/Id
+     - 15 uA/um: VGS, fT, gm/Id
+     - Cgs, Cgg per um
+   * - typical
+     - 0.622 V, 26.7 GHz, 9.2
+     - 0.555 V, 17.4 GHz, 11.5
+     - 0.80, 1.64 fF
+   * - slow_hot
+     - 0.644 V, 24.8 GHz, 8.2
+     - 0.570 V, 16.6 GHz, 10.6
+     - 0.78, 1.58 fF
+   * - fast_hot
+     - 0.528 V, 24.3 GHz, 8.3
+     - 0.454 V, 15.9 GHz, 10.5
+     - 0.80, 1.64 fF
+
+At the low band's density the intrinsic fT is 17 GHz, and after the wiring and Miller
+capacitance the effective fT would be near 12 GHz, which makes only about 31 ohm with 0.4 nH of
+Ls. At twice the density fT is 24 to 27 GHz over the corners, so Ls_hb of 0.35 nH makes the
+50 ohm real part with the gate-source MIM and wiring in place. In the high band the reference
+flows into one of Mref's two 5 um instances, which doubles the density that M1_hb copies.
+
+Sizes
+~~~~~
+
+- M1_hb 170 um in 34 fingers of 5 um at 0.13 um, 4.1 mA at code 8 at typical; M2_hb 120 um.
+- Lg_hb 1.6 nH and Ls_hb 0.35 nH (1.95 nH together), Ld1 1.3 nH, Lc 2.0 nH, Ld2 1.0 nH.
+- Cin_hb 2.4 pF (4.2 pF gave the same gain and noise figure within 0.03 dB), a 38 fF gate-source
+  MIM, Cc 1.02 pF, Cx 14.5 pF, Cout 0.42 pF, Cd 9.4 pF.
+- Rb_hb 1.64 kohm, Rd 149 ohm across Ld1, Rf 2.0 kohm, Rx1 3.8 ohm and Rx2 2.2 ohm.
+- Band switching in lna_bias: transmission gates of 8 um NMOS and 16 um PMOS (the test mux's
+  sizes, since vbn sits at 0.55 to 0.75 V where neither device alone conducts well at
+  slow_cold), 1 um pull-downs on the unselected side, a 2 pF MIM on vbn_lb and on vbn_hb after
+  the switches, and a 40 um steering switch in the drain of the second Mref instance.
+
+Band switching
+~~~~~~~~~~~~~~
+
+On the bias and DAC schematics vbn rises by 66 mV at code 8 and 74 mV at code 15 at typical
+when band goes high, and by 54 and 60 mV at slow_cold. The low band's switch measures
+3.4 kohm at code 8 and 2.3 kohm at code 15 at slow_cold, and the high band's 1.5 and 1.0 kohm,
+so with 2 pF the time constant is at most about 7 ns. The off side's pull-down measures 150 to
+300 ohm. With band = 0 the extracted core gave the low band's held, gate and startup figures
+within 0.2 % of those before the band switches were drawn (typical).
+
+Failures met on the way
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Mirror ratio of 30 gave 3.75 mA, not 4.35 mA.** M1_hb sits at about 0.43 V of VDS against
+  Mref's 0.61 V diode, and the Ls and strap drop takes part of its VGS. Fix: 34 fingers
+  (4.07 mA at code 8 at typical).
+- **The low band scaled to 150 um peaked near 5 GHz.** Lg 1.1, Ld1 2.0 and Lc 1.5 nH gave
+  10.3 dB at 7 GHz, S11 of -7 dB and K of 0.97 with every coil at Q 20, because the drain, the
+  wiring and the Lc branch load d1. Fix: a smaller Ld1 and a retuned Lc and Lg.
+- **Without Rd, K was -0.04 and the gate real part -13.8 ohm near 3.7 GHz,** because Cgd sees the
+  inductive d1 load. Fix: Rd of 149 ohm across Ld1.
+- **K near 0.94 with every coil at Q 20 near 5 GHz after tuning for gain.** With one coil at a
+  time left at Q 10, the loss of Lg_hb held the most K. Fix: the 38 fF gate-source MIM and Rx1
+  raised to 3.8 ohm. Rf above 1.9 kohm and M2_hb of 140 um each took K at Q 20 below 1.2 again.
+- **Steering switch drop.** A drain-side NMOS has little gate drive at slow_cold, where its
+  source sits at 0.65 V. At 20 um it dropped 70 mV at code 8 at slow_cold. Fix: 40 um, which
+  drops 36 mV there and moves vbn at band = 0 by at most 1.3 mV against an unswitched Mref.
+- **Bias leaf's NMOS row too long.** The four band-switch NMOS would have ended at 134 um against
+  the leaf's 114.5 um edge. Fix: a second NMOS row on its own Metal1 rail.
+- **vbn, vbn_lb and vbn_hb shorted to vss on the drawn core.** The four devices on the new rail
+  were placed 1.6 um apart, so each device's right-hand Metal2 wire lay on its neighbour's
+  left-hand one, and the last reached a source wire on the rail. It was found by extracting the
+  bias leaf with Metal2 erased region by region. Fix: the bottom row's pitch of 2.6 um.
+- **Two M2.c1 errors** where a pull-down's source Via1 met the rail without a Metal2 end. Fix: a
+  Metal2 pad at each.
+- **Band bench too slow.** Bursts every 20 ns through 4.2 us took 204k steps and 4 minutes at
+  typical. Bursts every 40 ns, only around the changes, gave 73k steps and 87 s, with the same
+  settling times.
+- **Off-path current read from the tone.** The first band bench averaged the magnitude of the
+  unselected stack's current, and the high band's bursts, which begin before the band rises,
+  drove their tone through Ls_hb: 3.6 uA. Fix: a time average of the signed current, 0.009 uA.

@@ -1,8 +1,12 @@
-# rebind-uwb: trimmed LNA macro for the UWB low band
+# rebind-uwb: trimmed LNA macro for the UWB low band, with a switchable high band
 
 rebind-uwb is a low-noise amplifier hard macro for the 3.1 to 4.8 GHz UWB low band on IHP SG13G2,
 built from sg13_lv MOS at 1.2 V (1.14 to 1.26 V, -40 to 105 C). It is the receive front end of a
-UWB ranging chip and gives 13 to 15 dB of gain at 4 GHz after a production trim.
+UWB ranging chip and gives 13 to 15 dB of gain at 4 GHz after a production trim. A second path
+for 6.0 to 8.3 GHz (UWB channels 5 and 9), with its own RF pins, is selected by the band pin and
+shares the bias, the trim DAC and the test mux. The high band is a first cut: its amplifier is
+simulated from its schematic with wire-load estimates, and its band switches are drawn in the
+core.
 
 The amplifier is a complementary current-reuse stack. M1, an NMOS common-source stage with source
 and gate coils, sets the input and noise match. Its drain feeds the internal node x through Ld1,
@@ -14,6 +18,14 @@ resistors, Rx1 and Rx2, which damp both loads below the band, so the stack stays
 coils of less loss than the model's. A constant-gm beta multiplier with start-up feeds a
 base mirror and a 4-bit binary-weighted PMOS trim DAC, whose currents flow into Mref, two fingers
 of M1 drawn as separate devices, which biases the M1 gate. A transmission-gate test mux brings that bias node to a pin.
+
+The high band's leaf, lna_amp_hb, repeats the stack with its own coils, scaled to 7 GHz and run
+at twice the current density (M1_hb of 170 um at about 4.1 mA at code 8). Two transmission-gate
+band switches pass vbn to the selected path's gate resistor, vbn_lb or vbn_hb, and pull the other
+to vss, which turns that stack off. Each of vbn_lb and vbn_hb has a 2 pF MIM to vss after its
+switch, so each gate resistor keeps its AC ground. In the high band the reference flows into only
+one of Mref's two instances. The chip's register bank presents the selected band's trim code on
+trim[3:0].
 
 ```
              vdd ─┬────────────── Cd ── vss
@@ -32,7 +44,12 @@ of M1 drawn as separate devices, which biases the M1 gate. A transmission-gate t
 
   lna_bias: beta multiplier, start-up, enable ── vbp ──► lna_dac (trim[3:0]) ─┐
             base mirror ─────────────────────────────────────────────────────┴──► Mref ── vbn
+            (band = 1: one Mref instance)
+            vbn ── band switch (band = 0) ── vbn_lb ── Rb, 2 pF to vss     (vss when band = 1)
+            vbn ── band switch (band = 1) ── vbn_hb ── Rb_hb, 2 pF to vss  (vss when band = 0)
   lna_mux:  vbn ── transmission gate (atest_en) ── atest
+
+  rfin_hb ── Cin_hb ── Lg_hb ── g1_hb ── M1_hb ... lna_amp_hb (the same stack at 7 GHz) ... rfout_hb
 ```
 
 ## Results
@@ -107,6 +124,9 @@ Outside CI, on the extracted core (2026-12-24):
 | trim[3:0] | input | stack current code, binary, 8 is midscale (trim0 to trim3 in SPICE) |
 | atest_en | input | 1 connects vbn to atest |
 | atest | analog output | bias node for the tester |
+| band | input | 0 selects the low band (rfin to rfout), 1 the high band (rfin_hb to rfout_hb) |
+| rfin_hb | input | high-band RF input, 50 ohm, DC blocked on chip |
+| rfout_hb | output | high-band RF output, 50 ohm, DC blocked on chip |
 
 ## Using it
 
@@ -179,8 +199,8 @@ CI.
 
 | path | holds |
 |---|---|
-| xschem/ | leaf schematics lna_amp, lna_bias, lna_dac, lna_mux, each edited in xschem as its own source |
-| cells/ | hand-written SPICE: lna_core, lna_top and the coil model (Q, its frequency and a pi model's parasitics as parameters); lna_core_res.spice, the drawn core's wire resistance, written by layout/lna_core.tcl |
+| xschem/ | leaf schematics lna_amp, lna_bias, lna_dac, lna_mux and the high band's lna_amp_hb, each edited in xschem as its own source |
+| cells/ | hand-written SPICE: lna_core, lna_top, the high band's path lna_hb with its wire-load estimates, and the coil model (Q, its frequency and a pi model's parasitics as parameters); lna_core_res.spice, the drawn core's wire resistance, written by layout/lna_core.tcl |
 | layout/ | the Magic scripts that draw the core (lna_core.tcl, one script for each leaf and the drawing primitives), the writer of the wire resistance include, the EXTBlock step and the picture script |
 | trim/ | the production trim procedure and its ngspice measurement |
 | benches/ | the testbenches that signoff runs, and curves.py, which records their curves for the datasheet |
