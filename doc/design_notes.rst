@@ -843,6 +843,88 @@ so with 2 pF the time constant is at most about 7 ns. The off side's pull-down m
 300 ohm. With band = 0 the extracted core gave the low band's held, gate and startup figures
 within 0.2 % of those before the band switches were drawn (typical).
 
+Operating points of the high band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff run signoff/lna.toml`` on 2026-12-24 (held_hb bench, band = 1, extracted core with
+the leaf from its schematic and wire-load estimates), at the code picked for each process at
+27 C and 1.2 V and held. The saturation voltages and gm/Id come from the one-device deck of the
+schematic's M1_hb and M2_hb at the measured terminal voltages.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - stack (mA)
+     - M1_hb VDS - Vdsat (V)
+     - M1_hb gm/Id (1/V)
+     - M2_hb VSD (V)
+     - M2_hb VSD - Vdsat (V)
+     - M2_hb gm/Id (1/V)
+     - M1_hb VDS - Vdsat at code 15 (V)
+   * - typical
+     - 7
+     - 4.34
+     - 0.182
+     - 9.7
+     - 0.733
+     - 0.436
+     - 5.7
+     - 0.070
+   * - slow_cold
+     - 10
+     - 3.40
+     - 0.127
+     - 11.3
+     - 0.778
+     - 0.537
+     - 6.9
+     - 0.073
+   * - slow_hot
+     - 10
+     - 4.52
+     - 0.028
+     - 8.4
+     - 0.791
+     - 0.457
+     - 4.9
+     - -0.036
+   * - fast_cold
+     - 3
+     - 3.76
+     - 0.355
+     - 10.9
+     - 0.662
+     - 0.409
+     - 6.9
+     - 0.179
+   * - fast_hot
+     - 3
+     - 5.13
+     - 0.266
+     - 8.3
+     - 0.663
+     - 0.318
+     - 5.1
+     - 0.044
+
+M2_hb takes 0.66 to 0.79 V of the stack, so M1_hb misses its margin at the slow corners
+(hb_m1_headroom, pending). A wider M2_hb would lower its VSD, but in the sizing decks 140 um took
+K with every coil at Q 20 to 1.06, so the split of the stack between the two devices is the
+first repair of the next step, with the damping retuned beside it.
+
+Misses of the first cut
+~~~~~~~~~~~~~~~~~~~~~~~
+
+- **Off-path gain.** The unselected path passes -18.7 to -18.9 dB in the low band (rfin to rfout,
+  band = 1) and -18.8 to -19.3 dB in the high band (band = 0) against -20 dB. Its stack is off
+  (1.4 uA at most), so this is passive coupling through the off devices' capacitances, Lc, Cc
+  and Rf. No repair has been tried yet. A switch that grounds the off path's M2 gate would lower
+  it, but in the low band it would load g2 of the drawn core.
+- **K with low-loss coils.** 1.048 at fast_cold in the high band, which meets the row (above 1)
+  but not the plan's 1.2.
+
 Failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~
 

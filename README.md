@@ -61,42 +61,70 @@ lumped outside it; "extracted" marks those figures. The code is chosen at 27 C a
 each process corner and sample, then held. Figures marked "model" come from the real-number
 model on parameters that the model bench fits to the extracted core at the same corner. The
 drawn core itself is DRC and LVS clean and meets its own row (S21 at 4 GHz at code 15, at least
-14 dB: 14.12 dB at worst, slow_hot) in `signoff run signoff/lna_core.toml`, which signs it off.
+14 dB: 14.14 dB at worst, slow_hot) in `signoff run signoff/lna_core.toml`, which signs it off.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| gain at 4 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.86 dB (13.86 to 14.11) | fast_hot | trim, extracted |
-| gain at code 8 before trim (reported) | none | 12.57 to 14.76 dB | | trim, extracted |
-| lowest S21, 3.1 to 4.8 GHz, code held | at least 10 dB | 12.42 dB | slow_cold | held, extracted |
-| highest noise figure, 3.1 to 4.8 GHz | at most 5 dB | 3.81 dB (2.74 at slow_cold) | slow_hot | held, extracted |
-| highest S11, 3.1 to 4.8 GHz | at most -6 dB | -12.43 dB | slow_hot | held, extracted |
-| lowest Rollett K, 0.1 to 20 GHz | above 1 | 1.81 | fast_hot | held, extracted |
-| highest abs(delta), 0.1 to 20 GHz | below 1 | 0.941 | slow_hot | held, extracted |
-| lowest K with every coil at Q 20 (our row) | above 1 | 1.39 | slow_cold | lowloss, extracted |
-| highest abs(delta) with every coil at Q 20 (our row) | below 1 | 0.941 | slow_hot | lowloss, extracted |
-| supply power, trimmed code | at most 10 mW | 5.13 mW | typical | held, extracted |
-| highest S22, 3.1 to 4.8 GHz (stretch) | at most -8 dB | -8.22 dB | fast_hot | held, extracted |
-| input P1dB at 4 GHz | at least -29 dBm | -19.4 dBm | slow_cold | p1db, extracted |
-| whole macro from power-up, 4 GHz tone gain | 13 to 15 dB at typical | 13.93 dB | typical | whole, extracted |
-| the same at every corner | at least 10 dB | 13.49 dB | slow_hot | whole, extracted |
-| stack current 10 us after each start event | at least 1 mA | 2.57 mA | slow_cold | startup, extracted |
-| output 5 to 15 ns after the kick | at most -40 dB | -79.6 dB | slow_hot | whole, extracted |
-| supply current with en low | at most 5 uA | 2.46 uA | fast_hot | startup, extracted |
+| gain at 4 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.87 dB (13.87 to 14.10) | fast_hot | trim, extracted |
+| gain at code 8 before trim (reported) | none | 12.45 to 14.85 dB | | trim, extracted |
+| lowest S21, 3.1 to 4.8 GHz, code held | at least 10 dB | 12.38 dB | slow_hot | held, extracted |
+| highest noise figure, 3.1 to 4.8 GHz | at most 5 dB | 3.80 dB | slow_hot | held, extracted |
+| highest S11, 3.1 to 4.8 GHz | at most -6 dB | -12.38 dB | slow_hot | held, extracted |
+| lowest Rollett K, 0.1 to 20 GHz | above 1 | 1.83 | fast_hot | held, extracted |
+| highest abs(delta), 0.1 to 20 GHz | below 1 | 0.948 | slow_cold | held, extracted |
+| lowest K with every coil at Q 20 (our row) | above 1 | 1.42 | fast_hot | lowloss, extracted |
+| highest abs(delta) with every coil at Q 20 (our row) | below 1 | 0.948 | slow_cold | lowloss, extracted |
+| supply power, trimmed code | at most 10 mW | 5.37 mW | typical | held, extracted |
+| highest S22, 3.1 to 4.8 GHz (stretch) | at most -8 dB | -8.38 dB | fast_hot | held, extracted |
+| input P1dB at 4 GHz | at least -29 dBm | -19.1 dBm | slow_cold | p1db, extracted |
+| whole macro from power-up, 4 GHz tone gain | 13 to 15 dB at typical | 14.05 dB | typical | whole, extracted |
+| the same at every corner | at least 10 dB | 13.42 dB | slow_hot | whole, extracted |
+| stack current 10 us after each start event | at least 1 mA | 2.60 mA | slow_cold | startup, extracted |
+| output 5 to 15 ns after the kick | at most -40 dB | -77.4 dB | slow_hot | whole, extracted |
+| supply current with en low | at most 5 uA | 3.36 uA | fast_hot | startup, extracted |
 | start-up kick device once settled | at most -100 mV | -190 mV | fast_hot | startup, extracted |
 | bias branches at code 8 | at most 300 uA | 179 uA | typical | startup, extracted |
-| test mux on-resistance | at most 10 kohm | 3.59 kohm | slow_cold | atest, extracted |
-| atest against vbn | at most 5 mV | 2.57 mV | slow_cold | atest, extracted |
+| test mux on-resistance | at most 10 kohm | 3.55 kohm | slow_cold | atest, extracted |
+| atest against vbn | at most 5 mV | 2.56 mV | slow_cold | atest, extracted |
 | gain change with the mux on | at most 0.2 dB | 0.02 dB | slow_cold | atest, extracted |
-| M1 drain-source voltage over its saturation voltage, held code | at least 0.15 V | 0.184 V | slow_hot | held, extracted |
-| the same at code 15 | at least 0.10 V | 0.154 V | slow_hot | held, extracted |
-| real part into the M1 gate, Lg lossless, code 15 | at least 0 ohm | 9.05 ohm | slow_cold | gate, extracted |
+| M1 drain-source voltage over its saturation voltage, held code | at least 0.15 V | 0.182 V | slow_hot | held, extracted |
+| the same at code 15 | at least 0.10 V | 0.152 V | slow_hot | held, extracted |
+| real part into the M1 gate, Lg lossless, code 15 | at least 0 ohm | 9.39 ohm | slow_cold | gate, extracted |
 | turn-on time from en to the 4 GHz gain within 0.2 dB | at most 1 us | 0.27 us | slow_cold | turn_on, extracted |
-| model against transistors, S21 at 4 GHz at the trimmed code | at most 1 dB | 0.044 dB | slow_hot | model, extracted |
+| model against transistors, S21 at 4 GHz at the trimmed code | at most 1 dB | 0.053 dB | fast_hot | model, extracted |
 | model against transistors at 3.1 and 4.8 GHz, codes 0, 8 and 15 | at most 0.5 dB | 0.20 dB | fast_hot | model, extracted |
 | IIP3 at 4 GHz (stretch) | at least -16 dBm | -10.0 dBm | slow_cold | model |
 | largest gain step between neighbouring codes | at most 1.0 dB | 0.63 dB | slow_cold | model |
-| Touchstone file, NFmin less the 50 ohm noise figure | at most 0.001 dB | -0.046 dB | typical | touchstone, extracted |
+| Touchstone file, NFmin less the 50 ohm noise figure | at most 0.001 dB | -0.049 dB | typical | touchstone, extracted |
 | Touchstone file, 50 ohm noise figure rebuilt from its noise block | within 0.001 dB | 1.6e-6 dB | typical | touchstone, extracted |
+
+The high band's rows (band = 1 unless the row says otherwise) come from the same run. Their core
+is the extracted lna_core, and the high band's leaf is simulated from its schematic with
+wire-load estimates ("schematic" in the last column).
+
+| row (our own) | limit | worst figure | where | source |
+|---|---|---|---|---|
+| S21 at 7 GHz at the typical trim code (code 7) | 13 to 15 dB at typical | 14.14 dB | typical | hb_main, schematic |
+| S21 at 7 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.82 to 14.18 dB | fast_hot | trim_hb, schematic |
+| lowest S21, 6.0 to 8.3 GHz, code held | at least 10 dB | 11.10 dB | slow_hot | held_hb, schematic |
+| highest noise figure, 6.0 to 8.3 GHz | at most 5 dB | 4.03 dB (3.19 at typical) | slow_hot | held_hb, schematic |
+| highest S11, 6.0 to 8.3 GHz | at most -6 dB | -12.20 dB | slow_hot | held_hb, schematic |
+| lowest Rollett K, 0.1 to 30 GHz | above 1 | 2.19 | typical | held_hb, schematic |
+| highest abs(delta), 0.1 to 30 GHz | below 1 | 0.969 | slow_cold | held_hb, schematic |
+| lowest K with every coil at Q 20 | above 1 | 1.048 | fast_cold | lowloss, schematic |
+| highest abs(delta) with every coil at Q 20 | below 1 | 0.969 | slow_cold | lowloss, schematic |
+| supply power at the held code | at most 10 mW | 6.69 mW (5.41 at typical) | fast_hot | held_hb, schematic |
+| M1_hb drain-source voltage over its saturation voltage | at least 0.15 V | 0.028 V (missed, pending) | slow_hot | held_hb, schematic |
+| real part into the M1_hb gate, Lg_hb lossless, code 15 | at least 0 ohm | 6.65 ohm | slow_cold | gate_hb, schematic |
+| input P1dB at 7 GHz | at least -29 dBm | -18.1 dBm | slow_cold | p1db_hb, schematic |
+| stack current of the unselected path, either band | at most 5 uA | 1.39 uA | fast_hot | band, schematic |
+| gain of the unselected path in its own band, low band | at most -20 dB | -18.67 dB (missed, pending) | fast_cold | band, extracted |
+| the same, high band | at most -20 dB | -18.80 dB (missed, pending) | slow_cold | band, schematic |
+| cross-band gain, rfin to rfout_hb and rfin_hb to rfout | at most -25 dB | -49.5 dB | fast_cold | band, schematic |
+| band change to within 0.2 dB of settled gain, either way | at most 1 us | 0.24 us | slow_cold | band, schematic |
+
+With band = 0 and the high band's path in place every locked row of the low band above is met at
+every corner.
 
 Misses and parts not built yet are listed in signoff/pending, which CI prints. The operating
 point of M1 and M2 at each corner is in the design notes, and the crossings of the ranges and
