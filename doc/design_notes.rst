@@ -461,10 +461,12 @@ retuned for (Rb, Ld2).
 Operating points
 ----------------
 
-From ``signoff run signoff/lna.toml`` on 2026-12-24 (held bench, extracted core with the wire
-resistance include), at the code picked for each process at 27 C and 1.2 V and held. The
-saturation voltages and gm/Id come from the one-device deck of the schematic's M1 and M2 at the
-measured terminal voltages.
+From ``signoff run signoff/lna.toml`` on 2026-12-24 with the high band's path in place and
+band = 0 (held bench, extracted core with the wire resistance include), at the code picked for
+each process at 27 C and 1.2 V and held. The saturation voltages and gm/Id come from the
+one-device deck of the schematic's M1 and M2 at the measured terminal voltages. With the high
+band's path on the same supply feed, typical picks code 10 where it picked 9 before, and the fast
+corners 7 where they picked 6.
 
 .. list-table::
    :header-rows: 1
@@ -479,50 +481,50 @@ measured terminal voltages.
      - M2 gm/Id (1/V)
      - M1 VDS - Vdsat at code 15 (V)
    * - typical
-     - 9
-     - 4.09
-     - 0.314
-     - 11.5
-     - 0.634
-     - 0.401
-     - 7.9
-     - 0.254
+     - 10
+     - 4.28
+     - 0.303
+     - 11.4
+     - 0.640
+     - 0.403
+     - 7.8
+     - 0.253
    * - slow_cold
      - 12
-     - 3.08
-     - 0.247
+     - 3.12
+     - 0.244
      - 13.8
-     - 0.691
-     - 0.507
+     - 0.692
+     - 0.508
      - 9.7
-     - 0.223
+     - 0.220
    * - slow_hot
      - 12
-     - 4.27
-     - 0.184
+     - 4.29
+     - 0.182
      - 10.4
-     - 0.677
+     - 0.678
      - 0.413
      - 6.9
-     - 0.154
+     - 0.152
    * - fast_cold
-     - 6
-     - 3.85
-     - 0.446
-     - 12.5
-     - 0.587
-     - 0.383
-     - 9.1
-     - 0.354
+     - 7
+     - 4.06
+     - 0.434
+     - 12.3
+     - 0.593
+     - 0.385
+     - 8.9
+     - 0.353
    * - fast_hot
-     - 6
-     - 5.36
-     - 0.384
-     - 9.5
-     - 0.566
-     - 0.281
-     - 6.7
-     - 0.267
+     - 7
+     - 5.63
+     - 0.369
+     - 9.4
+     - 0.573
+     - 0.284
+     - 6.5
+     - 0.266
 
 Budgets still missed
 --------------------

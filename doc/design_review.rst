@@ -294,14 +294,15 @@ that brings the cover is a later step.
      - in the high band the reference flows into one of Mref's two instances, so M1_hb (about
        150 um) runs at twice the density; fT from the one-device deck (the ft bench) before the
        coils were sized.
-     - held_hb NF row at every corner; startup and atest with band = 1 (recorded in the design
-       notes, not a row)
+     - hb_nf_band at every corner (4.03 dB at worst, slow_hot); vbn at band = 1 on the bias
+       schematic in the design notes; startup and atest are run at band = 0 only
    * - G3
      - A band switch between Rb and its AC ground makes Rb act several kohm larger, which gave a
        negative gate real part and K near 1 on the drawn core.
      - serious
      - a MIM of about 2 pF from vbn_lb and from vbn_hb to vss, after the switches.
-     - gate and gate_hb at every corner, the K rows of both bands with both coil losses
+     - gate and gate_hb at every corner (9.39 and 6.65 ohm at worst), the K rows of both bands
+       with both coil losses (lowloss_k_hb 1.048 at fast_cold)
    * - G4
      - The high band's off input branch resonates near 9.2 GHz and loads a shared input with
        0.25 to 0.28 pF across the low band.
@@ -314,7 +315,8 @@ that brings the cover is a later step.
      - minor
      - no clamp (G1); the fault swaps the gates of the two band switches in the schematic and
        the layout script, so band = 1 turns the low band on and the high band off.
-     - the band [[fault]], which fails hb_main_typical
+     - the band [[fault]], which fails hb_main_typical (-22.3 dB at typical in the signoff run of
+       2026-12-24)
 
 The specification asks for the latch-up rule LU.b and the wide-metal spacings to be measured by
 a script of our own as well. The sign-off's DRC runs the kit's own rules for both (LU.b in the
