@@ -1,10 +1,19 @@
-from lna_bench import (EN_AT, PINS_AT, SETTLED_AFTER_EN, Corner, pulse_pins, report, tone,
-                       transient)
+import argparse
+
+from lna_bench import (EN_AT, PATHS, PINS_AT, SETTLED_AFTER_EN, Corner, band_of, pulse_pins,
+                       report, tone, transient)
 from measure import gain_db, recovery, rising_edge, tone_amplitude, value_at
 
-FREQUENCY = 4e9
+# atest_hb runs the same check in the high band at 7 GHz, where vbn stands higher. Burst
+# lengths scale with the tone, so each window spans the same time in both bands.
+parser = argparse.ArgumentParser()
+parser.add_argument("--band", type=int, default=0, choices=(0, 1))
+selected = band_of(parser.parse_args().band)
+FREQUENCY = selected.frequency_hz
+SCALE = FREQUENCY / 4e9
+RF_IN, RF_OUT = PATHS[selected.level]
 SOURCE_AMPLITUDE = 1e-3
-CYCLES = 80
+CYCLES = round(80 * SCALE)
 OFF_BURST = EN_AT + SETTLED_AFTER_EN
 MUX_ON_AT = 1.3e-6
 # The tester's 50 pF settles through the mux on-resistance, about 8 time constants at 10 kohm.
@@ -17,8 +26,8 @@ SETTLE_BAND = 1e-3
 # sampled in short bursts, as in the turn_on bench, but 40 ns apart over 1 us to hold the
 # steps down. slow_cold needs about 0.6 us to recover.
 BURST_STARTS = [-60e-9, -40e-9, -20e-9] + [index * 40e-9 for index in range(25)]
-BURST_CYCLES = 12
-SKIPPED_CYCLES = 4
+BURST_CYCLES = round(12 * SCALE)
+SKIPPED_CYCLES = round(4 * SCALE)
 RECOVERY_BAND_DB = 0.2
 
 corner = Corner()
@@ -30,15 +39,16 @@ sources = tone("Vtone", "tone", FREQUENCY,
                [(OFF_BURST, CYCLES, SOURCE_AMPLITUDE), (ON_BURST, CYCLES, SOURCE_AMPLITUDE)],
                reference="short")
 sources += tone("Vshort", "short", FREQUENCY, short_bursts, points_per_period=10)
-sources += ["Rsource tone rfin 50", "Rload rfout 0 50"]
+sources += [f"Rsource tone {RF_IN} 50", f"Rload {RF_OUT} 0 50"]
 times, (output, source, vbn, atest, enable) = transient(
-    corner, "atest", "Test mux on during a 4 GHz tone, with the tester on atest",
-    pulse_pins(8, rise_at=PINS_AT, en_at=EN_AT, atest_en_at=MUX_ON_AT), sources, STOP,
-    ["v(rfout)", "v(tone)", "v(xdut.xcore.vbn)", "v(atest)", "v(atest_en)"])
+    corner, "atest", f"Test mux on during a {FREQUENCY / 1e9:g} GHz tone, with the tester on atest",
+    pulse_pins(8, rise_at=PINS_AT, en_at=EN_AT, atest_en_at=MUX_ON_AT, band=selected.level),
+    sources, STOP, [f"v({RF_OUT})", "v(tone)", "v(xdut.xcore.vbn)", "v(atest)", "v(atest_en)"],
+    band=selected.level)
 
 
 def burst_gain(start):
-    window = (start + 20 / FREQUENCY, start + CYCLES / FREQUENCY)
+    window = (start + 20 * SCALE / FREQUENCY, start + CYCLES / FREQUENCY)
     return gain_db(tone_amplitude(times, output, FREQUENCY, *window),
                    tone_amplitude(times, source, FREQUENCY, *window))
 
@@ -53,6 +63,7 @@ outside = [t for t, v in zip(times, atest) if settled_from <= t <= ON_BURST - 10
 if not outside:
     raise SystemExit("atest: atest never moved after atest_en rose")
 report("settle_us", (max(outside) - settled_from) * 1e6)
+report("vbn_v", vbn_off)
 report("vbn_error_mv", abs(atest_on - vbn_off) * 1e3)
 report("ron_kohm", (vbn_on - atest_on) / (atest_on / 1e6) / 1e3)
 report("gain_off_db", burst_gain(OFF_BURST))

@@ -294,8 +294,9 @@ that brings the cover is a later step.
      - in the high band the reference flows into one of Mref's two instances, so M1_hb (about
        150 um) runs at twice the density; fT from the one-device deck (the ft bench) before the
        coils were sized.
-     - hb_nf_band at every corner (4.03 dB at worst, slow_hot); vbn at band = 1 on the bias
-       schematic in the design notes; startup and atest are run at band = 0 only
+     - hb_nf_band at every corner (4.03 dB at worst, slow_hot); the startup_hb and atest_hb rows
+       at every corner (start-up release and the mux at the higher vbn); hb_m1_headroom, which
+       misses at the slow corners and is pending
    * - G3
      - A band switch between Rb and its AC ground makes Rb act several kohm larger, which gave a
        negative gate real part and K near 1 on the drawn core.

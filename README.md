@@ -122,6 +122,13 @@ wire-load estimates ("schematic" in the last column).
 | the same, high band | at most -20 dB | -18.80 dB (missed, pending) | slow_cold | band, schematic |
 | cross-band gain, rfin to rfout_hb and rfin_hb to rfout | at most -25 dB | -49.5 dB | fast_cold | band, schematic |
 | band change to within 0.2 dB of settled gain, either way | at most 1 us | 0.24 us | slow_cold | band, schematic |
+| stack current 10 us after each start event, band high | at least 1 mA | 3.09 mA at slow_cold | slow_cold * | startup_hb, schematic |
+| start-up kick device once settled, band high | at most -100 mV | -292 mV at slow_cold | slow_cold * | startup_hb, schematic |
+| test mux on-resistance at the higher vbn, band high | at most 10 kohm | 0.53 kohm at typical (vbn 0.627 V) | typical * | atest_hb, schematic |
+| atest against vbn, and the 7 GHz gain change with the mux on | at most 5 mV, 0.2 dB | 0.73 mV, 0.016 dB at typical | typical * | atest_hb, schematic |
+
+The rows marked * were added after that run and come from `signoff sim` at the one corner named,
+on 2026-12-24; CI runs them at every corner.
 
 With band = 0 and the high band's path in place every locked row of the low band above is met at
 every corner.
