@@ -1,15 +1,22 @@
 S21 of the drawn core at 4 GHz with the coil models, highest code
-.include cells/lna_top.spice
+.include cells/coil.spice
+.include cells/lna_core_res.spice
 
-* SUPPLY AND MACRO
+* SUPPLY AND CORE
+* The core is wired as in lna_top, without the high band's path, which is not part of it.
 Vsupply supply 0 {vdd}
 Lsupply supply supply_l 1n
 Rsupply supply_l vdd 0.5
-xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout band rfin_hb rfout_hb lna_top
+xcore vdd_core 0 en trim0 trim1 trim2 trim3 atest_en atest band rfin rfout
++ lg_a g1 src d1 x lc_b d2 g2 ld1_b ld2_a vbn_hb lna_core
+xlg lg_a g1_lead coil l=2.77n
+xls src_lead 0 coil l=0.76n
+xld1 d1_lead ld1_b_lead coil l=3.28n
+xld2 ld2_a_lead d2_lead coil l=1.9n
+xlc d1_lead lc_b coil l=2.81n
+xres g1_lead g1 src src_lead d1_lead d1 d2_lead d2 vdd vdd_core ld1_b_lead ld1_b ld2_a_lead
++ ld2_a lna_core_res
 Cpad rfin 0 100f
-Cpad_hb rfin_hb 0 100f
-Rterm_rfin_hb rfin_hb 0 50
-Rterm_rfout_hb rfout_hb 0 50
 Rtester atest 0 1meg
 Ctester atest 0 50p
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50

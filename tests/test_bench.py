@@ -41,6 +41,16 @@ class GateDeckTest(unittest.TestCase):
         for line in coils:
             self.assertIn(line.replace(" vss ", " 0 ").replace(" q={q} cw={cw} cox={cox}", ""), deck)
 
+    def test_core_deck_uses_the_macro_coils(self):
+        # The core's own row wires the core as lna_top does, without the high band's path.
+        top = (ROOT / "cells/lna_top.spice").read_text().splitlines()
+        deck = (ROOT / "benches/core.sp").read_text()
+        coils = [line for line in top if line.startswith(("xlg ", "xls ", "xld1 ", "xld2 ", "xlc ", "xres "))]
+        self.assertEqual(len(coils), 6)
+        for line in coils:
+            self.assertIn(line.replace(" vss ", " 0 ").replace(" q={q} cw={cw} cox={cox}", ""), deck)
+        self.assertNotIn("lna_hb", deck)
+
     def test_high_band_gate_deck_uses_its_coils(self):
         # The same for the high band's path, whose nets carry an hb_ prefix in the deck.
         path = (ROOT / "cells/lna_hb.spice").read_text().splitlines()
