@@ -955,6 +955,11 @@ Failures met on the way
 - **Band bench too slow.** Bursts every 20 ns through 4.2 us took 204k steps and 4 minutes at
   typical. Bursts every 40 ns, only around the changes, gave 73k steps and 87 s, with the same
   settling times.
+- **Core row on a schematic leaf.** The core's own row (S21 at code 15) ran through lna_top,
+  which now holds the high band's leaf, and the core's configuration listed that leaf with no
+  layout, so the sign-off judged the row on a schematic and failed it in the first clean-clone
+  CI run. Fix: the core bench wires the core and its coils as lna_top does, without the high
+  band's path, which is not part of the core.
 - **Off-path current read from the tone.** The first band bench averaged the magnitude of the
   unselected stack's current, and the high band's bursts, which begin before the band rises,
   drove their tone through Ls_hb: 3.6 uA. Fix: a time average of the signed current, 0.009 uA.
