@@ -955,6 +955,13 @@ Failures met on the way
 - **Band bench too slow.** Bursts every 20 ns through 4.2 us took 204k steps and 4 minutes at
   typical. Bursts every 40 ns, only around the changes, gave 73k steps and 87 s, with the same
   settling times.
+- **Band bench refused its own tone.** The low band's first burst started at 0 s, which the PWL
+  tone builder refuses as a point that overlaps the source's start, so the bench stopped before
+  simulating. Fix: the first burst starts later (now only the bursts around the band changes are
+  kept).
+- **held_hb found no M1.** The one-device deck looked up M1 and M2 by name in the high band's
+  schematic, where they are M1_hb and M2_hb, and the bench stopped. Fix: each band names its own
+  devices.
 - **Core row on a schematic leaf.** The core's own row (S21 at code 15) ran through lna_top,
   which now holds the high band's leaf, and the core's configuration listed that leaf with no
   layout, so the sign-off judged the row on a schematic and failed it in the first clean-clone
