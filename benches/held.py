@@ -43,15 +43,19 @@ code = trim(corner, esd=esd, band=level).code
 report("code", code)
 
 # S-PARAMETERS
-# Out-of-band points are the low band's (the 2.4 and 5 GHz bands lie below the high band's).
+# The peak sweep spans the band's neighbours at 50 MHz, so the response's centre can be read
+# against the band. Both bands report the 2.45 and 5.5 GHz points, which lie below each band.
+PEAK_SPAN = {0: (2e9, 6e9, 81), 1: (4e9, 10e9, 121)}[level]
 deck = corner.work / "held_sp.sp"
 lines = deck_head(corner, "S-parameters with the trim code held")
 lines += macro(esd=esd, band=level) + static_pins(code, band=level) + ports(level)
 lines += control([f"sp dec 50 1e8 {wide_stop:g}",
                   "wrdata wide.dat s_1_1 s_1_2 s_2_1 s_2_2",
                   f"sp lin {points} {low:g} {high:g}",
-                  "wrdata band.dat s_1_1 s_1_2 s_2_1 s_2_2"]
-                 + (out_of_band_analyses() if level == 0 else []))
+                  "wrdata band.dat s_1_1 s_1_2 s_2_1 s_2_2",
+                  f"sp lin {PEAK_SPAN[2]} {PEAK_SPAN[0]:g} {PEAK_SPAN[1]:g}",
+                  "wrdata peak.dat s_1_1 s_1_2 s_2_1 s_2_2"]
+                 + out_of_band_analyses())
 write(deck, lines)
 run(deck)
 
@@ -73,9 +77,16 @@ report("s21_ripple_db", max(abs(db(s21) - centre[0]) for f, s11, s12, s21, s22 i
 report("s11_max_db", max(db(s11) for f, s11, s12, s21, s22 in in_band))
 report("s22_max_db", max(db(s22) for f, s11, s12, s21, s22 in in_band))
 
-if level == 0:
-    for label, s21_db in out_of_band_s21(corner.work).items():
-        report(f"s21_{label}_db", s21_db)
+peak = band(s_parameters(corner.work / "peak.dat"), PEAK_SPAN[0], PEAK_SPAN[1])
+if len(peak) != PEAK_SPAN[2]:
+    raise SystemExit(f"held: the peak sweep has {len(peak)} points, not {PEAK_SPAN[2]}")
+peak_frequency, peak_db = max(((f, db(s21)) for f, s11, s12, s21, s22 in peak),
+                              key=lambda point: point[1])
+report("s21_peak_ghz", peak_frequency / 1e9)
+report("s21_peak_db", peak_db)
+
+for label, s21_db in out_of_band_s21(corner.work).items():
+    report(f"s21_{label}_db", s21_db)
 
 # NOISE
 deck = corner.work / "held_noise.sp"
@@ -96,12 +107,12 @@ report("nf_max_db", max(noise_figure_db(row[1]) for row in noise))
 # Core-side nets: the drawn core's supply strap drops some millivolts before M2's source.
 # The high band's leaf sits behind its wire-load estimates in lna_hb.
 BIAS_NETS = {0: {"vdd": "v(xdut.vdd_core)", "d1": "v(xdut.d1)", "g1": "v(xdut.g1)",
-                 "src": "v(xdut.src)", "d2": "v(xdut.d2)"},
+                 "src": "v(xdut.src)", "d2": "v(xdut.d2)", "g2": "v(xdut.g2)"},
              1: {"vdd": "v(xdut.xhb.vdd_amp)", "d1": "v(xdut.xhb.d1)", "g1": "v(xdut.xhb.g1)",
-                 "src": "v(xdut.xhb.src)", "d2": "v(xdut.xhb.d2)"}}[level]
+                 "src": "v(xdut.xhb.src)", "d2": "v(xdut.xhb.d2)", "g2": "v(xdut.xhb.g2)"}}[level]
 STACK = {0: "i(l.xdut.xls.l1)", 1: "i(l.xdut.xhb.xls.l1)"}[level]
 AMPLIFIER = {0: "lna_amp", 1: "lna_amp_hb"}[level]
-DEVICES = {0: ("M1", "M2"), 1: ("M1_hb", "M2_hb")}[level]
+DEVICES = {0: ("M1", "M2", "Rf"), 1: ("M1_hb", "M2_hb", "Rf_hb")}[level]
 
 
 def bias_point(code, name):
@@ -124,42 +135,47 @@ def bias_point(code, name):
 
 
 # M1 and M2 are rebuilt from their schematic sizes at the measured terminal voltages, because
-# the extracted core renumbers its devices. The drain current must come back as the stack
-# current, which checks the nets and the sizes.
+# the extracted core renumbers its devices. The drain currents must come back as the stack
+# current, which checks the nets and the sizes. M2 also carries what Rf passes from d2 to g2,
+# the offset current of the high band, so Rf is rebuilt beside it.
 # The rebuilt devices take no mismatch draw of their own (mm_ok=0). One device draws its
 # length once, where the sample's drawn M1 and M2 average the draws of 54 and 23 fingers, so
 # under --samples the check compared two unrelated draws and failed 4 of 10 slow_cold samples.
 def operating_point(point, name):
     m1 = device_size(AMPLIFIER, DEVICES[0])
     m2 = device_size(AMPLIFIER, DEVICES[1])
+    rf = device_size(AMPLIFIER, DEVICES[2], keys=("w", "l", "model"))
     deck = corner.work / f"{name}.sp"
     lines = ["Operating point of M1 and M2 at the bias measured in the macro",
              f".include {corner.header}",
              f"XM1 d1 g1 src 0 {m1['model']} w={m1['w']} l={m1['l']} ng={m1['ng']} mm_ok=0",
-             f"XM2 d2 d2 vdd vdd {m2['model']} w={m2['w']} l={m2['l']} ng={m2['ng']} mm_ok=0",
+             f"XM2 d2 g2 vdd vdd {m2['model']} w={m2['w']} l={m2['l']} ng={m2['ng']} mm_ok=0",
              f"Vd1 d1 0 {point['d1_v']:.6f}",
              f"Vg1 g1 0 {point['g1_v']:.6f}",
              f"Vsrc src 0 {point['src_v']:.6f}",
              f"Vvdd vdd 0 {point['vdd_v']:.6f}",
-             f"Vd2 d2 0 {point['d2_v']:.6f}"]
+             f"Vd2 d2 0 {point['d2_v']:.6f}",
+             f"Vg2 g2 0 {point['g2_v']:.6f}",
+             f"XRf d2 rf_g2 0 {rf['model']} w={rf['w']} l={rf['l']} b=0",
+             f"Vrf_g2 rf_g2 0 {point['g2_v']:.6f}"]
     quantities = {"m1_id": "-i(Vd1)", "m1_vdsat": "@n.xm1.nsg13_lv_nmos[vdss]",
                   "m1_gm": "@n.xm1.nsg13_lv_nmos[gm]",
                   "m2_id": "-i(Vd2)", "m2_vdsat": "@n.xm2.nsg13_lv_pmos[vdss]",
-                  "m2_gm": "@n.xm2.nsg13_lv_pmos[gm]"}
+                  "m2_gm": "@n.xm2.nsg13_lv_pmos[gm]", "rf_i": "i(Vrf_g2)"}
     measures = ["op"]
     for quantity, probe in quantities.items():
         measures += [f"let {quantity} = {probe}", f'echo "{quantity} = $&{quantity}"']
     lines += control(measures)
     write(deck, lines)
     values = echoed(run(deck), list(quantities))
-    stack = point["stack"]
+    expected = {"m1": point["stack"], "m2": point["stack"] + values["rf_i"]}
     for device, size in (("m1", m1), ("m2", m2)):
         current = abs(values[f"{device}_id"])
         gm_id = abs(values[f"{device}_gm"]) / current
         tolerance = 0.03 + (4 * mismatch_sigma(size, gm_id) if corner.mismatch else 0.0)
-        if not (1 - tolerance) * stack <= current <= (1 + tolerance) * stack:
+        if not (1 - tolerance) * expected[device] <= current <= (1 + tolerance) * expected[device]:
             raise SystemExit(f"held: {device.upper()} rebuilt at the measured bias draws "
-                             f"{current * 1e3:.3f} mA against a stack of {stack * 1e3:.3f} mA "
+                             f"{current * 1e3:.3f} mA against {expected[device] * 1e3:.3f} mA "
                              f"(tolerance {tolerance * 100:.1f} %)")
     return values
 
@@ -190,9 +206,16 @@ report("m1_gm_id", device["m1_gm"] / abs(device["m1_id"]))
 report("m2_vsd_v", m2_vsd)
 report("m2_headroom_v", m2_vsd - abs(device["m2_vdsat"]))
 report("m2_gm_id", device["m2_gm"] / abs(device["m2_id"]))
+report("m2_offset_v", point["d2_v"] - point["g2_v"])
 
-# The highest code leaves M1 the least drain voltage.
+# The highest code leaves M1 the least drain voltage, and the two ends of the code range
+# bound M2's own margin.
 top = bias_point(15, "held_power_top")
 top_device = operating_point(top, "held_devices_top")
 report("m1_headroom_top_v", top["d1_v"] - top["src_v"] - top_device["m1_vdsat"])
+report("m2_headroom_top_v", top["vdd_v"] - top["d2_v"] - abs(top_device["m2_vdsat"]))
 report("power_top_mw", top["power_w"] * 1e3)
+
+bottom = bias_point(0, "held_power_bottom")
+bottom_device = operating_point(bottom, "held_devices_bottom")
+report("m2_headroom_bottom_v", bottom["vdd_v"] - bottom["d2_v"] - abs(bottom_device["m2_vdsat"]))

@@ -344,8 +344,9 @@ def coil_sweep(corner, name, title, code, coils, band=0):
 
 # DEVICE SIZES
 
-def device_size(cell, name, folder=ROOT / "xschem"):
-    """w, l and ng of one transistor as drawn in its leaf schematic, the source of its sizes."""
+def device_size(cell, name, folder=ROOT / "xschem", keys=("w", "l", "ng", "model")):
+    """w, l and ng of one transistor (or the keys named) as drawn in its leaf schematic, the
+    source of its sizes."""
     path = Path(folder) / f"{cell}.sch"
     text = path.read_text()
     match = re.search(r"\{name=" + re.escape(name) + r"\n([^}]*)\}", text)
@@ -353,6 +354,6 @@ def device_size(cell, name, folder=ROOT / "xschem"):
         raise SystemExit(f"bench: no device {name} in {path}")
     attributes = dict(line.split("=", 1) for line in match.group(1).splitlines() if "=" in line)
     try:
-        return {key: attributes[key] for key in ("w", "l", "ng", "model")}
+        return {key: attributes[key] for key in keys}
     except KeyError as error:
         raise SystemExit(f"bench: {name} in {path} has no {error.args[0]}") from None
