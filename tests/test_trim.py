@@ -254,6 +254,30 @@ class MissingMeasurementTest(unittest.TestCase):
 
         self.assertIn("tester link lost", str(self.assert_stopped_at(tester, 5)))
 
+    def test_any_failure_chained(self):
+        for failure in (RuntimeError("no lock"), ValueError("bad trace"),
+                        ZeroDivisionError("division by zero"), KeyError("gain_db"),
+                        UnknownBandError("band 2")):
+            def tester(code):
+                if code == 5:
+                    raise failure
+                return 11.5 + 0.5 * code
+
+            with self.subTest(failure=type(failure).__name__):
+                error = self.assert_stopped_at(tester, 5)
+                self.assertIs(error.__cause__, failure)
+                self.assertIn(type(failure).__name__, str(error))
+
+    def test_measurement_error_passed_on(self):
+        failure = MeasurementError("code 5: ngspice exited with 1")
+
+        def tester(code):
+            if code == 5:
+                raise failure
+            return 11.5 + 0.5 * code
+
+        self.assertIs(self.assert_stopped_at(tester, 5), failure)
+
 
 # OPTIONS
 class OptionTest(unittest.TestCase):

@@ -138,10 +138,16 @@ def find_trim_code(measure, *, target_db=TARGET_DB, slope_db=0.45,
 
     def gain_at(code):
         if code not in gains:
+            # A MeasurementError already names the code, so it is passed on as it is. Any
+            # other exception, another TrimError included, is wrapped. KeyboardInterrupt and
+            # SystemExit are left alone, because they stop the run rather than fail the part.
             try:
                 value = measure(code)
-            except OSError as error:
-                raise MeasurementError(f"code {code}: no measurement ({error})") from error
+            except MeasurementError:
+                raise
+            except Exception as error:
+                raise MeasurementError(
+                    f"code {code}: no measurement ({type(error).__name__}: {error})") from error
             gains[code] = checked_gain(code, value)
             measurements.append((code, gains[code]))
             check_slope(code)
