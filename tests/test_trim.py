@@ -159,8 +159,19 @@ class RefusalTest(unittest.TestCase):
                     self.assertIsNone(result)
                     self.assertIs(type(caught.exception), MeasurementError)
 
-    def test_numeric_string_accepted(self):
-        self.assertEqual(trim(lambda code: f"{11.5 + 0.5 * code}")[0].code, 5)
+    def test_numeric_string_refused(self):
+        for text in ("15.5", " 15.5\n", "1.55e+01"):
+            with self.subTest(text=text):
+                part = FakePart(lambda code: text)
+                with self.assertRaisesRegex(MeasurementError, "code 8: gain .* is not a number"):
+                    find_trim_code(part)
+                self.assertEqual(part.codes, [8])
+
+    def test_int_accepted(self):
+        result, codes = trim(lambda code: 6 + code)
+        self.assertEqual((result.code, result.gain_db), (8, 14.0))
+        self.assertIs(type(result.gain_db), float)
+        self.assertEqual(codes, [8, 7, 9])
 
     def test_error_classes(self):
         self.assertTrue(issubclass(MeasurementError, TrimError))

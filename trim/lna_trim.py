@@ -76,15 +76,9 @@ class TrimResult:
 def checked_gain(code, value):
     if value is None:
         raise MeasurementError(f"code {code}: no measurement")
-    if isinstance(value, str):
-        try:
-            value = float(value)
-        except ValueError:
-            raise MeasurementError(f"code {code}: cannot parse {value!r}") from None
-    elif isinstance(value, numbers.Real) and not isinstance(value, bool):
-        value = float(value)
-    else:
-        raise MeasurementError(f"code {code}: not a number ({type(value).__name__})")
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise MeasurementError(f"code {code}: gain {value!r} is not a number")
+    value = float(value)
     if not math.isfinite(value):
         raise MeasurementError(f"code {code}: gain is {value}")
     return value
