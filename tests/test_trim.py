@@ -42,9 +42,14 @@ def log_law(gain_mid_db, slope_mid_db=0.45):
     return lambda code: gain_mid_db + scale * math.log(dac_current(code) / dac_current(8))
 
 
+# Most cases are worked out for a coarser part than the low band's, with 0.45 dB a step and
+# 3 dB of reach either way, and give these options in place of the defaults.
+COARSE_PART = dict(slope_db=0.45, reach_up_db=3.0, reach_down_db=3.0)
+
+
 def trim(law, **options):
     part = FakePart(law)
-    result = find_trim_code(part, **options)
+    result = find_trim_code(part, **{**COARSE_PART, **options})
     assert [code for code, _ in result.measurements] == part.codes
     return result, part.codes
 
@@ -185,7 +190,7 @@ class WindowTest(unittest.TestCase):
         part = FakePart(law)
         result = None
         with self.assertRaises(OutOfWindowError) as caught:
-            result = find_trim_code(part)
+            result = find_trim_code(part, **COARSE_PART)
         self.assertIsNone(result)
         self.assertIn(f"code {code} gives {gain_text}", str(caught.exception))
 
@@ -215,13 +220,13 @@ class SlopeTest(unittest.TestCase):
         for gain_mid_db, codes in ((14.5, [8, 7]), (12.5, [8, 11])):
             part = FakePart(linear(gain_mid_db, -0.45))
             with self.subTest(gain_mid_db=gain_mid_db), self.assertRaises(SlopeError):
-                find_trim_code(part)
+                find_trim_code(part, **COARSE_PART)
             self.assertEqual(part.codes, codes)
 
     def test_dip_over_half_step_refused(self):
         part = FakePart({8: 14.3, 7: 14.6, 6: 13.95}.__getitem__)
         with self.assertRaisesRegex(SlopeError, "14.60 dB at code 7, 14.30 dB at code 8"):
-            find_trim_code(part)
+            find_trim_code(part, **COARSE_PART)
         self.assertEqual(part.codes, [8, 7])
 
     def test_dip_within_half_step_accepted(self):
@@ -239,7 +244,7 @@ class SlopeTest(unittest.TestCase):
 class MissingMeasurementTest(unittest.TestCase):
     def assert_stopped_at(self, measure, code):
         with self.assertRaises(MeasurementError) as caught:
-            find_trim_code(measure)
+            find_trim_code(measure, **COARSE_PART)
         self.assertIs(type(caught.exception), MeasurementError)
         self.assertIn(f"code {code}:", str(caught.exception))
         return caught.exception
@@ -336,6 +341,26 @@ class OptionTest(unittest.TestCase):
         for error in (SlopeError, OutOfWindowError):
             self.assertTrue(issubclass(error, TrimError))
             self.assertFalse(issubclass(error, (MeasurementError, OutOfReachError)))
+
+
+# DEFAULTS
+class DefaultTest(unittest.TestCase):
+    def test_prediction_from_low_band_slope(self):
+        part = FakePart(linear(13.5, 0.5))
+        find_trim_code(part)
+        self.assertEqual(part.codes[1], 10)
+
+    def test_reach_from_low_band(self):
+        # The target is reachable from 11.6 dB (1.4 dB up plus 1.0 dB of tolerance) to
+        # 17.95 dB (2.95 dB down plus 1.0 dB) at code 8.
+        for gain_mid_db, step_db, code in ((11.61, 0.4, 14), (17.94, 0.6, 1)):
+            with self.subTest(gain_mid_db=gain_mid_db):
+                self.assertEqual(find_trim_code(FakePart(linear(gain_mid_db, step_db))).code, code)
+        for gain_mid_db in (11.59, 17.96):
+            part = FakePart(linear(gain_mid_db, 0.5))
+            with self.subTest(gain_mid_db=gain_mid_db), self.assertRaises(OutOfReachError):
+                find_trim_code(part)
+            self.assertEqual(part.codes, [8])
 
 
 # NGSPICE ADAPTER

@@ -109,9 +109,9 @@ def check_options(target_db, slope_db, reach_up_db, reach_down_db, tolerance_db,
     return low_db, high_db
 
 
-def find_trim_code(measure, *, target_db=TARGET_DB, slope_db=0.45,
-                   reach_up_db=3.0, reach_down_db=3.0, tolerance_db=1.0,
-                   window_db=WINDOW_DB):
+def find_trim_code(measure, *, target_db=TARGET_DB, slope_db=BANDS[0].slope_db,
+                   reach_up_db=BANDS[0].reach_up_db, reach_down_db=BANDS[0].reach_down_db,
+                   tolerance_db=1.0, window_db=WINDOW_DB):
     low_db, high_db = check_options(target_db, slope_db, reach_up_db, reach_down_db,
                                     tolerance_db, window_db)
 
