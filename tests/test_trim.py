@@ -11,8 +11,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from trim.lna_trim import (BANDS, MeasurementError, OutOfReachError, OutOfWindowError,
-                           SlopeError, TrimError, UnknownBandError, find_trim_code, trim_band)
+from trim.lna_trim import (BANDS, FlatResponseError, MeasurementError, OutOfReachError,
+                           OutOfWindowError, SlopeError, TrimError, UnknownBandError,
+                           find_trim_code, trim_band)
 from trim.ngspice_measure import NgspiceMeasure
 
 
@@ -104,7 +105,7 @@ class StepTest(unittest.TestCase):
         self.assertEqual(codes, [8, 6, 5, 7, 4, 3, 2])
 
     def test_step_limit(self):
-        result, codes = trim(linear(14.9, 0.1))
+        result, codes = trim(linear(14.9, 0.12))
         self.assertEqual(len(codes), 7)
         self.assertEqual(result.code, 2)
 
@@ -198,7 +199,10 @@ class WindowTest(unittest.TestCase):
         self.assert_refused(linear(11.5, 0.2), 15, "12.90 dB")
 
     def test_flat_below_window(self):
-        self.assert_refused(lambda code: 12.5, 8, "12.50 dB")
+        part = FakePart(lambda code: 12.5)
+        with self.assertRaises(FlatResponseError):
+            find_trim_code(part, **COARSE_PART)
+        self.assertEqual(part.codes, [8, 11, 10, 12])
 
     def test_bottoms_out_above_window(self):
         self.assert_refused(linear(17.2, 0.2), 0, "15.60 dB")
@@ -234,10 +238,66 @@ class SlopeTest(unittest.TestCase):
         self.assertEqual(result.code, 6)
         self.assertEqual(codes, [8, 7, 6])
 
-    def test_flat_part_accepted(self):
-        result, codes = trim(lambda code: 14.2)
-        self.assertEqual((result.code, result.gain_db), (6, 14.2))
-        self.assertEqual(codes, [8, 7, 9, 6])
+    def test_flat_part_refused(self):
+        part = FakePart(lambda code: 14.2)
+        with self.assertRaises(FlatResponseError):
+            find_trim_code(part, **COARSE_PART)
+        self.assertEqual(part.codes, [8, 7, 9])
+
+
+# DEAD DAC
+class FlatResponseTest(unittest.TestCase):
+    # With the low band's 0.25 dB slope a step beside the prediction must rise by 0.0625 dB.
+    def assert_flat(self, law, codes):
+        part = FakePart(law)
+        with self.assertRaises(FlatResponseError) as caught:
+            find_trim_code(part)
+        self.assertEqual(part.codes, codes)
+        return str(caught.exception)
+
+    def test_flat_part(self):
+        message = self.assert_flat(lambda code: 14.2, [8, 7, 6])
+        self.assertIn("14.20 dB at code 6, 14.20 dB at code 7, 14.20 dB at code 8", message)
+        self.assert_flat(lambda code: 11.7, [8, 15, 14])
+        self.assert_flat(lambda code: 16.5, [8, 0, 1])
+
+    def test_steps_under_a_quarter(self):
+        self.assert_flat(linear(14.2, 0.06), [8, 7, 6])
+        self.assert_flat(linear(14.2, -0.05), [8, 7, 6])
+
+        # A fall within the allowance for tester noise counts as no rise at all.
+        self.assert_flat({8: 14.15, 7: 14.1, 6: 14.2}.__getitem__, [8, 7, 6])
+        self.assert_flat(linear(11.7, 0.06), [8, 15, 14])
+        self.assert_flat(linear(16.5, 0.06), [8, 0, 1])
+
+    def test_steps_over_a_quarter(self):
+        part = FakePart(linear(14.2, 0.065))
+        result = find_trim_code(part)
+        self.assertEqual(result.code, 5)
+        self.assertAlmostEqual(result.gain_db, 14.005)
+        self.assertEqual(part.codes, [8, 7, 6, 5, 4])
+
+    def test_one_step_over_a_quarter(self):
+        part = FakePart({8: 14.2, 7: 14.2, 6: 14.135, 5: 14.07, 4: 14.005, 3: 13.94}.__getitem__)
+        self.assertEqual(find_trim_code(part).code, 4)
+
+    def test_normal_part_at_both_ends(self):
+        # Steps of 0.63 dB at code 0 fall to 0.25 dB at code 15.
+        steps = [log_law(0.0, 0.35)(code + 1) - log_law(0.0, 0.35)(code) for code in range(15)]
+        self.assertAlmostEqual(max(steps), 0.63, delta=0.01)
+        self.assertAlmostEqual(min(steps), 0.25, delta=0.01)
+
+        part = FakePart(log_law(11.95, 0.35))
+        self.assertEqual(find_trim_code(part).code, 15)
+        self.assertEqual(part.codes, [8, 15, 14])
+
+        part = FakePart(log_law(17.78, 0.35))
+        self.assertEqual(find_trim_code(part).code, 0)
+        self.assertEqual(part.codes, [8, 0, 1])
+
+    def test_error_class(self):
+        self.assertTrue(issubclass(FlatResponseError, TrimError))
+        self.assertFalse(issubclass(FlatResponseError, (MeasurementError, SlopeError)))
 
 
 # MISSING MEASUREMENTS

@@ -26,6 +26,10 @@ class SlopeError(TrimError):
     pass
 
 
+class FlatResponseError(TrimError):
+    pass
+
+
 class OutOfWindowError(TrimError):
     pass
 
@@ -147,6 +151,18 @@ def find_trim_code(measure, *, target_db=TARGET_DB, slope_db=BANDS[0].slope_db,
             check_slope(code)
         return gains[code]
 
+    def check_response(predicted):
+        # A dead DAC reads the same gain at every code and would otherwise be given the
+        # predicted code. At least one step beside the prediction must rise by a quarter of
+        # the slope.
+        codes = [code for code in (predicted - 1, predicted, predicted + 1) if code in gains]
+        rises = [gains[upper] - gains[lower] for lower, upper in zip(codes, codes[1:])]
+        if max(rises) < slope_db / 4:
+            readings = ", ".join(f"{gains[code]:.2f} dB at code {code}" for code in codes)
+            raise FlatResponseError(
+                f"gain does not follow the code: {readings}, each step under a quarter "
+                f"of the {slope_db} dB slope")
+
     def distance(code):
         return abs(gains[code] - target_db)
 
@@ -171,6 +187,7 @@ def find_trim_code(measure, *, target_db=TARGET_DB, slope_db=BANDS[0].slope_db,
     for code in (predicted, predicted - 1, predicted + 1):
         if LOWEST_CODE <= code <= HIGHEST_CODE:
             gain_at(code)
+    check_response(predicted)
     best = nearest()
 
     # STEP TOWARD TARGET
