@@ -449,12 +449,16 @@ error is a ``TrimError``:
      - the gain falls as the code rises: a fall of more than half a nominal step (0.125 dB)
        from any lower measured code to a higher one, which a falling part meets at its second
        measurement
+   * - ``FlatResponseError``
+     - every step between the predicted code and its measured neighbours rises by less than a
+       quarter of the slope (0.0625 dB), as with a dead DAC
    * - ``OutOfWindowError``
      - the best code gives less than 13.0 dB or more than 15.0 dB; the message names the code
        and its gain
    * - ``MeasurementError``
-     - a measurement is missing (an absent or unreadable result file, no deck, no ngspice), not
-       a number or not finite; the message names the code
+     - the measurement fails in any way (an absent or unreadable result file, no deck, no
+       ngspice or any other exception, which is chained as the cause), or its gain is not a
+       finite int or float (text is refused); the message names the code
 
 Options that must be positive (the slope) or not negative (the reach and the tolerance), a
 window whose ends are out of order or do not hold the target, and options that are not finite
