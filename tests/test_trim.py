@@ -11,8 +11,9 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from trim.lna_trim import (BANDS, MeasurementError, OutOfReachError, OutOfWindowError,
-                           SlopeError, TrimError, UnknownBandError, find_trim_code, trim_band)
+from trim.lna_trim import (BANDS, FlatResponseError, MeasurementError, OutOfReachError,
+                           OutOfWindowError, SlopeError, TrimError, UnknownBandError,
+                           find_trim_code, trim_band)
 from trim.ngspice_measure import NgspiceMeasure
 
 
@@ -42,9 +43,14 @@ def log_law(gain_mid_db, slope_mid_db=0.45):
     return lambda code: gain_mid_db + scale * math.log(dac_current(code) / dac_current(8))
 
 
+# Most cases are worked out for a coarser part than the low band's, with 0.45 dB a step and
+# 3 dB of reach either way, and give these options in place of the defaults.
+COARSE_PART = dict(slope_db=0.45, reach_up_db=3.0, reach_down_db=3.0)
+
+
 def trim(law, **options):
     part = FakePart(law)
-    result = find_trim_code(part, **options)
+    result = find_trim_code(part, **{**COARSE_PART, **options})
     assert [code for code, _ in result.measurements] == part.codes
     return result, part.codes
 
@@ -99,7 +105,7 @@ class StepTest(unittest.TestCase):
         self.assertEqual(codes, [8, 6, 5, 7, 4, 3, 2])
 
     def test_step_limit(self):
-        result, codes = trim(linear(14.9, 0.1))
+        result, codes = trim(linear(14.9, 0.12))
         self.assertEqual(len(codes), 7)
         self.assertEqual(result.code, 2)
 
@@ -159,8 +165,19 @@ class RefusalTest(unittest.TestCase):
                     self.assertIsNone(result)
                     self.assertIs(type(caught.exception), MeasurementError)
 
-    def test_numeric_string_accepted(self):
-        self.assertEqual(trim(lambda code: f"{11.5 + 0.5 * code}")[0].code, 5)
+    def test_numeric_string_refused(self):
+        for text in ("15.5", " 15.5\n", "1.55e+01"):
+            with self.subTest(text=text):
+                part = FakePart(lambda code: text)
+                with self.assertRaisesRegex(MeasurementError, "code 8: gain .* is not a number"):
+                    find_trim_code(part)
+                self.assertEqual(part.codes, [8])
+
+    def test_int_accepted(self):
+        result, codes = trim(lambda code: 6 + code)
+        self.assertEqual((result.code, result.gain_db), (8, 14.0))
+        self.assertIs(type(result.gain_db), float)
+        self.assertEqual(codes, [8, 7, 9])
 
     def test_error_classes(self):
         self.assertTrue(issubclass(MeasurementError, TrimError))
@@ -174,7 +191,7 @@ class WindowTest(unittest.TestCase):
         part = FakePart(law)
         result = None
         with self.assertRaises(OutOfWindowError) as caught:
-            result = find_trim_code(part)
+            result = find_trim_code(part, **COARSE_PART)
         self.assertIsNone(result)
         self.assertIn(f"code {code} gives {gain_text}", str(caught.exception))
 
@@ -182,7 +199,10 @@ class WindowTest(unittest.TestCase):
         self.assert_refused(linear(11.5, 0.2), 15, "12.90 dB")
 
     def test_flat_below_window(self):
-        self.assert_refused(lambda code: 12.5, 8, "12.50 dB")
+        part = FakePart(lambda code: 12.5)
+        with self.assertRaises(FlatResponseError):
+            find_trim_code(part, **COARSE_PART)
+        self.assertEqual(part.codes, [8, 11, 10, 12])
 
     def test_bottoms_out_above_window(self):
         self.assert_refused(linear(17.2, 0.2), 0, "15.60 dB")
@@ -204,13 +224,13 @@ class SlopeTest(unittest.TestCase):
         for gain_mid_db, codes in ((14.5, [8, 7]), (12.5, [8, 11])):
             part = FakePart(linear(gain_mid_db, -0.45))
             with self.subTest(gain_mid_db=gain_mid_db), self.assertRaises(SlopeError):
-                find_trim_code(part)
+                find_trim_code(part, **COARSE_PART)
             self.assertEqual(part.codes, codes)
 
     def test_dip_over_half_step_refused(self):
         part = FakePart({8: 14.3, 7: 14.6, 6: 13.95}.__getitem__)
         with self.assertRaisesRegex(SlopeError, "14.60 dB at code 7, 14.30 dB at code 8"):
-            find_trim_code(part)
+            find_trim_code(part, **COARSE_PART)
         self.assertEqual(part.codes, [8, 7])
 
     def test_dip_within_half_step_accepted(self):
@@ -218,17 +238,73 @@ class SlopeTest(unittest.TestCase):
         self.assertEqual(result.code, 6)
         self.assertEqual(codes, [8, 7, 6])
 
-    def test_flat_part_accepted(self):
-        result, codes = trim(lambda code: 14.2)
-        self.assertEqual((result.code, result.gain_db), (6, 14.2))
-        self.assertEqual(codes, [8, 7, 9, 6])
+    def test_flat_part_refused(self):
+        part = FakePart(lambda code: 14.2)
+        with self.assertRaises(FlatResponseError):
+            find_trim_code(part, **COARSE_PART)
+        self.assertEqual(part.codes, [8, 7, 9])
+
+
+# DEAD DAC
+class FlatResponseTest(unittest.TestCase):
+    # With the low band's 0.25 dB slope a step beside the prediction must rise by 0.0625 dB.
+    def assert_flat(self, law, codes):
+        part = FakePart(law)
+        with self.assertRaises(FlatResponseError) as caught:
+            find_trim_code(part)
+        self.assertEqual(part.codes, codes)
+        return str(caught.exception)
+
+    def test_flat_part(self):
+        message = self.assert_flat(lambda code: 14.2, [8, 7, 6])
+        self.assertIn("14.20 dB at code 6, 14.20 dB at code 7, 14.20 dB at code 8", message)
+        self.assert_flat(lambda code: 11.7, [8, 15, 14])
+        self.assert_flat(lambda code: 16.5, [8, 0, 1])
+
+    def test_steps_under_a_quarter(self):
+        self.assert_flat(linear(14.2, 0.06), [8, 7, 6])
+        self.assert_flat(linear(14.2, -0.05), [8, 7, 6])
+
+        # A fall within the allowance for tester noise counts as no rise at all.
+        self.assert_flat({8: 14.15, 7: 14.1, 6: 14.2}.__getitem__, [8, 7, 6])
+        self.assert_flat(linear(11.7, 0.06), [8, 15, 14])
+        self.assert_flat(linear(16.5, 0.06), [8, 0, 1])
+
+    def test_steps_over_a_quarter(self):
+        part = FakePart(linear(14.2, 0.065))
+        result = find_trim_code(part)
+        self.assertEqual(result.code, 5)
+        self.assertAlmostEqual(result.gain_db, 14.005)
+        self.assertEqual(part.codes, [8, 7, 6, 5, 4])
+
+    def test_one_step_over_a_quarter(self):
+        part = FakePart({8: 14.2, 7: 14.2, 6: 14.135, 5: 14.07, 4: 14.005, 3: 13.94}.__getitem__)
+        self.assertEqual(find_trim_code(part).code, 4)
+
+    def test_normal_part_at_both_ends(self):
+        # Steps of 0.63 dB at code 0 fall to 0.25 dB at code 15.
+        steps = [log_law(0.0, 0.35)(code + 1) - log_law(0.0, 0.35)(code) for code in range(15)]
+        self.assertAlmostEqual(max(steps), 0.63, delta=0.01)
+        self.assertAlmostEqual(min(steps), 0.25, delta=0.01)
+
+        part = FakePart(log_law(11.95, 0.35))
+        self.assertEqual(find_trim_code(part).code, 15)
+        self.assertEqual(part.codes, [8, 15, 14])
+
+        part = FakePart(log_law(17.78, 0.35))
+        self.assertEqual(find_trim_code(part).code, 0)
+        self.assertEqual(part.codes, [8, 0, 1])
+
+    def test_error_class(self):
+        self.assertTrue(issubclass(FlatResponseError, TrimError))
+        self.assertFalse(issubclass(FlatResponseError, (MeasurementError, SlopeError)))
 
 
 # MISSING MEASUREMENTS
 class MissingMeasurementTest(unittest.TestCase):
     def assert_stopped_at(self, measure, code):
         with self.assertRaises(MeasurementError) as caught:
-            find_trim_code(measure)
+            find_trim_code(measure, **COARSE_PART)
         self.assertIs(type(caught.exception), MeasurementError)
         self.assertIn(f"code {code}:", str(caught.exception))
         return caught.exception
@@ -253,6 +329,30 @@ class MissingMeasurementTest(unittest.TestCase):
             return 11.5 + 0.5 * code
 
         self.assertIn("tester link lost", str(self.assert_stopped_at(tester, 5)))
+
+    def test_any_failure_chained(self):
+        for failure in (RuntimeError("no lock"), ValueError("bad trace"),
+                        ZeroDivisionError("division by zero"), KeyError("gain_db"),
+                        UnknownBandError("band 2")):
+            def tester(code):
+                if code == 5:
+                    raise failure
+                return 11.5 + 0.5 * code
+
+            with self.subTest(failure=type(failure).__name__):
+                error = self.assert_stopped_at(tester, 5)
+                self.assertIs(error.__cause__, failure)
+                self.assertIn(type(failure).__name__, str(error))
+
+    def test_measurement_error_passed_on(self):
+        failure = MeasurementError("code 5: ngspice exited with 1")
+
+        def tester(code):
+            if code == 5:
+                raise failure
+            return 11.5 + 0.5 * code
+
+        self.assertIs(self.assert_stopped_at(tester, 5), failure)
 
 
 # OPTIONS
@@ -301,6 +401,26 @@ class OptionTest(unittest.TestCase):
         for error in (SlopeError, OutOfWindowError):
             self.assertTrue(issubclass(error, TrimError))
             self.assertFalse(issubclass(error, (MeasurementError, OutOfReachError)))
+
+
+# DEFAULTS
+class DefaultTest(unittest.TestCase):
+    def test_prediction_from_low_band_slope(self):
+        part = FakePart(linear(13.5, 0.5))
+        find_trim_code(part)
+        self.assertEqual(part.codes[1], 10)
+
+    def test_reach_from_low_band(self):
+        # The target is reachable from 11.6 dB (1.4 dB up plus 1.0 dB of tolerance) to
+        # 17.95 dB (2.95 dB down plus 1.0 dB) at code 8.
+        for gain_mid_db, step_db, code in ((11.61, 0.4, 14), (17.94, 0.6, 1)):
+            with self.subTest(gain_mid_db=gain_mid_db):
+                self.assertEqual(find_trim_code(FakePart(linear(gain_mid_db, step_db))).code, code)
+        for gain_mid_db in (11.59, 17.96):
+            part = FakePart(linear(gain_mid_db, 0.5))
+            with self.subTest(gain_mid_db=gain_mid_db), self.assertRaises(OutOfReachError):
+                find_trim_code(part)
+            self.assertEqual(part.codes, [8])
 
 
 # NGSPICE ADAPTER

@@ -26,6 +26,10 @@ class SlopeError(TrimError):
     pass
 
 
+class FlatResponseError(TrimError):
+    pass
+
+
 class OutOfWindowError(TrimError):
     pass
 
@@ -76,15 +80,9 @@ class TrimResult:
 def checked_gain(code, value):
     if value is None:
         raise MeasurementError(f"code {code}: no measurement")
-    if isinstance(value, str):
-        try:
-            value = float(value)
-        except ValueError:
-            raise MeasurementError(f"code {code}: cannot parse {value!r}") from None
-    elif isinstance(value, numbers.Real) and not isinstance(value, bool):
-        value = float(value)
-    else:
-        raise MeasurementError(f"code {code}: not a number ({type(value).__name__})")
+    if not isinstance(value, (int, float)) or isinstance(value, bool):
+        raise MeasurementError(f"code {code}: gain {value!r} is not a number")
+    value = float(value)
     if not math.isfinite(value):
         raise MeasurementError(f"code {code}: gain is {value}")
     return value
@@ -115,9 +113,9 @@ def check_options(target_db, slope_db, reach_up_db, reach_down_db, tolerance_db,
     return low_db, high_db
 
 
-def find_trim_code(measure, *, target_db=TARGET_DB, slope_db=0.45,
-                   reach_up_db=3.0, reach_down_db=3.0, tolerance_db=1.0,
-                   window_db=WINDOW_DB):
+def find_trim_code(measure, *, target_db=TARGET_DB, slope_db=BANDS[0].slope_db,
+                   reach_up_db=BANDS[0].reach_up_db, reach_down_db=BANDS[0].reach_down_db,
+                   tolerance_db=1.0, window_db=WINDOW_DB):
     low_db, high_db = check_options(target_db, slope_db, reach_up_db, reach_down_db,
                                     tolerance_db, window_db)
 
@@ -138,14 +136,32 @@ def find_trim_code(measure, *, target_db=TARGET_DB, slope_db=0.45,
 
     def gain_at(code):
         if code not in gains:
+            # A MeasurementError already names the code, so it is passed on as it is. Any
+            # other exception, another TrimError included, is wrapped. KeyboardInterrupt and
+            # SystemExit are left alone, because they stop the run rather than fail the part.
             try:
                 value = measure(code)
-            except OSError as error:
-                raise MeasurementError(f"code {code}: no measurement ({error})") from error
+            except MeasurementError:
+                raise
+            except Exception as error:
+                raise MeasurementError(
+                    f"code {code}: no measurement ({type(error).__name__}: {error})") from error
             gains[code] = checked_gain(code, value)
             measurements.append((code, gains[code]))
             check_slope(code)
         return gains[code]
+
+    def check_response(predicted):
+        # A dead DAC reads the same gain at every code and would otherwise be given the
+        # predicted code. At least one step beside the prediction must rise by a quarter of
+        # the slope.
+        codes = [code for code in (predicted - 1, predicted, predicted + 1) if code in gains]
+        rises = [gains[upper] - gains[lower] for lower, upper in zip(codes, codes[1:])]
+        if max(rises) < slope_db / 4:
+            readings = ", ".join(f"{gains[code]:.2f} dB at code {code}" for code in codes)
+            raise FlatResponseError(
+                f"gain does not follow the code: {readings}, each step under a quarter "
+                f"of the {slope_db} dB slope")
 
     def distance(code):
         return abs(gains[code] - target_db)
@@ -171,6 +187,7 @@ def find_trim_code(measure, *, target_db=TARGET_DB, slope_db=0.45,
     for code in (predicted, predicted - 1, predicted + 1):
         if LOWEST_CODE <= code <= HIGHEST_CODE:
             gain_at(code)
+    check_response(predicted)
     best = nearest()
 
     # STEP TOWARD TARGET
