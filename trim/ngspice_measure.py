@@ -21,8 +21,8 @@ def parse_gain(stdout, stderr=""):
         raise MeasurementError("ngspice printed no gain_db line")
     try:
         gain = float(values[-1])
-    except ValueError:
-        raise MeasurementError(f"cannot parse gain_db = {values[-1]!r}") from None
+    except ValueError as error:
+        raise MeasurementError(f"cannot parse gain_db = {values[-1]!r}") from error
     if not math.isfinite(gain):
         raise MeasurementError(f"gain_db is {gain}")
     return gain
@@ -56,9 +56,9 @@ class NgspiceMeasure:
             run = subprocess.run([*map(str, self.command), "-b", str(deck)],
                                  capture_output=True, text=True,
                                  timeout=self.timeout_s)
-        except subprocess.TimeoutExpired:
+        except subprocess.TimeoutExpired as error:
             raise MeasurementError(
-                f"code {code}: ngspice ran over {self.timeout_s} s") from None
+                f"code {code}: ngspice ran over {self.timeout_s} s") from error
         log.write_text(run.stdout + run.stderr)
 
         if run.returncode != 0:
@@ -67,4 +67,4 @@ class NgspiceMeasure:
         try:
             return parse_gain(run.stdout, run.stderr)
         except MeasurementError as error:
-            raise MeasurementError(f"code {code}: {error}, see {log}") from None
+            raise MeasurementError(f"code {code}: {error}, see {log}") from error
