@@ -11,6 +11,8 @@ EDGES = (3.1e9, 4.8e9)
 EDGE_NAMES = {3.1e9: "3g1", 4.8e9: "4g8"}
 STAGE_CODES = (0, 8, 15)  # the ends and the middle, so every code lies between them
 DAC_CODES = (0, 1, 2, 4, 8)
+# Codes never fitted, where the model is checked against the transistors
+CHECK_CODES = (3, 12)
 # Each PWL point is a time step of the extracted core, so the sweep is kept short: eight levels
 # of 12 cycles at 20 points a period. Source and output are read alike, so the coarse tone
 # moves every level's gain the same way.
@@ -166,20 +168,29 @@ shape = {stage_code: {frequency: db(chain(stages[stage_code][1][frequency]))
          for stage_code in STAGE_CODES}
 
 
-# TRANSISTORS AT THE TRIMMED CODE
-def transistor_s21(at_code):
-    deck = corner.work / "s21.sp"
-    lines = head("S21 at 4 GHz at the trimmed code, the corner's own supply and temperature")
+# TRANSISTORS AT THE TRIMMED CODE AND THE CHECK CODES
+# Stack current and S21 at 4 GHz, simulated only to be compared with the model
+def transistor_point(at_code):
+    deck = corner.work / f"s21_{at_code}.sp"
+    lines = head(f"Stack current and S21 at 4 GHz at code {at_code}, the corner's own supply "
+                 "and temperature")
     lines += probed_macro() + static_pins(at_code)
     lines += ["V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50"]
-    lines += control(["sp lin 1 4e9 4e9",
+    lines += control(["op",
+                      "let stack = i(Vstack)",
+                      'echo "stack = $&stack"',
+                      "sp lin 1 4e9 4e9",
                       "let gain_db = db(s_2_1)",
                       'echo "gain_db = $&gain_db"'])
     write(deck, lines)
-    return echoed(run(deck), ["gain_db"])["gain_db"]
+    values = echoed(run(deck), ["stack", "gain_db"])
+    stack_on(values["stack"], deck.name)
+    return values
 
 
-s21_transistors = transistor_s21(code)
+points_transistors = {point_code: transistor_point(point_code)
+                      for point_code in sorted({code, *CHECK_CODES, 15})}
+s21_transistors = points_transistors[code]["gain_db"]
 
 
 # TRANSISTORS AT THE BAND EDGES
@@ -468,12 +479,15 @@ checks = echoed(icarus("lna_tb", [], "model_tb"), ["failures"])
 edge_figures = {(c, edge): f"gain_{EDGE_NAMES[edge]}_code_{c}_db" for c in STAGE_CODES for edge in EDGES}
 model = echoed(icarus("lna_measure", [f"+code={code}", f"+power_csv={corner.work / 'model_power.csv'}"],
                       "model_measure"),
-               ["gain_db", "equation_db", "max_step_db", "p1db_dbm", "iip3_dbm", *edge_figures.values()])
+               ["gain_db", "equation_db", "max_step_db", "p1db_dbm", "iip3_dbm", *edge_figures.values(),
+                *(f"gain_code_{c}_db" for c in CHECK_CODES)])
 edges_model = {point: model[name] for point, name in edge_figures.items()}
+check_errors = {c: model[f"gain_code_{c}_db"] - points_transistors[c]["gain_db"] for c in CHECK_CODES}
 
 report("code", code)
 report("gain_error_db", abs(model["gain_db"] - s21_transistors))
 report("band_edge_error_db", largest_difference_db(edges_model, edges_transistors))
+report("unfitted_error_db", max(abs(error) for error in check_errors.values()))
 report("iip3_dbm", model["iip3_dbm"])
 report("max_step_db", model["max_step_db"])
 report("gain_db", model["gain_db"])
@@ -483,6 +497,12 @@ report("tb_failures", checks["failures"])
 report("s21_transistors_db", s21_transistors)
 report("s21_equation_db", db(equation_gain(code)))
 report("stack_ma", stack_current(code) * 1e3)
+for c in sorted({*CHECK_CODES, 15}):
+    report(f"stack_code_{c}_model_ma", stack_current(c) * 1e3)
+    report(f"stack_code_{c}_transistors_ma", points_transistors[c]["stack"] * 1e3)
+for c in CHECK_CODES:
+    report(f"s21_code_{c}_db", points_transistors[c]["gain_db"])
+    report(f"model_code_{c}_db", model[f"gain_code_{c}_db"])
 report("dac_w1", weights[0])
 report("dac_w2", weights[1])
 report("dac_w3", weights[2])
