@@ -63,25 +63,67 @@ def deck_head(corner, title, trim_conditions=False):
     return lines
 
 
-def macro(ramp=False, coils=None, esd=False, band=0):
+def macro(ramp=False, coils=None, esd=False, band=0, probed=False):
     """The macro with its supply feed, pads and tester; coils sets lna_top's coil parameters
     (q, cw, cox), each coil's own model where it is None, and esd adds the pad ring's diodes.
     The path that band leaves unselected is terminated in 50 ohm at both pins; with band None
-    the deck terminates both paths itself."""
-    top = " ".join(["lna_top"] + [f"{name}={value}" for name, value in (coils or {}).items()])
+    the deck terminates both paths itself. probed puts lna_top's own elements in the deck in
+    place of its instance, with Ls returned to ground through the 0 V source Vstack."""
     unused = [] if band is None else PATHS[1 - band_of(band).level]
     lines = ["* SUPPLY AND MACRO",
              "Vsupply supply 0 PWL(0 0 100n {vdd})" if ramp else "Vsupply supply 0 {vdd}",
              "Lsupply supply supply_l 1n",
-             "Rsupply supply_l vdd 0.5",
-             f"xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout band rfin_hb rfout_hb {top}",
-             "Cpad rfin 0 100f",
-             "Cpad_hb rfin_hb 0 100f"]
+             "Rsupply supply_l vdd 0.5"]
+    if probed:
+        lines += top_elements(coils, returns={"xls": "stack_return"}) + ["Vstack stack_return 0 0"]
+    else:
+        top = " ".join(["lna_top"] + [f"{name}={value}" for name, value in (coils or {}).items()])
+        lines.append(f"xdut vdd 0 en trim0 trim1 trim2 trim3 atest_en atest rfin rfout band rfin_hb rfout_hb {top}")
+    lines += ["Cpad rfin 0 100f",
+              "Cpad_hb rfin_hb 0 100f"]
     lines += [f"Rterm_{pin} {pin} 0 50" for pin in unused]
     lines += ["Rtester atest 0 1meg",
-             "Ctester atest 0 50p"]
+              "Ctester atest 0 50p"]
     if esd:
         lines += esd_pair()
+    return lines
+
+
+def top_elements(coils=None, returns=None):
+    """lna_top's elements, read from its netlist, as lines of a deck: its pins become nets of
+    the same name, vss becomes ground, its internal nets keep their names and its parameters
+    take coils' values or their defaults. returns names, by element, the net that takes the
+    place of vss at that element."""
+    text = (ROOT / "cells/lna_top.spice").read_text()
+    cards = []
+    for line in text.splitlines():
+        if line.startswith("+") and cards:
+            cards[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.startswith("*"):
+            cards.append(line.strip())
+    heads = [index for index, card in enumerate(cards) if card.lower().startswith(".subckt lna_top ")]
+    ends = [index for index, card in enumerate(cards) if card.lower().startswith(".ends")]
+    if len(heads) != 1 or not any(index > heads[0] for index in ends):
+        raise SystemExit("bench: cells/lna_top.spice holds no single lna_top subcircuit")
+    head = cards[heads[0]].split()[2:]
+    parameters = dict(token.split("=", 1) for token in head if "=" in token)
+    unknown = set(coils or {}) - set(parameters)
+    if unknown:
+        raise SystemExit(f"bench: lna_top has no parameter {', '.join(sorted(unknown))}")
+    parameters.update({name: str(value) for name, value in (coils or {}).items()})
+    body = cards[heads[0] + 1:min(index for index in ends if index > heads[0])]
+    lines = []
+    for card in body:
+        if card.startswith("."):
+            continue
+        name, *tokens = card.split()
+        ground = (returns or {}).get(name, "0")
+        for key, value in parameters.items():
+            tokens = [token.replace(f"{{{key}}}", value) for token in tokens]
+        lines.append(" ".join([name] + [ground if token == "vss" else token for token in tokens]))
+    missing = set(returns or {}) - {line.split()[0] for line in lines}
+    if missing:
+        raise SystemExit(f"bench: lna_top has no element {', '.join(sorted(missing))}")
     return lines
 
 
@@ -95,28 +137,6 @@ def esd_pair():
     for node in ("rfin", "rfout"):
         lines += [f"xesd_{node}_{cell[5:8]} vdd {node} 0 {cell}" for cell in ESD_PAIR]
     return lines
-
-
-# The macro as lna_top wires it, with the core's pins as nets of the deck and a 0 V source
-# where Ls returns to ground, so blocks can be held, driven and read at the core's terminals.
-def probed_macro():
-    return ["* SUPPLY AND MACRO",
-            "Vsupply supply 0 {vdd}",
-            "Lsupply supply supply_l 1n",
-            "Rsupply supply_l vdd 0.5",
-            "xcore vdd_core 0 en trim0 trim1 trim2 trim3 atest_en atest band rfin rfout",
-            "+ lg_a g1 src d1 x lc_b d2 g2 ld1_b ld2_a vbn_hb lna_core",
-            "xlg lg_a g1_lead coil l=2.77n",
-            "xls src_lead stack_return coil l=0.76n",
-            "Vstack stack_return 0 0",
-            "xld1 d1_lead ld1_b_lead coil l=3.28n",
-            "xld2 ld2_a_lead d2_lead coil l=1.9n",
-            "xlc d1_lead lc_b coil l=2.81n",
-            "xres g1_lead g1 src src_lead d1_lead d1 d2_lead d2 vdd vdd_core ld1_b_lead ld1_b ld2_a_lead",
-            "+ ld2_a lna_core_res",
-            "Cpad rfin 0 100f",
-            "Rtester atest 0 1meg",
-            "Ctester atest 0 50p"]
 
 
 def static_pins(code, en=1, atest_en=0, band=0):

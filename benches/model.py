@@ -1,7 +1,7 @@
 import math
 import subprocess
 
-from lna_bench import (ROOT, Corner, bits, control, echoed, noise_source_and_load, probed_macro,
+from lna_bench import (ROOT, Corner, bits, control, deck_head, echoed, macro, noise_source_and_load,
                        pulse_pins, report, run, static_pins, tone, trim, write)
 from measure import (db, gain_db, largest_difference_db, p1db_dbm, read_columns, source_amplitude,
                      tone_amplitude)
@@ -31,15 +31,6 @@ corner = Corner()
 code = trim(corner).code
 
 
-def head(title):
-    return [title,
-            f".include {corner.header}",
-            f".include {corner.netlist}",
-            f".include {ROOT}/cells/coil.spice",
-            f".include {ROOT}/cells/lna_core_res.spice",
-            ".option method=gear reltol=1e-4"]
-
-
 def stack_on(current, where):
     # An operating point can land in the bias's zero state; a few microamperes say so.
     if not current > 0.5e-3:
@@ -51,7 +42,7 @@ def stack_on(current, where):
 # Stack current and vbn (on atest, mux on) at codes 0, 1, 2, 4 and 8
 def dac_point(dac_code):
     deck = corner.work / f"dac_{dac_code}.sp"
-    lines = head("Stack current and vbn at one code") + probed_macro()
+    lines = deck_head(corner, "Stack current and vbn at one code") + macro(probed=True)
     lines += static_pins(dac_code) + ["Rsource rfin 0 50", "Rload rfout 0 50"]
     # The stack current is read with the mux off, as the macro runs, and vbn with it on.
     lines += control(["op",
@@ -104,7 +95,7 @@ def complex_columns(path, count):
 def stage_run(stage_code, name):
     emf, elements, probes = RUNS[name]
     deck = corner.work / f"stage_{stage_code}_{name}.sp"
-    lines = head(f"Small-signal block '{name}' at code {stage_code}") + probed_macro()
+    lines = deck_head(corner, f"Small-signal block '{name}' at code {stage_code}") + macro(probed=True)
     lines += static_pins(stage_code) + [line.format(emf=emf) for line in SOURCE] + elements
     lines += control(["op",
                       "let stack = i(Vstack)",
@@ -172,9 +163,9 @@ shape = {stage_code: {frequency: db(chain(stages[stage_code][1][frequency]))
 # Stack current and S21 at 4 GHz, simulated only to be compared with the model
 def transistor_point(at_code):
     deck = corner.work / f"s21_{at_code}.sp"
-    lines = head(f"Stack current and S21 at 4 GHz at code {at_code}, the corner's own supply "
-                 "and temperature")
-    lines += probed_macro() + static_pins(at_code)
+    lines = deck_head(corner, f"Stack current and S21 at 4 GHz at code {at_code}, the corner's own "
+                      "supply and temperature")
+    lines += macro(probed=True) + static_pins(at_code)
     lines += ["V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50"]
     lines += control(["op",
                       "let stack = i(Vstack)",
@@ -197,8 +188,8 @@ s21_transistors = points_transistors[code]["gain_db"]
 # Simulated only to judge the model's band shape, never fitted to
 def transistor_band(at_code):
     deck = corner.work / f"band_{at_code}.sp"
-    lines = head(f"S21 over the band at code {at_code}, to compare with the model")
-    lines += probed_macro() + static_pins(at_code)
+    lines = deck_head(corner, f"S21 over the band at code {at_code}, to compare with the model")
+    lines += macro(probed=True) + static_pins(at_code)
     lines += ["V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50"]
     lines += control(["sp lin 18 3.1e9 4.8e9", f"wrdata {deck.stem}.dat s_2_1"])
     write(deck, lines)
@@ -227,7 +218,7 @@ def power_sweep(at_code):
               for index, power in enumerate(SWEEP_DBM)]
     stop = bursts[-1][0] + level
     deck = corner.work / "sweep.sp"
-    lines = head("Short power sweep at 4 GHz at the trimmed code") + probed_macro()
+    lines = deck_head(corner, "Short power sweep at 4 GHz at the trimmed code") + macro(probed=True)
     lines += static_pins(at_code)
     lines += tone("Vtone", "tone", frequency, bursts, points_per_period=POINTS_PER_PERIOD)
     lines += ["Rsource tone rfin 50", "Rload rfout 0 50"]
@@ -250,7 +241,7 @@ sweep = power_sweep(code)
 # NOISE
 def input_noise(at_code):
     deck = corner.work / "noise.sp"
-    lines = head("Input-referred noise at 4 GHz at the trimmed code") + probed_macro()
+    lines = deck_head(corner, "Input-referred noise at 4 GHz at the trimmed code") + macro(probed=True)
     lines += static_pins(at_code) + noise_source_and_load(corner.temperature)
     lines += control(["noise v(rfout) Vsource lin 1 4e9 4e9",
                       "setplot noise1",
@@ -274,7 +265,8 @@ nf_db = 10 * math.log10(density ** 2 / source_noise)
 # en rises with the supply up, then atest_en with the tester on atest
 def turn_on_and_mux(at_code):
     deck = corner.work / "turn_on.sp"
-    lines = head("Stack current after en and atest after atest_en, tester on atest") + probed_macro()
+    lines = deck_head(corner, "Stack current after en and atest after atest_en, tester on atest")
+    lines += macro(probed=True)
     lines += pulse_pins(at_code, rise_at=None, en_at=EN_AT, atest_en_at=ATEST_AT)
     lines += ["Rsource rfin 0 50", "Rload rfout 0 50"]
     lines += control(["save i(Vstack) v(atest) v(en) v(atest_en)", f"tran 1n {STOP}",

@@ -63,15 +63,28 @@ class GateDeckTest(unittest.TestCase):
             self.assertIn(f"{name}_hb {ends} {model} {size} q={{coil_q}} fq=7e9", deck)
 
     def test_probed_macro_is_the_macro(self):
-        # The model's block runs wire the macro themselves, with Ls returned through a 0 V source.
-        top = (ROOT / "cells/lna_top.spice").read_text().splitlines()
-        macro = lna_bench.probed_macro()
-        parts = [line for line in top if line.startswith(("xlg ", "xls ", "xld1 ", "xld2 ", "xlc ", "xres "))]
-        self.assertEqual(len(parts), 6)
-        for line in parts:
-            line = line.replace("src_lead vss", "src_lead stack_return").replace(" q={q} cw={cw} cox={cox}", "")
-            self.assertIn(line, macro)
-        self.assertIn("Vstack stack_return 0 0", macro)
+        # The model's block runs put lna_top's elements in the deck, every path present, with Ls
+        # returned through a 0 V source.
+        probed = lna_bench.macro(probed=True)
+        elements = [line for line in probed if line.startswith("x")]
+        self.assertEqual(sorted(line.split()[0] for line in elements),
+                         ["xcore", "xhb", "xlc", "xld1", "xld2", "xlg", "xls", "xres"])
+        self.assertIn("xls src_lead stack_return coil l=0.76n q=10 cw=0 cox=0", probed)
+        self.assertIn("xhb vdd 0 vbn_hb rfin_hb rfout_hb lna_hb q=10 cw=0 cox=0", probed)
+        self.assertIn("Vstack stack_return 0 0", probed)
+        self.assertFalse([line for line in elements if " vss " in line or "{" in line])
+        self.assertEqual(self.others(probed), self.others(lna_bench.macro()))
+
+    def test_probed_macro_takes_the_coils(self):
+        probed = lna_bench.macro(probed=True, coils={"q": 15})
+        self.assertIn("xlg lg_a g1_lead coil l=2.77n q=15 cw=0 cox=0", probed)
+        self.assertIn("xhb vdd 0 vbn_hb rfin_hb rfout_hb lna_hb q=15 cw=0 cox=0", probed)
+        with self.assertRaises(SystemExit):
+            lna_bench.macro(probed=True, coils={"turns": 3})
+
+    def others(self, lines):
+        """Supply, pads, terminations and tester: every line but the macro's own."""
+        return [line for line in lines if not line.startswith(("x", "Vstack"))]
 
 
 class BandTest(unittest.TestCase):
