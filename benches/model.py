@@ -10,7 +10,7 @@ BAND = (3.1e9, 4.0e9, 4.8e9)
 EDGES = (3.1e9, 4.8e9)
 EDGE_NAMES = {3.1e9: "3g1", 4.8e9: "4g8"}
 STAGE_CODES = (0, 8, 15)  # the ends and the middle, so every code lies between them
-DAC_CODES = (0, 1, 2, 4, 8)
+DAC_CODES = (0, 1, 2, 4, 8, 15)
 # Codes never fitted, where the model is checked against the transistors
 CHECK_CODES = (3, 12)
 # Each PWL point is a time step of the extracted core, so the sweep is kept short: eight levels
@@ -39,7 +39,7 @@ def stack_on(current, where):
 
 
 # DAC
-# Stack current and vbn (on atest, mux on) at codes 0, 1, 2, 4 and 8
+# Stack current and vbn (on atest, mux on) at the single bits, code 0 and code 15
 def dac_point(dac_code):
     deck = corner.work / f"dac_{dac_code}.sp"
     lines = deck_head(corner, "Stack current and vbn at one code") + macro(probed=True)
@@ -59,10 +59,46 @@ def dac_point(dac_code):
 
 
 dac = {dac_code: dac_point(dac_code) for dac_code in DAC_CODES}
-i0 = dac[0]["stack"]
-iu = dac[1]["stack"] - i0
-weights = [(dac[1 << bit]["stack"] - i0) / iu for bit in (1, 2, 3)]
 vbn_steps = [dac[1 << bit]["vbn"] - dac[0]["vbn"] for bit in range(4)]
+
+
+# The stack current droops below the sum of its bits as vbn rises, so it is taken as
+# I = i0 + iu n + i2 n^2 of the DAC's units n = b0 + w1 b1 + w2 b2 + w3 b3, through code 0, the
+# single bits and code 15.
+def dac_fit(i2):
+    i0 = dac[0]["stack"]
+    iu = dac[1]["stack"] - i0 - i2
+    weights = []
+    for bit in (1, 2, 3):
+        rise = dac[1 << bit]["stack"] - i0
+        discriminant = iu * iu + 4 * i2 * rise
+        if discriminant <= 0:
+            raise SystemExit(f"model: no DAC weight of bit {bit} gives {rise * 1e3:.4f} mA "
+                             f"with i2 of {i2 * 1e6:.4f} uA")
+        # the root of i2 w^2 + iu w = rise, written so that it holds at i2 = 0
+        weights.append(2 * rise / (iu + math.sqrt(discriminant)))
+    return i0, iu, weights
+
+
+def code_15_miss(i2):
+    i0, iu, weights = dac_fit(i2)
+    units = 1 + sum(weights)
+    return i0 + iu * units + i2 * units ** 2 - dac[15]["stack"]
+
+
+unit = dac[1]["stack"] - dac[0]["stack"]
+low, high = -0.02 * unit, 0.02 * unit
+if code_15_miss(low) * code_15_miss(high) > 0:
+    raise SystemExit(f"model: no i2 within 2 % of a unit per unit squared meets code 15's "
+                     f"{dac[15]['stack'] * 1e3:.4f} mA")
+for _ in range(80):
+    middle = (low + high) / 2
+    if code_15_miss(middle) * code_15_miss(low) > 0:
+        low = middle
+    else:
+        high = middle
+i2 = (low + high) / 2
+i0, iu, weights = dac_fit(i2)
 
 
 # STAGES
@@ -318,7 +354,8 @@ def settling_fit(times, values, start, end, sensitivity):
 # STACK CURRENT AND S21 OF THE MODEL'S EQUATIONS
 def stack_current(at_code):
     b = bits(at_code)
-    return i0 + iu * (b[0] + sum(weight * bit for weight, bit in zip(weights, b[1:])))
+    units = b[0] + sum(weight * bit for weight, bit in zip(weights, b[1:]))
+    return i0 + iu * units + i2 * units ** 2
 
 
 def lagrange(points, x):
@@ -427,6 +464,7 @@ parameters = {
     "temp_c": corner.temperature,
     "i0_a": i0,
     "iu_a": iu,
+    "i2_a": i2,
     "w1": weights[0],
     "w2": weights[1],
     "w3": weights[2],
@@ -498,6 +536,7 @@ for c in CHECK_CODES:
 report("dac_w1", weights[0])
 report("dac_w2", weights[1])
 report("dac_w3", weights[2])
+report("dac_i2_ua", i2 * 1e6)
 for (c, edge), s21 in edges_transistors.items():
     report(f"s21_{EDGE_NAMES[edge]}_code_{c}_db", s21)
     report(f"model_{EDGE_NAMES[edge]}_code_{c}_db", edges_model[(c, edge)])

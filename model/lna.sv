@@ -29,7 +29,7 @@ module lna #(
 
   // PARAMETERS FROM THE FILE
   real vdd_v, temp_c;
-  real i0_a, iu_a, w1, w2, w3;
+  real i0_a, iu_a, i2_a, w1, w2, w3;
   real vbn0_v, dvbn0_v, dvbn1_v, dvbn2_v, dvbn3_v;
   real tau_atest_s;
   real is_a[0:2];
@@ -176,6 +176,7 @@ module lna #(
     temp_c = lookup("temp_c");
     i0_a = lookup("i0_a");
     iu_a = lookup("iu_a");
+    i2_a = lookup("i2_a");
     w1 = lookup("w1");
     w2 = lookup("w2");
     w3 = lookup("w3");
@@ -249,7 +250,7 @@ module lna #(
 
   // CODE, CURRENT AND GAIN
   task automatic update_code();
-    real b0, b1, b2, b3;
+    real b0, b1, b2, b3, units;
     real hin, gm1, zd1, tc, gm2, zd2, tout, g4;
     real shape_db, low_weight, high_weight;
 
@@ -259,7 +260,8 @@ module lna #(
     b2 = (trim[2] === 1'b1) ? 1.0 : 0.0;
     b3 = (trim[3] === 1'b1) ? 1.0 : 0.0;
 
-    stack_a = i0_a + iu_a * (b0 + w1 * b1 + w2 * b2 + w3 * b3);   // I = i0 + iu (b0 + w1 b1 + w2 b2 + w3 b3)
+    units = b0 + w1 * b1 + w2 * b2 + w3 * b3;   // n = b0 + w1 b1 + w2 b2 + w3 b3
+    stack_a = i0_a + iu_a * units + i2_a * units * units;   // I = i0 + iu n + i2 n^2
     vbn_v = vbn0_v + dvbn0_v * b0 + dvbn1_v * b1 + dvbn2_v * b2 + dvbn3_v * b3;   // vbn = vbn0 + sum dvbnK bK
 
     basis[0] = (stack_a - is_a[1]) * (stack_a - is_a[2]) / ((is_a[0] - is_a[1]) * (is_a[0] - is_a[2]));   // l0(I)

@@ -69,8 +69,9 @@ module lna_tb;
   endfunction
 
   function automatic real stack_of(input integer code);
-    return dut.i0_a + dut.iu_a * (bit_of(code, 0) + dut.w1 * bit_of(code, 1) +
-                                  dut.w2 * bit_of(code, 2) + dut.w3 * bit_of(code, 3));
+    real units;
+    units = bit_of(code, 0) + dut.w1 * bit_of(code, 1) + dut.w2 * bit_of(code, 2) + dut.w3 * bit_of(code, 3);
+    return dut.i0_a + dut.iu_a * units + dut.i2_a * units * units;
   endfunction
 
   function automatic real quadratic(input real x, input real x0, input real x1, input real x2,

@@ -1,3 +1,4 @@
+import math
 import re
 import shutil
 import subprocess
@@ -192,14 +193,14 @@ class MeasureTest(unittest.TestCase):
         self.assertEqual(sorted(found), sorted(names))
         self.assertAlmostEqual(found["gain_db"], found["equation_db"], delta=0.05)
         # Code 0 draws is_0 exactly, so the edges sit at shape_3g1_0 = -0.6 and shape_4g8_0 = -0.7
-        # dB from 4 GHz. Code 8 draws 3.56 mA, between is_1 and is_2.
+        # dB from 4 GHz. Code 8 draws 3.53 mA, between is_1 and is_2.
         self.assertAlmostEqual(found["gain_3g1_code_0_db"] - found["gain_code_0_db"], -0.6, delta=0.005)
         self.assertAlmostEqual(found["gain_4g8_code_0_db"] - found["gain_code_0_db"], -0.7, delta=0.005)
         currents = (2.0e-3, 3.5e-3, 5.0e-3)
         self.assertAlmostEqual(found["gain_3g1_code_8_db"] - found["gain_code_8_db"],
-                               lagrange(currents, (-0.6, -0.8, -0.9), 3.56e-3), delta=0.005)
+                               lagrange(currents, (-0.6, -0.8, -0.9), 3.53e-3), delta=0.005)
         self.assertAlmostEqual(found["gain_4g8_code_8_db"] - found["gain_code_8_db"],
-                               lagrange(currents, (-0.7, -0.5, -0.4), 3.56e-3), delta=0.005)
+                               lagrange(currents, (-0.7, -0.5, -0.4), 3.53e-3), delta=0.005)
         self.assertEqual(found["gain_code_8_db"], found["gain_db"])
         steps = [abs(found[f"gain_code_{code}_db"] - found[f"gain_code_{code - 1}_db"])
                  for code in range(1, 16)]
@@ -211,6 +212,25 @@ class MeasureTest(unittest.TestCase):
         self.assertEqual(found["spacing_hz"], 50e6)
         self.assertEqual(rows[0], "power_dbm,gain_db")
         self.assertEqual(len(rows), 37)
+
+    def test_gain_follows_the_stack_current_against_code(self):
+        # Stack current and gain worked out here from the parameter file, at codes 8 and 15
+        params = {name.strip(): float(value) for name, value in
+                  (line.split("=") for line in PARAMS.read_text().splitlines()
+                   if "=" in line and not line.startswith("#"))}
+        currents = [params[f"is_{index}"] for index in range(3)]
+        for code, units in ((8, params["w3"]), (15, 1 + params["w1"] + params["w2"] + params["w3"])):
+            stack = params["i0_a"] + params["iu_a"] * units + params["i2_a"] * units ** 2
+            gain = 1.0
+            for factor in ("hin", "gm1", "zd1", "tc", "gm2", "zd2", "tout"):
+                gain *= lagrange(currents, [params[f"{factor}_{index}"] for index in range(3)], stack)
+            with tempfile.TemporaryDirectory() as folder:
+                result = run_top([MODEL / "lna.sv", MODEL / "lna_measure.sv"], "lna_measure", folder,
+                                 f"+lna_params={PARAMS}", f"+code={code}")
+            output = result.stdout + result.stderr
+            self.assertEqual(result.returncode, 0, output)
+            self.assertAlmostEqual(figures(output)["equation_db"], 20 * math.log10(gain), delta=1e-3,
+                                   msg=f"code {code}")
 
     def test_code_is_needed(self):
         with tempfile.TemporaryDirectory() as folder:
