@@ -1,7 +1,7 @@
 import math
 import subprocess
 
-from lna_bench import (ROOT, Corner, bits, control, echoed, noise_source_and_load, probed_macro,
+from lna_bench import (ROOT, Corner, bits, control, deck_head, echoed, macro, noise_source_and_load,
                        pulse_pins, report, run, static_pins, tone, trim, write)
 from measure import (db, gain_db, largest_difference_db, p1db_dbm, read_columns, source_amplitude,
                      tone_amplitude)
@@ -10,7 +10,9 @@ BAND = (3.1e9, 4.0e9, 4.8e9)
 EDGES = (3.1e9, 4.8e9)
 EDGE_NAMES = {3.1e9: "3g1", 4.8e9: "4g8"}
 STAGE_CODES = (0, 8, 15)  # the ends and the middle, so every code lies between them
-DAC_CODES = (0, 1, 2, 4, 8)
+DAC_CODES = (0, 1, 2, 4, 8, 15)
+# Codes never fitted, where the model is checked against the transistors
+CHECK_CODES = (3, 12)
 # Each PWL point is a time step of the extracted core, so the sweep is kept short: eight levels
 # of 12 cycles at 20 points a period. Source and output are read alike, so the coarse tone
 # moves every level's gain the same way.
@@ -29,15 +31,6 @@ corner = Corner()
 code = trim(corner).code
 
 
-def head(title):
-    return [title,
-            f".include {corner.header}",
-            f".include {corner.netlist}",
-            f".include {ROOT}/cells/coil.spice",
-            f".include {ROOT}/cells/lna_core_res.spice",
-            ".option method=gear reltol=1e-4"]
-
-
 def stack_on(current, where):
     # An operating point can land in the bias's zero state; a few microamperes say so.
     if not current > 0.5e-3:
@@ -46,10 +39,10 @@ def stack_on(current, where):
 
 
 # DAC
-# Stack current and vbn (on atest, mux on) at codes 0, 1, 2, 4 and 8
+# Stack current and vbn (on atest, mux on) at the single bits, code 0 and code 15
 def dac_point(dac_code):
     deck = corner.work / f"dac_{dac_code}.sp"
-    lines = head("Stack current and vbn at one code") + probed_macro()
+    lines = deck_head(corner, "Stack current and vbn at one code") + macro(probed=True)
     lines += static_pins(dac_code) + ["Rsource rfin 0 50", "Rload rfout 0 50"]
     # The stack current is read with the mux off, as the macro runs, and vbn with it on.
     lines += control(["op",
@@ -66,10 +59,46 @@ def dac_point(dac_code):
 
 
 dac = {dac_code: dac_point(dac_code) for dac_code in DAC_CODES}
-i0 = dac[0]["stack"]
-iu = dac[1]["stack"] - i0
-weights = [(dac[1 << bit]["stack"] - i0) / iu for bit in (1, 2, 3)]
 vbn_steps = [dac[1 << bit]["vbn"] - dac[0]["vbn"] for bit in range(4)]
+
+
+# The stack current droops below the sum of its bits as vbn rises, so it is taken as
+# I = i0 + iu n + i2 n^2 of the DAC's units n = b0 + w1 b1 + w2 b2 + w3 b3, through code 0, the
+# single bits and code 15.
+def dac_fit(i2):
+    i0 = dac[0]["stack"]
+    iu = dac[1]["stack"] - i0 - i2
+    weights = []
+    for bit in (1, 2, 3):
+        rise = dac[1 << bit]["stack"] - i0
+        discriminant = iu * iu + 4 * i2 * rise
+        if discriminant <= 0:
+            raise SystemExit(f"model: no DAC weight of bit {bit} gives {rise * 1e3:.4f} mA "
+                             f"with i2 of {i2 * 1e6:.4f} uA")
+        # the root of i2 w^2 + iu w = rise, written so that it holds at i2 = 0
+        weights.append(2 * rise / (iu + math.sqrt(discriminant)))
+    return i0, iu, weights
+
+
+def code_15_miss(i2):
+    i0, iu, weights = dac_fit(i2)
+    units = 1 + sum(weights)
+    return i0 + iu * units + i2 * units ** 2 - dac[15]["stack"]
+
+
+unit = dac[1]["stack"] - dac[0]["stack"]
+low, high = -0.02 * unit, 0.02 * unit
+if code_15_miss(low) * code_15_miss(high) > 0:
+    raise SystemExit(f"model: no i2 within 2 % of a unit per unit squared meets code 15's "
+                     f"{dac[15]['stack'] * 1e3:.4f} mA")
+for _ in range(80):
+    middle = (low + high) / 2
+    if code_15_miss(middle) * code_15_miss(low) > 0:
+        low = middle
+    else:
+        high = middle
+i2 = (low + high) / 2
+i0, iu, weights = dac_fit(i2)
 
 
 # STAGES
@@ -102,7 +131,7 @@ def complex_columns(path, count):
 def stage_run(stage_code, name):
     emf, elements, probes = RUNS[name]
     deck = corner.work / f"stage_{stage_code}_{name}.sp"
-    lines = head(f"Small-signal block '{name}' at code {stage_code}") + probed_macro()
+    lines = deck_head(corner, f"Small-signal block '{name}' at code {stage_code}") + macro(probed=True)
     lines += static_pins(stage_code) + [line.format(emf=emf) for line in SOURCE] + elements
     lines += control(["op",
                       "let stack = i(Vstack)",
@@ -166,28 +195,37 @@ shape = {stage_code: {frequency: db(chain(stages[stage_code][1][frequency]))
          for stage_code in STAGE_CODES}
 
 
-# TRANSISTORS AT THE TRIMMED CODE
-def transistor_s21(at_code):
-    deck = corner.work / "s21.sp"
-    lines = head("S21 at 4 GHz at the trimmed code, the corner's own supply and temperature")
-    lines += probed_macro() + static_pins(at_code)
+# TRANSISTORS AT THE TRIMMED CODE AND THE CHECK CODES
+# Stack current and S21 at 4 GHz, simulated only to be compared with the model
+def transistor_point(at_code):
+    deck = corner.work / f"s21_{at_code}.sp"
+    lines = deck_head(corner, f"Stack current and S21 at 4 GHz at code {at_code}, the corner's own "
+                      "supply and temperature")
+    lines += macro(probed=True) + static_pins(at_code)
     lines += ["V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50"]
-    lines += control(["sp lin 1 4e9 4e9",
+    lines += control(["op",
+                      "let stack = i(Vstack)",
+                      'echo "stack = $&stack"',
+                      "sp lin 1 4e9 4e9",
                       "let gain_db = db(s_2_1)",
                       'echo "gain_db = $&gain_db"'])
     write(deck, lines)
-    return echoed(run(deck), ["gain_db"])["gain_db"]
+    values = echoed(run(deck), ["stack", "gain_db"])
+    stack_on(values["stack"], deck.name)
+    return values
 
 
-s21_transistors = transistor_s21(code)
+points_transistors = {point_code: transistor_point(point_code)
+                      for point_code in sorted({code, *CHECK_CODES, 15})}
+s21_transistors = points_transistors[code]["gain_db"]
 
 
 # TRANSISTORS AT THE BAND EDGES
 # Simulated only to judge the model's band shape, never fitted to
 def transistor_band(at_code):
     deck = corner.work / f"band_{at_code}.sp"
-    lines = head(f"S21 over the band at code {at_code}, to compare with the model")
-    lines += probed_macro() + static_pins(at_code)
+    lines = deck_head(corner, f"S21 over the band at code {at_code}, to compare with the model")
+    lines += macro(probed=True) + static_pins(at_code)
     lines += ["V1 rfin 0 dc 0 ac 1 portnum 1 z0 50", "V2 rfout 0 dc 0 ac 1 portnum 2 z0 50"]
     lines += control(["sp lin 18 3.1e9 4.8e9", f"wrdata {deck.stem}.dat s_2_1"])
     write(deck, lines)
@@ -216,7 +254,7 @@ def power_sweep(at_code):
               for index, power in enumerate(SWEEP_DBM)]
     stop = bursts[-1][0] + level
     deck = corner.work / "sweep.sp"
-    lines = head("Short power sweep at 4 GHz at the trimmed code") + probed_macro()
+    lines = deck_head(corner, "Short power sweep at 4 GHz at the trimmed code") + macro(probed=True)
     lines += static_pins(at_code)
     lines += tone("Vtone", "tone", frequency, bursts, points_per_period=POINTS_PER_PERIOD)
     lines += ["Rsource tone rfin 50", "Rload rfout 0 50"]
@@ -239,7 +277,7 @@ sweep = power_sweep(code)
 # NOISE
 def input_noise(at_code):
     deck = corner.work / "noise.sp"
-    lines = head("Input-referred noise at 4 GHz at the trimmed code") + probed_macro()
+    lines = deck_head(corner, "Input-referred noise at 4 GHz at the trimmed code") + macro(probed=True)
     lines += static_pins(at_code) + noise_source_and_load(corner.temperature)
     lines += control(["noise v(rfout) Vsource lin 1 4e9 4e9",
                       "setplot noise1",
@@ -263,7 +301,8 @@ nf_db = 10 * math.log10(density ** 2 / source_noise)
 # en rises with the supply up, then atest_en with the tester on atest
 def turn_on_and_mux(at_code):
     deck = corner.work / "turn_on.sp"
-    lines = head("Stack current after en and atest after atest_en, tester on atest") + probed_macro()
+    lines = deck_head(corner, "Stack current after en and atest after atest_en, tester on atest")
+    lines += macro(probed=True)
     lines += pulse_pins(at_code, rise_at=None, en_at=EN_AT, atest_en_at=ATEST_AT)
     lines += ["Rsource rfin 0 50", "Rload rfout 0 50"]
     lines += control(["save i(Vstack) v(atest) v(en) v(atest_en)", f"tran 1n {STOP}",
@@ -315,7 +354,8 @@ def settling_fit(times, values, start, end, sensitivity):
 # STACK CURRENT AND S21 OF THE MODEL'S EQUATIONS
 def stack_current(at_code):
     b = bits(at_code)
-    return i0 + iu * (b[0] + sum(weight * bit for weight, bit in zip(weights, b[1:])))
+    units = b[0] + sum(weight * bit for weight, bit in zip(weights, b[1:]))
+    return i0 + iu * units + i2 * units ** 2
 
 
 def lagrange(points, x):
@@ -424,6 +464,7 @@ parameters = {
     "temp_c": corner.temperature,
     "i0_a": i0,
     "iu_a": iu,
+    "i2_a": i2,
     "w1": weights[0],
     "w2": weights[1],
     "w3": weights[2],
@@ -468,12 +509,15 @@ checks = echoed(icarus("lna_tb", [], "model_tb"), ["failures"])
 edge_figures = {(c, edge): f"gain_{EDGE_NAMES[edge]}_code_{c}_db" for c in STAGE_CODES for edge in EDGES}
 model = echoed(icarus("lna_measure", [f"+code={code}", f"+power_csv={corner.work / 'model_power.csv'}"],
                       "model_measure"),
-               ["gain_db", "equation_db", "max_step_db", "p1db_dbm", "iip3_dbm", *edge_figures.values()])
+               ["gain_db", "equation_db", "max_step_db", "p1db_dbm", "iip3_dbm", *edge_figures.values(),
+                *(f"gain_code_{c}_db" for c in CHECK_CODES)])
 edges_model = {point: model[name] for point, name in edge_figures.items()}
+check_errors = {c: model[f"gain_code_{c}_db"] - points_transistors[c]["gain_db"] for c in CHECK_CODES}
 
 report("code", code)
 report("gain_error_db", abs(model["gain_db"] - s21_transistors))
 report("band_edge_error_db", largest_difference_db(edges_model, edges_transistors))
+report("unfitted_error_db", max(abs(error) for error in check_errors.values()))
 report("iip3_dbm", model["iip3_dbm"])
 report("max_step_db", model["max_step_db"])
 report("gain_db", model["gain_db"])
@@ -483,9 +527,16 @@ report("tb_failures", checks["failures"])
 report("s21_transistors_db", s21_transistors)
 report("s21_equation_db", db(equation_gain(code)))
 report("stack_ma", stack_current(code) * 1e3)
+for c in sorted({*CHECK_CODES, 15}):
+    report(f"stack_code_{c}_model_ma", stack_current(c) * 1e3)
+    report(f"stack_code_{c}_transistors_ma", points_transistors[c]["stack"] * 1e3)
+for c in CHECK_CODES:
+    report(f"s21_code_{c}_db", points_transistors[c]["gain_db"])
+    report(f"model_code_{c}_db", model[f"gain_code_{c}_db"])
 report("dac_w1", weights[0])
 report("dac_w2", weights[1])
 report("dac_w3", weights[2])
+report("dac_i2_ua", i2 * 1e6)
 for (c, edge), s21 in edges_transistors.items():
     report(f"s21_{EDGE_NAMES[edge]}_code_{c}_db", s21)
     report(f"model_{EDGE_NAMES[edge]}_code_{c}_db", edges_model[(c, edge)])
