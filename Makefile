@@ -18,9 +18,10 @@ CORE_CELLS := $(filter-out lna_amp_hb,$(CELLS))
 # The *.limits.toml files are included by the configurations, never run alone.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-CROSSING_CONFIG := crossings/lna_crossings.toml
-CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' $(CROSSING_CONFIG))
-CROSSING_BENCHES := held whole startup
+# Each band's crossing configuration, crossings/CONFIG_crossings.toml, includes the corners of
+# crossings/corners.toml and that band's configuration in signoff/.
+CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' crossings/corners.toml)
+CROSSING_RUNS := lna:held lna:whole lna:startup lna_hb:held_hb lna_hb:lowloss_hb lna_hb:startup_hb
 BLOCKER_CORNERS := typical slow_cold
 ESD_CORNERS := typical slow_hot
 
@@ -103,68 +104,86 @@ model-verilator:
 	  [ $$status -eq 0 ] && grep -q '^iip3_dbm = ' $(VERILATOR_DIR)/lna_measure.log
 
 # ALL 16 CODES FOR EACH MISMATCH SAMPLE, OUTSIDE CI
-# Each corner's figures are kept in runs/, failures too. The process ends take 60 samples,
-# since the trim must reach 14 dB on every sample there.
+# Both bands, each corner's figures kept in runs/ (codes_CORNER and codes_hb_CORNER), failures
+# too. The process ends take 60 samples, since the trim must reach 14 dB on every sample there.
 CODES_SAMPLES := typical:20 slow_cold:60 fast_hot:60
+CODES_RUNS := lna:codes lna_hb:codes_hb
 
 codes: netlists gds
 	mkdir -p runs
-	for entry in $(CODES_SAMPLES); do \
-	  corner=$${entry%%:*}; samples=$${entry##*:}; \
-	  signoff sim signoff/lna.toml codes --corner $$corner --samples $$samples > runs/codes_$$corner.log 2>&1; \
-	  echo "sample,figure,value" > runs/codes_$$corner.csv; \
-	  for run in build/signoff/lna.sim.codes/spec/codes/*/; do \
-	    awk -v sample=$$(basename $$run) -F' = ' 'NF == 2 {print sample "," $$1 "," $$2}' $$run/command.log; \
-	  done >> runs/codes_$$corner.csv; \
+	for run in $(CODES_RUNS); do \
+	  config=$${run%%:*}; bench=$${run##*:}; \
+	  for entry in $(CODES_SAMPLES); do \
+	    corner=$${entry%%:*}; samples=$${entry##*:}; out=build/codes/$${bench}_$$corner; rm -rf $$out; \
+	    signoff sim signoff/$$config.toml $$bench --corner $$corner --samples $$samples -j $(JOBS) \
+	      --out $$out > runs/$${bench}_$$corner.log 2>&1; \
+	    echo "sample,figure,value" > runs/$${bench}_$$corner.csv; \
+	    for sample in $$out/spec/$$bench/*/; do \
+	      awk -v sample=$$(basename $$sample) -F' = ' 'NF == 2 {print sample "," $$1 "," $$2}' \
+	        $$sample/command.log; \
+	    done >> runs/$${bench}_$$corner.csv; \
+	  done; \
 	done
 
 # HELD WITH MISMATCH OVER SUPPLY AND TEMPERATURE, OUTSIDE CI
 # Each sample is trimmed at 27 C and 1.2 V, then held at both ends of the supply and of the
-# temperature range, at each process end. The seed gives draws of their own, apart from CI's.
-MISMATCH_SAMPLES := 20
-MISMATCH_SEED := 2
+# temperature range, at each process end, in both bands. Three seeds give draws of their own,
+# apart from CI's, and each band's figures at a corner go to one file with the seed beside them.
+MISMATCH_SAMPLES := 10
+MISMATCH_SEEDS := 101 102 103
 MISMATCH_CORNERS := slow_cold slow_hot fast_cold fast_hot
-MISMATCH_FIGURES := code s21_centre_db s21_min_db nf_max_db
+MISMATCH_RUNS := lna:held lna_hb:held_hb
+MISMATCH_FIGURES := code s21_centre_db s21_min_db nf_max_db m1_headroom_v m2_headroom_v
 
 mismatch: netlists gds
 	mkdir -p runs
 	status=0; \
-	for corner in $(MISMATCH_CORNERS); do \
-	  out=build/mismatch/$$corner; rm -rf $$out; \
-	  signoff sim signoff/lna.toml held --corner $$corner --at vdd=1.14,1.26 \
-	    --samples $(MISMATCH_SAMPLES) --seed $(MISMATCH_SEED) -j $(JOBS) --out $$out \
-	    > runs/mismatch_$$corner.log 2>&1; [ $$? -lt 2 ] || status=1; \
-	  echo "run,figure,value" > runs/mismatch_$$corner.csv; \
-	  for run in $$out/spec/held/*/; do \
-	    [ -f $$run/command.log ] || { echo "no command.log in $$run"; status=1; continue; }; \
-	    awk -v run=$$(basename $$run) -v names="$(MISMATCH_FIGURES)" -F' = ' \
-	      'BEGIN {split(names, list, " "); for (i in list) keep[list[i]] = 1} \
-	       NF == 2 && ($$1 in keep) {print run "," $$1 "," $$2}' $$run/command.log; \
-	  done >> runs/mismatch_$$corner.csv; \
+	for run in $(MISMATCH_RUNS); do \
+	  config=$${run%%:*}; bench=$${run##*:}; \
+	  for corner in $(MISMATCH_CORNERS); do \
+	    record=runs/mismatch_$${bench}_$$corner; : > $$record.log; \
+	    echo "seed,run,figure,value" > $$record.csv; \
+	    for seed in $(MISMATCH_SEEDS); do \
+	      out=build/mismatch/$$bench/$$corner/$$seed; rm -rf $$out; \
+	      signoff sim signoff/$$config.toml $$bench --corner $$corner --at vdd=1.14,1.26 \
+	        --samples $(MISMATCH_SAMPLES) --seed $$seed -j $(JOBS) --out $$out \
+	        >> $$record.log 2>&1; [ $$? -lt 2 ] || status=1; \
+	      for sample in $$out/spec/$$bench/*/; do \
+	        [ -f $$sample/command.log ] || { echo "no command.log in $$sample"; status=1; continue; }; \
+	        awk -v seed=$$seed -v run=$$(basename $$sample) -v names="$(MISMATCH_FIGURES)" -F' = ' \
+	          'BEGIN {split(names, list, " "); for (i in list) keep[list[i]] = 1} \
+	           NF == 2 && ($$1 in keep) {print seed "," run "," $$1 "," $$2}' $$sample/command.log; \
+	      done >> $$record.csv; \
+	    done; \
+	  done; \
 	done; \
 	if grep -q 'not measured\|runs failed' runs/mismatch_*.log; then status=1; fi; exit $$status
 
 # PI-MODEL COILS, OUTSIDE CI
-COILS_CORNERS := typical fast_hot
+# Both bands at every corner, one run folder each
+COILS_CORNERS := typical slow_cold slow_hot fast_cold fast_hot
+COILS_RUNS := lna:coils lna_hb:coils_hb
 
 coils: netlists gds
 	mkdir -p runs
 	status=0; \
-	for corner in $(COILS_CORNERS); do \
-	  out=build/coils/$$corner; rm -rf $$out; \
-	  signoff sim signoff/lna.toml coils --corner $$corner -j 1 --out $$out \
-	    > runs/coils_$$corner.log 2>&1 || status=1; \
-	  echo "figure,value" > runs/coils_$$corner.csv; \
-	  awk -F' = ' 'NF == 2 {print $$1 "," $$2}' $$out/spec/coils/$$corner/command.log \
-	    >> runs/coils_$$corner.csv || status=1; \
+	for run in $(COILS_RUNS); do \
+	  config=$${run%%:*}; bench=$${run##*:}; out=build/coils/$$bench; rm -rf $$out; \
+	  signoff sim signoff/$$config.toml $$bench --corner $$(echo $(COILS_CORNERS) | tr ' ' ,) \
+	    -j $(JOBS) --out $$out > runs/$${bench}.log 2>&1 || status=1; \
+	  for corner in $(COILS_CORNERS); do \
+	    echo "figure,value" > runs/$${bench}_$$corner.csv; \
+	    awk -F' = ' 'NF == 2 {print $$1 "," $$2}' $$out/spec/$$bench/$$corner/command.log \
+	      >> runs/$${bench}_$$corner.csv || status=1; \
+	  done; \
 	done; exit $$status
 
 # CROSSINGS OF THE RANGES, OUTSIDE CI
-# Two crossings at a time, each running its benches in turn on one core. Each crossing's
+# Several crossings at a time, each running its benches in turn on one core. Each crossing's
 # figures and log are kept in runs/, failures too.
 crossings: netlists gds
 	mkdir -p runs
-	$(MAKE) -j 2 -k $(CROSSINGS:%=crossing-%)
+	$(MAKE) -j $(JOBS) -k $(CROSSINGS:%=crossing-%)
 
 # signoff judges every row at a crossing, the typical-only ones too, and exits 1 on any miss.
 # A miss is a finding to read in the log, so only a bench that gave no figure (not measured)
@@ -173,9 +192,10 @@ crossings: netlists gds
 $(CROSSINGS:%=crossing-%): crossing-%:
 	rm -rf build/crossings/$*
 	status=0; : > runs/crossing_$*.log; echo "bench,figure,value" > runs/crossing_$*.csv; \
-	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim $(CROSSING_CONFIG) $$bench --corner $* -j 1 --out build/crossings/$*/$$bench \
-	    >> runs/crossing_$*.log 2>&1; [ $$? -lt 2 ] || status=1; \
+	for entry in $(CROSSING_RUNS); do \
+	  config=$${entry%%:*}; bench=$${entry##*:}; \
+	  signoff sim crossings/$${config}_crossings.toml $$bench --corner $* -j 1 \
+	    --out build/crossings/$*/$$bench >> runs/crossing_$*.log 2>&1; [ $$? -lt 2 ] || status=1; \
 	  run=build/crossings/$*/$$bench/spec/$$bench/$*; \
 	  cat $$run/run.log $$run/command.log 2>/dev/null | \
 	    awk -v bench=$$bench '/^[A-Za-z_][A-Za-z0-9_]* *= *[-+]?[.0-9]/ { \

@@ -11,15 +11,16 @@ T {bias feed, 1.6 kohm. Its
 conductance damps the gate
 below the band, where Lg_hb
 and Cin_hb leave it lossless.} 260 -60 0 0 0.3 0.3 {}
-T {38 fF adds gate capacitance
+T {10 fF adds gate capacitance
 without Cgd, which K with
-Q 20 coils needed near 5 GHz.} 580 -60 0 0 0.3 0.3 {}
+Q 20 coils needs below
+the band.} 580 -60 0 0 0.3 0.3 {}
 T {34 times one 5 um Mref
 instance, 4.1 mA. 30 times
 gave 3.75 mA at 150 um, as
 M1_hb has 0.40 V across it
 against Mref's 0.61 V.} 920 -60 0 0 0.3 0.3 {}
-T {149 ohm damps d1, as in
+T {141 ohm damps d1, as in
 the low band. With no
 cascode, Cgd of M1_hb
 sees the d1 load.} 1240 -60 0 0 0.3 0.3 {}
@@ -27,19 +28,20 @@ T {14.5 pF in two tiles, for
 the loop that both loads
 close through x} -60 390 0 0 0.3 0.3 {}
 T {d1 to M2_hb gate via Lc} 260 390 0 0 0.3 0.3 {}
-T {120 um, less capacitance
-on g2 and d2 for 0.72 V
-at typical. 140 um gave
-K 1.06 with Q 20 coils.} 600 390 0 0 0.3 0.3 {}
-T {2.0 kohm: d2 DC level and
-stage gain} 920 390 0 0 0.3 0.3 {}
-T {0.42 pF, output DC block,
+T {150 um. With the gate
+offset it takes 0.59 V at
+typical. 180 um left M1_hb
+more margin but cost 1 dB
+at 7 GHz.} 600 390 0 0 0.3 0.3 {}
+T {3.2 kohm: stage gain, and
+with Moff_hb the gate offset} 920 390 0 0 0.3 0.3 {}
+T {0.48 pF, output DC block,
 with Ld2 the output match} 1240 390 0 0 0.3 0.3 {}
 T {Supply decoupling, 9.4 pF
 in two tiles} 1560 390 0 0 0.3 0.3 {}
 T {Ld1 returns to x through
-3.8 ohm, which damps the
-gain peak near 5 GHz that
+4.1 ohm, which damps the
+gain peak near 4 GHz that
 Q 20 coils leave.} 0 640 0 0 0.3 0.3 {}
 T {Ld2 returns to x
 through 2.2 ohm.} 320 640 0 0 0.3 0.3 {}
@@ -84,8 +86,8 @@ N 320 -170 320 -140 {lab=g1}
 C {lab_pin.sym} 320 -140 3 0 {name=l4 sig_type=std_logic lab=g1}
 C {sg13g2_pr/cap_cmim.sym} 640 -200 0 0 {name=Cgs_hb
 model=cap_cmim
-w=5u
-l=5u
+w=2.5u
+l=2.5u
 m=1
 spiceprefix=X
 }
@@ -111,7 +113,7 @@ N 1000 -200 1080 -200 {lab=vss}
 C {lab_pin.sym} 1080 -200 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=Rd_hb
 w=5u
-l=2.6u
+l=2.45u
 model=rppd
 body=vss
 spiceprefix=X
@@ -135,8 +137,8 @@ N 0 280 0 310 {lab=vss}
 C {lab_pin.sym} 0 310 3 0 {name=l14 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 320 250 0 0 {name=Cc_hb
 model=cap_cmim
-w=26u
-l=26u
+w=16.6u
+l=16.6u
 m=1
 spiceprefix=X
 }
@@ -146,8 +148,8 @@ N 320 280 320 310 {lab=g2}
 C {lab_pin.sym} 320 310 3 0 {name=l16 sig_type=std_logic lab=g2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 660 250 0 0 {name=M2_hb
 l=0.13u
-w=120u
-ng=12
+w=150u
+ng=15
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -162,7 +164,7 @@ N 680 250 760 250 {lab=vdd}
 C {lab_pin.sym} 760 250 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rppd.sym} 980 250 0 0 {name=Rf_hb
 w=4u
-l=30.6u
+l=49.3u
 model=rppd
 body=vss
 spiceprefix=X
@@ -175,8 +177,8 @@ N 980 280 980 310 {lab=g2}
 C {lab_pin.sym} 980 310 3 0 {name=l22 sig_type=std_logic lab=g2}
 C {sg13g2_pr/cap_cmim.sym} 1300 250 0 0 {name=Cout_hb
 model=cap_cmim
-w=16.7u
-l=16.7u
+w=17.9u
+l=17.9u
 m=1
 spiceprefix=X
 }
@@ -197,7 +199,7 @@ N 1620 280 1620 310 {lab=vss}
 C {lab_pin.sym} 1620 310 3 0 {name=l26 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rsil.sym} 0 850 0 0 {name=Rx1_hb
 w=20u
-l=9.6u
+l=10.4u
 model=rsil
 body=vss
 spiceprefix=X
@@ -221,3 +223,45 @@ N 320 820 320 790 {lab=x}
 C {lab_pin.sym} 320 790 1 0 {name=l29 sig_type=std_logic lab=x}
 N 320 880 320 910 {lab=ld2_a}
 C {lab_pin.sym} 320 910 3 0 {name=l30 sig_type=std_logic lab=ld2_a}
+T {Offset: 3 um copying M1_hb
+from vbn_hb sinks 1.4 % of
+the stack through Rf_hb, so
+g2 sits 0.15 to 0.29 V under
+d2 and M2_hb leaves M1_hb
+its margin. It follows the
+code and is off with band
+or en low.} 1560 -60 0 0 0.3 0.3 {}
+T {1.1 kohm degeneration: the
+offset grows less than the
+stack toward code 15, which
+keeps M2_hb saturated at
+fast_hot.} 1880 -60 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1620 -200 0 0 {name=Moff_hb
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1640 -230 1640 -260 {lab=g2}
+C {lab_pin.sym} 1640 -260 1 0 {name=l31 sig_type=std_logic lab=g2}
+N 1640 -170 1640 -140 {lab=offset_source}
+C {lab_pin.sym} 1640 -140 3 0 {name=l32 sig_type=std_logic lab=offset_source}
+N 1600 -200 1560 -200 {lab=vbn_hb}
+C {lab_pin.sym} 1560 -200 0 0 {name=l33 sig_type=std_logic lab=vbn_hb}
+N 1640 -200 1720 -200 {lab=vss}
+C {lab_pin.sym} 1720 -200 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1940 -200 0 0 {name=Roff_hb
+w=1u
+l=4u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1940 -230 1940 -260 {lab=offset_source}
+C {lab_pin.sym} 1940 -260 1 0 {name=l35 sig_type=std_logic lab=offset_source}
+N 1940 -170 1940 -140 {lab=vss}
+C {lab_pin.sym} 1940 -140 3 0 {name=l36 sig_type=std_logic lab=vss}
