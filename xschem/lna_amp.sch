@@ -77,6 +77,7 @@ C {iopin.sym} -400 120 0 0 {name=p12 lab=d2 sim_pinnumber=12}
 C {iopin.sym} -400 160 0 0 {name=p13 lab=g2 sim_pinnumber=13}
 C {iopin.sym} -400 200 0 0 {name=p14 lab=ld1_b sim_pinnumber=14}
 C {iopin.sym} -400 240 0 0 {name=p15 lab=ld2_a sim_pinnumber=15}
+C {ipin.sym} -400 280 0 0 {name=p16 lab=band_n sim_pinnumber=16}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=Cin
 model=cap_cmim
 w=75u
@@ -240,3 +241,26 @@ N 320 820 320 790 {lab=x}
 C {lab_pin.sym} 320 790 1 0 {name=l29 sig_type=std_logic lab=x}
 N 320 880 320 910 {lab=ld2_a}
 C {lab_pin.sym} 320 910 3 0 {name=l30 sig_type=std_logic lab=ld2_a}
+T {Off-path clamp. With band = 1
+it holds g2 at vdd, so M2 is off
+and g2 sits at AC ground through
+Cd. 10 um in two fingers about
+one drain: 270 ohm at slow_hot
+cuts the off gain below -22 dB,
+for 6 fF on g2 when off.} 1880 390 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 250 0 0 {name=Mclamp
+l=0.13u
+w=10u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2000 220 2000 190 {lab=vdd}
+C {lab_pin.sym} 2000 190 1 0 {name=l31 sig_type=std_logic lab=vdd}
+N 2000 280 2000 310 {lab=g2}
+C {lab_pin.sym} 2000 310 3 0 {name=l32 sig_type=std_logic lab=g2}
+N 1960 250 1920 250 {lab=band_n}
+C {lab_pin.sym} 1920 250 0 0 {name=l33 sig_type=std_logic lab=band_n}
+N 2000 250 2080 250 {lab=vdd}
+C {lab_pin.sym} 2080 250 0 1 {name=l34 sig_type=std_logic lab=vdd}

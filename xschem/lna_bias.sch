@@ -15,6 +15,7 @@ C {opin.sym} -300 -160 0 0 {name=p7 lab=vbn_lb sim_pinnumber=7}
 C {opin.sym} -300 -130 0 0 {name=p8 lab=vbn_hb sim_pinnumber=8}
 C {iopin.sym} -300 -100 0 0 {name=p9 lab=start sim_pinnumber=9}
 C {iopin.sym} -300 -70 0 0 {name=p10 lab=ngate sim_pinnumber=10}
+C {opin.sym} -300 -40 0 0 {name=p11 lab=band_n sim_pinnumber=11}
 
 T {ENABLE INVERTER} -60 -400 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -300 0 0 {name=MPI
