@@ -21,7 +21,7 @@ Rlg_a lg_a 0 1g
 Rload rfout 0 50
 Rtester atest 0 1meg
 Ctester atest 0 50p
-xhb vdd 0 vbn_hb rfin_hb rfout_hb lna_hb q={coil_q}
+xhb vdd 0 vbn_hb rfin_hb rfout_hb band lna_hb q={coil_q}
 Cpad_hb rfin_hb 0 100f
 Rsource_hb rfin_hb 0 50
 Rload_hb rfout_hb 0 50

@@ -1,8 +1,8 @@
 * High-band amplifier with its five coils and the wire-load estimates
 .include lna_amp_hb_wires.spice
 
-.subckt lna_hb vdd vss vbn_hb rfin_hb rfout_hb q=10 cw=0 cox=0
-xamp vdd_amp vss vbn_hb rfin_hb rfout_hb lg_a g1 src d1 x lc_b d2 g2 ld1_b ld2_a lna_amp_hb
+.subckt lna_hb vdd vss vbn_hb rfin_hb rfout_hb band q=10 cw=0 cox=0
+xamp vdd_amp vss vbn_hb rfin_hb rfout_hb lg_a g1 src d1 x lc_b d2 g2 ld1_b ld2_a band lna_amp_hb
 
 * COILS
 xlg lg_a g1_lead coil l=1.6n q={q} fq=7e9 cw={cw} cox={cox}

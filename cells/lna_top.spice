@@ -20,5 +20,5 @@ xres g1_lead g1 src src_lead d1_lead d1 d2_lead d2 vdd vdd_core ld1_b_lead ld1_b
 + ld2_a lna_core_res
 
 * HIGH BAND
-xhb vdd vss vbn_hb rfin_hb rfout_hb lna_hb q={q} cw={cw} cox={cox}
+xhb vdd vss vbn_hb rfin_hb rfout_hb band lna_hb q={q} cw={cw} cox={cox}
 .ends lna_top

@@ -58,6 +58,7 @@ C {iopin.sym} -400 120 0 0 {name=p12 lab=d2 sim_pinnumber=12}
 C {iopin.sym} -400 160 0 0 {name=p13 lab=g2 sim_pinnumber=13}
 C {iopin.sym} -400 200 0 0 {name=p14 lab=ld1_b sim_pinnumber=14}
 C {iopin.sym} -400 240 0 0 {name=p15 lab=ld2_a sim_pinnumber=15}
+C {ipin.sym} -400 280 0 0 {name=p16 lab=band sim_pinnumber=16}
 C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=Cin_hb
 model=cap_cmim
 w=40u
@@ -195,6 +196,29 @@ N 1620 220 1620 190 {lab=vdd}
 C {lab_pin.sym} 1620 190 1 0 {name=l25 sig_type=std_logic lab=vdd}
 N 1620 280 1620 310 {lab=vss}
 C {lab_pin.sym} 1620 310 3 0 {name=l26 sig_type=std_logic lab=vss}
+T {Off-path clamp. With band = 0
+it holds g2 at vdd, so M2_hb is
+off and g2 sits at AC ground
+through Cd_hb. 6 um in two
+fingers about one drain cuts
+the off gain below -22 dB, for
+0.1 dB at 7 GHz when off.} 1880 390 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1980 250 0 0 {name=Mclamp_hb
+l=0.13u
+w=6u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 2000 220 2000 190 {lab=vdd}
+C {lab_pin.sym} 2000 190 1 0 {name=l91 sig_type=std_logic lab=vdd}
+N 2000 280 2000 310 {lab=g2}
+C {lab_pin.sym} 2000 310 3 0 {name=l92 sig_type=std_logic lab=g2}
+N 1960 250 1920 250 {lab=band}
+C {lab_pin.sym} 1920 250 0 0 {name=l93 sig_type=std_logic lab=band}
+N 2000 250 2080 250 {lab=vdd}
+C {lab_pin.sym} 2080 250 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/rsil.sym} 0 850 0 0 {name=Rx1_hb
 w=20u
 l=9.6u
