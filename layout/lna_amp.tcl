@@ -38,6 +38,7 @@ proc draw_lna_amp {} {
     dev M2 sg13_lv_pmos 213.625 84.41 w 10 l 0.13 nf 23 conn_gates 1 guard 1
     dev RF rppd 233 80 w 4 l 12.3 bar 0
     dev COUT cap_cmim 245 55 w 26 l 26
+    dev MCLAMP sg13_lv_pmos 242 86 w 5 l 0.13 nf 2 conn_gates 1 guard 1
 
     # INPUT
     pin rfin 7 0 45 10 55
@@ -220,4 +221,21 @@ proc draw_lna_amp {} {
     rect metal2 230 93.345 234 93.715
     apply $stack 1 2 235.5 94.2 237.5 95.5
     rect metal2 235.5 94.2 237.5 103.5
+
+    # OFF-PATH CLAMP
+    # Right of Rf. The shared middle column is g2, so g2 carries one drain's diffusion; the
+    # outer columns are vdd, fed from M2's supply strap.
+    rect via2 242.92 86.9 243.12 88.6
+    rect metal3 228.5 87.6 243.3 88.6
+    rect via2 242.41 89.4 242.61 91.2
+    rect via2 243.43 89.4 243.63 91.2
+    rect metal3 226 90.4 243.75 91.3
+    rect metal3 242.3 89.3 243.75 91.3
+    # Ring tie to vdd
+    apply $stack 1 3 241.3 90.4 242.08 91.9
+    # Gate from the top gate bar up to the band_n pin
+    rect metal2 242.87 91.7 243.17 97.6
+    vias 2 3 242.72 97.0 243.32 97.6
+    rect metal3 242.72 97.0 243.32 110
+    pin band_n 3 242.72 104 243.32 110
 }

@@ -277,7 +277,7 @@ proc draw_lna_bias {} {
         }
         set xa [tcl::mathfunc::min {*}$taps($net)]
         set xb [tcl::mathfunc::max {*}$taps($net)]
-        if {$net in {ngate vbp start vbn vbn_hb vbn_lb band}} {
+        if {$net in {ngate vbp start vbn vbn_hb vbn_lb band band_n}} {
             set xb 114.6
             pin $net 3 113 [expr {$y - 1}] 115 [expr {$y + 1}]
         } elseif {$net eq "en"} {

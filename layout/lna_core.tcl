@@ -143,6 +143,18 @@ rect metal2 123.1 $dy1 124.6 $dy2
 vias 2 3 123.8 $dy1 124.6 $dy2
 rect metal3 123.8 $dy1 $dx2 $dy2
 
+# band_n from the bias down the channel's right edge and along the top of the amplifier to
+# the clamp on g2
+lassign [pinbox xbias band_n] px1 py1 px2 py2
+rect metal3 $px1 $py1 124.6 $py2
+vias 3 4 124.0 $py1 124.6 $py2
+rect metal4 124.0 112.3 124.6 $py2
+vias 2 4 124.0 112.3 124.6 112.9
+lassign [pinbox xamp band_n] ax1 ay1 ax2 ay2
+rect metal2 124.0 112.3 $ax2 112.9
+vias 2 3 $ax1 112.3 $ax2 112.9
+rect metal3 $ax1 $ay1 $ax2 112.9
+
 # PORTS
 # Every port is labelled on metal at the core's edge.
 pin vss 4 0 120 2 123
