@@ -234,7 +234,7 @@ proc draw_lna_amp {} {
     # Ring tie to vdd
     apply $stack 1 3 241.3 90.4 242.08 91.9
     # Gate from the top gate bar up to the band_n pin
-    rect metal2 242.87 91.7 243.17 97.6
+    rect metal2 242.665 91.665 243.375 97.6
     vias 2 3 242.72 97.0 243.32 97.6
     rect metal3 242.72 97.0 243.32 110
     pin band_n 3 242.72 104 243.32 110
