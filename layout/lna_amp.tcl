@@ -223,8 +223,8 @@ proc draw_lna_amp {} {
     rect metal2 235.5 94.2 237.5 103.5
 
     # OFF-PATH CLAMP
-    # Right of Rf. The shared middle column is g2, so g2 carries one drain's diffusion; the
-    # outer columns are vdd, fed from M2's supply strap.
+    # The middle column, shared by both fingers, is g2, so g2 carries the diffusion of one
+    # column only. The outer columns are vdd, fed from M2's supply strap.
     rect via2 242.92 86.9 243.12 88.6
     rect metal3 228.5 87.6 243.3 88.6
     rect via2 242.41 89.4 242.61 91.2
