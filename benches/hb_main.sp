@@ -13,18 +13,18 @@ Rterm_rfout rfout 0 50
 Rtester atest 0 1meg
 Ctester atest 0 50p
 
-* PINS: band high, code 7, which the trim picks at typical (trim_hb, signoff run of 2026-12-24)
+* PINS: band high, code 10, which the trim picks at typical (held_hb, signoff sim of 2026-12-24)
 Ven en_drive 0 {vdd}
 Ren en_drive en 1k
 Vband band_drive 0 {vdd}
 Rband band_drive band 1k
-Vtrim3 trim3_drive 0 0
+Vtrim3 trim3_drive 0 {vdd}
 Rtrim3 trim3_drive trim3 1k
-Vtrim2 trim2_drive 0 {vdd}
+Vtrim2 trim2_drive 0 0
 Rtrim2 trim2_drive trim2 1k
 Vtrim1 trim1_drive 0 {vdd}
 Rtrim1 trim1_drive trim1 1k
-Vtrim0 trim0_drive 0 {vdd}
+Vtrim0 trim0_drive 0 0
 Rtrim0 trim0_drive trim0 1k
 Vatest atest_en_drive 0 0
 Ratest atest_en_drive atest_en 1k
