@@ -24,10 +24,10 @@ Ctester atest 0 50p
 * The path is wired as in lna_hb but without Lg_hb, so the test current sees the gate alone.
 xamp_hb vdd_hb 0 vbn_hb rfin_hb rfout_hb hb_lg_a hb_g1 hb_src hb_d1 hb_x hb_lc_b hb_d2 hb_g2
 + hb_ld1_b hb_ld2_a band lna_amp_hb
-xls_hb hb_src_lead 0 coil l=0.35n q={coil_q} fq=7e9
-xld1_hb hb_d1_lead hb_ld1_b_lead coil l=1.3n q={coil_q} fq=7e9
-xld2_hb hb_ld2_a_lead hb_d2_lead coil l=1.0n q={coil_q} fq=7e9
-xlc_hb hb_d1_lead hb_lc_b coil l=2.0n q={coil_q} fq=7e9
+xls_hb hb_src_lead 0 coil l=0.33n q={coil_q} fq=7e9
+xld1_hb hb_d1_lead hb_ld1_b_lead coil l=1.215n q={coil_q} fq=7e9
+xld2_hb hb_ld2_a_lead hb_d2_lead coil l=0.96n q={coil_q} fq=7e9
+xlc_hb hb_d1_lead hb_lc_b coil l=1.86n q={coil_q} fq=7e9
 xwires_hb 0 hb_g1_lead hb_g1 hb_src hb_src_lead hb_d1_lead hb_d1 hb_d2_lead hb_d2 vdd vdd_hb
 + hb_ld1_b_lead hb_ld1_b hb_ld2_a_lead hb_ld2_a hb_g2 lna_amp_hb_wires
 Cpad_hb rfin_hb 0 100f

@@ -70,7 +70,7 @@ class GateDeckTest(unittest.TestCase):
         self.assertEqual(sorted(line.split()[0] for line in elements),
                          ["xcore", "xhb", "xlc", "xld1", "xld2", "xlg", "xls", "xres"])
         self.assertIn("xls src_lead stack_return coil l=0.76n q=10 cw=0 cox=0", probed)
-        self.assertIn("xhb vdd 0 vbn_hb rfin_hb rfout_hb lna_hb q=10 cw=0 cox=0", probed)
+        self.assertIn("xhb vdd 0 vbn_hb rfin_hb rfout_hb band lna_hb q=10 cw=0 cox=0", probed)
         self.assertIn("Vstack stack_return 0 0", probed)
         self.assertFalse([line for line in elements if " vss " in line or "{" in line])
         self.assertEqual(self.others(probed), self.others(lna_bench.macro()))
@@ -78,7 +78,7 @@ class GateDeckTest(unittest.TestCase):
     def test_probed_macro_takes_the_coils(self):
         probed = lna_bench.macro(probed=True, coils={"q": 15})
         self.assertIn("xlg lg_a g1_lead coil l=2.77n q=15 cw=0 cox=0", probed)
-        self.assertIn("xhb vdd 0 vbn_hb rfin_hb rfout_hb lna_hb q=15 cw=0 cox=0", probed)
+        self.assertIn("xhb vdd 0 vbn_hb rfin_hb rfout_hb band lna_hb q=15 cw=0 cox=0", probed)
         with self.assertRaises(SystemExit):
             lna_bench.macro(probed=True, coils={"turns": 3})
 

@@ -53,7 +53,7 @@ class Band:
 
 BANDS = {
     0: Band(0, "low", 4.0e9, slope_db=0.25, reach_up_db=1.4, reach_down_db=2.95),
-    1: Band(1, "high", 7.0e9, slope_db=0.25, reach_up_db=1.28, reach_down_db=3.14),
+    1: Band(1, "high", 7.0e9, slope_db=0.24, reach_up_db=1.25, reach_down_db=2.97),
 }
 
 
