@@ -1,8 +1,8 @@
-One 5 um finger of the kit's NMOS at the high and low band's current density, VDS 0.5 V
+One 5 um finger of the kit's NMOS at the high and low band's current density, VDS 0.4 V as M1_hb at the slow corners
 
 * DEVICE
 Vgate gate 0 dc 0.6 ac 1
-Vdrain drain 0 dc 0.5
+Vdrain drain 0 dc 0.4
 Vsource source 0 dc 0
 xm1 drain gate source 0 sg13_lv_nmos w=5u l=0.13u ng=1
 
