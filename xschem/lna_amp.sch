@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {input DC block, 8.4 pF} -60 -60 0 0 0.3 0.3 {}
-T {bias feed, 1.8 kohm. Its
+T {bias feed, 1.1 kohm. Its
 conductance damps the input
 below the band, where the drawn
 core left K at 1.02 (3.9 kohm)
@@ -48,7 +48,7 @@ so the M2 source has an AC
 ground that does not depend on
 the package inductance.} 1560 390 0 0 0.3 0.3 {}
 T {Ld1 returns to x through
-2.9 ohm. Ld1 and Ld2 share x,
+1.15 ohm. Ld1 and Ld2 share x,
 whose 43 pF is 2.2 ohm near
 1.7 GHz, and with low-loss
 coils the two loads closed a
@@ -59,7 +59,7 @@ times more at 1.7 GHz than in
 the band. 20 um wide for the
 code-15 current at fast_hot.} 0 640 0 0 0.3 0.3 {}
 T {Ld2 returns to x through
-3.4 ohm, for the same loop.
+1.5 ohm, for the same loop.
 It also lowers S22 and the
 ripple.} 320 640 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -320 0 0 {name=p1 lab=vdd sim_pinnumber=1}
