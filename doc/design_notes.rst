@@ -634,9 +634,11 @@ at d2 and the output coupling into 50 ohm. The model bench (benches/model.py) ta
 from the extracted core in the macro's own bias, with the coils and pad outside it as in
 lna_top: a 1 F tee holds a node at AC ground or drives it without moving the operating point,
 and a 1 A source into d1 or d2 gives the impedance there. Magnitudes are taken at codes 0, 8 and
-15 and interpolated against the stack current, which the DAC's unit and bit weights (operating
-points at codes 0, 1, 2, 4 and 8, read at the 0 V source where Ls returns to ground) give for
-any code. The 4 GHz S21 of the transistors is never a parameter. It is simulated only to be
+15 and interpolated against the stack current. The stack current against code is
+I = i0 + iu n + i2 n^2 in the DAC's units n (the bit weights times the bits), passed exactly
+through operating points at codes 0, 1, 2, 4, 8 and 15 read at the 0 V source where Ls returns
+to ground. The block runs wire the macro from lna_top's own elements, the high band's path
+included, with band = 0. The 4 GHz S21 of the transistors is never a parameter. It is simulated only to be
 compared. The notes below are failures met while the bench was built, each from ``signoff sim
 signoff/lna.toml model --corner CORNER`` on the extracted core.
 
@@ -691,9 +693,21 @@ signoff/lna.toml model --corner CORNER`` on the extracted core.
 - **Band shape fitted at one code.** With the shape at 3.1 and 4.8 GHz taken at code 8 alone,
   the model was 0.47 dB off at 3.1 GHz at code 0 at fast_hot. Fix: the shape is fitted at codes
   0, 8 and 15 and interpolated against the stack current. The worst error at the band edges is now
-  0.13 to 0.20 dB (model bench at slow_cold, typical and fast_hot). Most of what is left is at
-  code 15, where the model's linear sum of the DAC bits gives 5.35 mA against 5.18 mA simulated at
-  typical.
+  0.13 to 0.20 dB (model bench at slow_cold, typical and fast_hot). Most of what was left was at
+  code 15, where the model's linear sum of the DAC bits gave more current than was simulated.
+- **Fit on a macro without the high band's path, and the DAC's droop.** The block runs wired the
+  core alone, which raised S21 by 0.10 to 0.16 dB, and the model summed the stack current from
+  single bits, giving 5.32 mA at code 15 against 5.15 mA simulated at typical. Against the macro
+  as shipped the model read 0.14 dB high at the trimmed code, 0.11 and 0.18 dB high at codes 3 and
+  12, and up to 0.38 dB high at the band edges at code 15 (0.48 dB at fast_hot). Fix: the block
+  runs take lna_top's own elements with the high band's path in place, and the stack current is
+  fitted through code 15 with the second-order term above (i2 of -1.26 uA at typical). The bench
+  also reports its error at codes 3 and 12, which are not fitted (``unfitted_error_db``). After the
+  fix the gain error is 0.04, 0.05 and 0.002 dB, the band-edge error 0.049, 0.051 and 0.045 dB,
+  and the error at codes 3 and 12 at most 0.050, 0.052 and 0.048 dB (model bench at typical,
+  slow_cold and fast_hot, ``signoff sim``, 2026-12-24, extracted core with the first cut of the
+  high band's leaf). The seven-factor product reads 0.025 to 0.033 dB below the transistors at
+  codes 0, 8 and 15, which is most of what remains.
 
 Stretch rows
 ------------
@@ -786,15 +800,17 @@ The high band (6.0 to 8.3 GHz) repeats the low band's complementary current reus
 leaf, lna_amp_hb, with its own pins rfin_hb and rfout_hb. It shares the bias, the trim DAC and
 the test mux. Its coils are lumped models at a Q of 10 at 7 GHz, outside the core like the low
 band's, and the leaf is simulated from its schematic with the wire-load estimates of
-cells/lna_amp_hb_wires.spice until it is drawn. The figures in this section are the first cut's,
-from schematic decks of the leaf with an ideal reference (sizing) and from ``signoff sim`` on
-the extracted core with the leaf's schematic (the benches), all run on 2026-12-24.
+cells/lna_amp_hb_wires.spice until it is drawn. Unless a figure names another run, the figures
+below come from ``signoff sim signoff/lna_hb.toml BENCH --corner CORNER`` on 2026-12-24, one
+bench at one corner, on the extracted core with the leaf from its schematic and wire-load
+estimates, at the code the trim picks at 27 C and 1.2 V for each process and then holds.
 
 Sizing from the one-device deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ft bench (benches/nmos_ft.sp) runs one 5 um by 0.13 um finger of sg13_lv_nmos at a VDS of
-0.5 V at the two current densities (``signoff sim signoff/lna.toml ft --corner C``):
+0.4 V, which is M1_hb's drain-source voltage at the slow corners (0.385 to 0.406 V; 0.50 to
+0.62 V elsewhere), at the two current densities (``signoff sim signoff/lna_hb.toml ft``):
 
 .. list-table::
    :header-rows: 1
@@ -802,38 +818,258 @@ The ft bench (benches/nmos_ft.sp) runs one 5 um by 0.13 um finger of sg13_lv_nmo
    * - corner
      - 30 uA/um: VGS, fT, gm/Id
      - 15 uA/um: VGS, fT, gm/Id
-     - Cgs, Cgg per um
+     - Cgs, Cgg per um (30 uA/um)
    * - typical
-     - 0.622 V, 26.7 GHz, 9.2
-     - 0.555 V, 17.4 GHz, 11.5
-     - 0.80, 1.64 fF
+     - 0.628 V, 26.3 GHz, 9.2
+     - 0.561 V, 17.3 GHz, 11.6
+     - 0.81, 1.66 fF
    * - slow_hot
-     - 0.644 V, 24.8 GHz, 8.2
-     - 0.570 V, 16.6 GHz, 10.6
-     - 0.78, 1.58 fF
+     - 0.651 V, 24.5 GHz, 8.2
+     - 0.577 V, 16.5 GHz, 10.6
+     - 0.78, 1.60 fF
    * - fast_hot
-     - 0.528 V, 24.3 GHz, 8.3
-     - 0.454 V, 15.9 GHz, 10.5
-     - 0.80, 1.64 fF
+     - 0.535 V, 24.0 GHz, 8.3
+     - 0.461 V, 15.8 GHz, 10.5
+     - 0.81, 1.66 fF
 
-At the low band's density the intrinsic fT is 17 GHz, and after the wiring and Miller
-capacitance the effective fT would be near 12 GHz, which makes only about 31 ohm with 0.4 nH of
-Ls. At twice the density fT is 24 to 27 GHz over the corners, so Ls_hb of 0.35 nH makes the
-50 ohm real part with the gate-source MIM and wiring in place. In the high band the reference
-flows into one of Mref's two 5 um instances, which doubles the density that M1_hb copies.
+The first cut sized Ls_hb from the same deck at 0.5 V. At 0.4 V fT moves by 2 % or less, so
+Ls_hb stays near 0.35 nH (0.33 nH after the retune). At the low band's density the effective
+fT after wiring and Miller capacitance would be near 12 GHz, about 31 ohm with 0.4 nH of Ls. In
+the high band the reference flows into one of Mref's two 5 um instances, which doubles the
+density that M1_hb copies.
 
 Sizes
 ~~~~~
 
-- M1_hb 170 um in 34 fingers of 5 um at 0.13 um, 4.1 mA at code 8 at typical; M2_hb 120 um.
-- Lg_hb 1.6 nH and Ls_hb 0.35 nH (1.95 nH together), Ld1 1.3 nH, Lc 2.0 nH, Ld2 1.0 nH.
-- Cin_hb 2.4 pF (4.2 pF gave the same gain and noise figure within 0.03 dB), a 38 fF gate-source
-  MIM, Cc 1.02 pF, Cx 14.5 pF, Cout 0.42 pF, Cd 9.4 pF.
-- Rb_hb 1.64 kohm, Rd 149 ohm across Ld1, Rf 2.0 kohm, Rx1 3.8 ohm and Rx2 2.2 ohm.
-- Band switching in lna_bias: transmission gates of 8 um NMOS and 16 um PMOS (the test mux's
-  sizes, since vbn sits at 0.55 to 0.75 V where neither device alone conducts well at
-  slow_cold), 1 um pull-downs on the unselected side, a 2 pF MIM on vbn_lb and on vbn_hb after
-  the switches, and a 40 um steering switch in the drain of the second Mref instance.
+- M1_hb 170 um in 34 fingers of 5 um at 0.13 um, 5.0 mA at code 8 at typical. M2_hb 150 um in
+  15 fingers.
+- Offset device Moff_hb, 3 um at 0.13 um, gate on vbn_hb, drain on g2, source through Roff_hb
+  (rppd, 1.1 kohm) to vss.
+- Lg_hb 1.65 nH and Ls_hb 0.33 nH, Ld1 1.215 nH, Lc 1.86 nH, Ld2 0.96 nH.
+- Cin_hb 2.4 pF, a 10 fF gate-source MIM, Cc 0.42 pF, Cx 14.5 pF, Cout 0.48 pF, Cd 9.4 pF.
+- Rb_hb 1.64 kohm, Rd 141 ohm across Ld1, Rf 3.21 kohm, Rx1 4.09 ohm and Rx2 2.23 ohm.
+- Off-path clamp Mclamp_hb, PMOS 6 um in two fingers from g2 to vdd, gate on band.
+- Band switching in lna_bias as in the first cut (below), with band_n brought out to the low
+  band's clamp.
+
+Stack split and headroom
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cut gave M1_hb 0.028 V over its saturation voltage at slow_hot and put it in triode at
+code 15. Rf makes M2_hb a diode at DC, so its source-drain voltage is its source-gate voltage,
+0.72 to 0.79 V at 37 uA/um. The budget that the repair must close is the stack's voltage sum at
+slow_hot (1.14 V). In the first cut at code 15 it asked for 0.84 V of M2_hb, 0.35 V of M1_hb
+(Vdsat plus 0.10 V) and 0.125 V of passives, 1.31 V in all, so 0.17 V had to be found. As built
+(held_hb at slow_hot):
+
+.. list-table::
+   :header-rows: 1
+
+   * - part of the stack
+     - held code 13, 5.76 mA
+     - code 15, 6.20 mA
+   * - supply feed and strap
+     - 8.5 mV
+     - 9.1 mV
+   * - M2_hb source-drain (source-gate less the offset)
+     - 0.632 V (0.809 - 0.177)
+     - 0.637 V (0.824 - 0.187)
+   * - Ld2, Rx2, Rx1, Ld1 and straps, d2 to d1
+     - 0.106 V
+     - 0.114 V
+   * - M1_hb drain-source (Vdsat, margin)
+     - 0.385 V (0.231, 0.154)
+     - 0.371 V (0.236, 0.134)
+   * - Ls_hb and strap
+     - 8.8 mV
+     - 9.5 mV
+
+The levers were costed on the schematic first with the first cut's tune, then in combination
+with the passband retuned around them. Gains are S21 at 7 GHz at typical at code 8 from one
+S-parameter deck of the macro; margins and K come from the held_hb and lowloss_hb benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - lever
+     - M1_hb margin, slow_hot, held / code 15
+     - M2_hb margin, fast_hot, code 15
+     - S21 at 7 GHz, typical, code 8
+     - K, Q 20 coils, worst
+     - NF, slow_hot
+   * - first cut
+     - 0.028 / -0.036 V
+     - 0.354 V
+     - 14.09 dB
+     - 1.048
+     - 4.03 dB
+   * - M2_hb 160 um alone
+     - (bench stopped, see below)
+     -
+     - 12.90 dB, peak at 5.7 GHz
+     - 0.608
+     - 4.00 dB
+   * - offset device 2.5 um, no degeneration, alone
+     - 0.147 / 0.087 V
+     - 0.127 V
+     - 14.09 dB
+     - 1.019
+     - 3.95 dB
+   * - offset device 5 um alone
+     - 0.274 / 0.242 V
+     - -0.122 V
+     - 
+     - 1.070
+     - 3.98 dB
+   * - M2_hb 120 um, 2.5 um offset, retuned, 37 fingers
+     - 0.156 / 0.098 V
+     - 0.070 V
+     - 14.23 dB
+     - 1.032
+     - 3.76 dB
+   * - M2_hb 150 um, 2.2 um offset, retuned, 37 fingers
+     - 0.165 / 0.130 V
+     - 0.072 V
+     - 13.95 dB
+     - 1.290
+     - 3.69 dB
+   * - M2_hb 180 or 200 um, smaller offset, retuned
+     -
+     -
+     - 12.91 or 12.38 dB
+     - 1.31 or 1.51
+     -
+   * - M2_hb 150 um, 5 um offset over 1.1 kohm, 37 fingers
+     - 0.178 / 0.135 V
+     - 0.092 V
+     - 
+     -
+     -
+   * - chosen: M2_hb 150 um, 3 um offset over 1.1 kohm, 34 fingers
+     - 0.154 / 0.134 V
+     - 0.118 V
+     - 13.48 dB (code 10 gives 13.91)
+     - 1.295
+     - 3.71 dB
+
+- **Offset.** Moff_hb copies M1_hb's bias from vbn_hb and sinks 1.1 to 1.4 % of the stack
+  through Rf, so g2 sits 0.13 to 0.20 V below d2 at the held codes and M2_hb's source-drain
+  voltage drops by as much. It costs no gain and no noise figure at the same code. It follows
+  the code and turns off with band or en low, where a resistor from g2 to vss would not. M2_hb's
+  own margin is about its threshold less the offset, so the offset is bounded by M2_hb at
+  fast_hot and code 15, where the stack reaches 9.8 mA against 6.2 mA at slow_hot.
+- **Degeneration.** From the held code to code 15 the stack grows 1.08 times at slow_hot (held
+  code 13) and 1.32 times at fast_hot (held code 8). Roff_hb makes the offset grow less than the
+  stack, which gives M2_hb more at fast_hot than it takes from M1_hb at slow_hot.
+- **M2_hb width.** 150 um lowers its source-gate voltage by about 0.04 V against 120 um.
+  Wider devices cost 1.0 to 1.6 dB at 7 GHz through their capacitance on g2 and d2.
+- **Passives.** The retune raised Rx1 from 3.8 to 4.1 ohm for K with Q 20 coils, so the passives
+  take 0.106 V at the held code. They were not cut.
+- **M1_hb density.** 37 fingers gave 0.4 mA more at the same code and 0.06 dB less at 7 GHz, from
+  their wiring capacitance, so M1_hb stays at 34. The bleed into x (J3) was not tried.
+
+Passband
+~~~~~~~~
+
+The first cut peaked at 6.3 to 6.7 GHz with 1.9 to 2.5 dB of ripple about the 7 GHz value. The
+coils, Cc, Cout, Rd, Rx1, Rf and the gate-source MIM were tuned together on S-parameter decks of
+the macro at typical, slow_cold, fast_cold and fast_hot at the codes that the trim picks there,
+for the 7 GHz gain at typical against the peak, the ripple, S11, S22 and K with Q 20 coils. A
+response centred at 7.0 GHz or above at every corner cost 0.5 dB at 7 GHz (two trim codes), which
+put the fast corners one code higher and the supply power at fast_hot over the 10 mW row, so the
+peak was left at the bottom of its window, where slow_cold misses it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code
+     - peak
+     - ripple about 7 GHz
+     - lowest S21, 6.0 to 8.3 GHz
+     - S21 at 5.5 GHz
+     - NF
+     - S11
+     - S22
+   * - typical
+     - 10
+     - 6.80 GHz
+     - 1.32 dB
+     - 12.59 dB
+     - 11.05 dB
+     - 2.98 dB
+     - -11.58 dB
+     - -9.75 dB
+   * - slow_cold
+     - 13
+     - 6.60 GHz
+     - 1.57 dB
+     - 12.35 dB
+     - 11.69 dB
+     - 2.45 dB
+     - -11.69 dB
+     - -9.71 dB
+   * - slow_hot
+     - 13
+     - 6.85 GHz
+     - 1.17 dB
+     - 11.94 dB
+     - 10.21 dB
+     - 3.71 dB
+     - -11.17 dB
+     - -10.19 dB
+   * - fast_cold
+     - 8
+     - 6.80 GHz
+     - 1.40 dB
+     - 12.94 dB
+     - 11.27 dB
+     - 2.44 dB
+     - -11.47 dB
+     - -9.06 dB
+   * - fast_hot
+     - 8
+     - 7.00 GHz
+     - 1.29 dB
+     - 12.34 dB
+     - 10.25 dB
+     - 3.61 dB
+     - -11.50 dB
+     - -9.09 dB
+
+S21 at 5.5 GHz is now below the band's lowest at every corner. The drift of the 7 GHz gain over
+supply and temperature with the code held is read from make mismatch (Held with mismatch, below).
+
+Stability with low-loss coils
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every coil at Q 20 the lowest K is 1.295 (slow_cold, at 4.4 GHz), 1.420 at fast_cold and
+1.55 or more elsewhere (lowloss_hb), against 1.048 in the first cut. With the model's coils K is
+2.12 or more and abs(delta) 0.969 at most, at 0.1 GHz (the DC blocks, as in the low band). The
+real part looking into the M1_hb gate with Lg_hb lossless and taken away (gate_hb, code 15)
+stays positive from 0.1 to 30 GHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first cut, Q 10 / Q 20
+     - retuned, Q 10 / Q 20
+   * - typical
+     - 8.40 / 5.37 ohm
+     - 8.23 / 5.08 ohm
+   * - slow_cold
+     - 6.65 / 3.54 ohm
+     - 5.69 / 2.32 ohm
+   * - slow_hot
+     - 9.14 / 6.78 ohm
+     - 9.00 / 6.10 ohm
+   * - fast_cold
+     - 7.50 / 3.87 ohm
+     - 7.93 / 4.68 ohm
+   * - fast_hot
+     - 9.90 / 6.95 ohm
+     - 11.07 / 8.21 ohm
 
 Band switching
 ~~~~~~~~~~~~~~
@@ -845,13 +1081,68 @@ so with 2 pF the time constant is at most about 7 ns. The off side's pull-down m
 300 ohm. With band = 0 the extracted core gave the low band's held, gate and startup figures
 within 0.2 % of those before the band switches were drawn (typical).
 
+The unselected path passed -18.7 to -18.9 dB in the low band and -18.8 to -19.3 dB in the high
+band against -20 dB, through the capacitances of its off stack, Lc, Cc and Rf. Grounding g2 would
+turn M2 fully on (1.5 mA through Rf with en low). A PMOS from g2 to vdd in each path now holds the
+off path's M2 off and puts g2 at AC ground through Cd, drawing nothing. The low band's clamp,
+gated by band_n from the bias's band inverter, is 10 um in two fingers about one drain (about
+270 ohm at slow_hot, 6 fF on g2 when off). It is drawn right of Rf, and band_n runs down the
+channel's right edge on Metal4 and along the top of the amplifier on Metal2. The high band's,
+gated by band, is 6 um in two fingers. Sizes were swept from 1 to 40 um on the extracted core:
+these leave at least 2.6 dB on the off gain, where 10 um in the high band would cost 0.12 to
+0.16 dB at 7 GHz. With the clamps (band bench):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - off path, low band
+     - off path, high band
+     - cross-band, worst
+     - off stacks, low / high
+     - band change, up / down
+   * - typical
+     - -23.28 dB
+     - -21.23 dB
+     - -52.0 dB
+     - 0.012 / 0.008 uA
+     - 0.04 / 0.08 us
+   * - slow_cold
+     - -22.90 dB
+     - -20.82 dB
+     - -53.0 dB
+     - 0.00002 / 0.000005 uA
+     - 0.08 / 0.24 us
+   * - slow_hot
+     - -22.61 dB
+     - -21.01 dB
+     - -54.1 dB
+     - 0.038 / 0.024 uA
+     - 0.04 / 0.12 us
+   * - fast_cold
+     - -24.41 dB
+     - -21.84 dB
+     - -49.8 dB
+     - 0.002 / 0.001 uA
+     - 0.003 / 0.08 us
+   * - fast_hot
+     - -23.98 dB
+     - -21.86 dB
+     - -50.6 dB
+     - 1.45 / 0.91 uA
+     - 0.003 / 0.04 us
+
+The low band's clamp took 0.05 dB from S21 at code 15 on the drawn core (14.09 dB at slow_hot,
+core bench), and the trim at slow_hot picks code 13 in place of 12 (M1 keeps 0.172 V there).
+The retuned high band passes less from its off input than the first cut did with the clamp
+(-21.2 against -23.5 dB at typical), because its smaller Cc and Lc couple more through the off
+stack. It still meets the row by 0.8 dB at slow_cold.
+
 Operating points of the high band
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff run signoff/lna.toml`` on 2026-12-24 (held_hb bench, band = 1, extracted core with
-the leaf from its schematic and wire-load estimates), at the code picked for each process at
-27 C and 1.2 V and held. The saturation voltages and gm/Id come from the one-device deck of the
-schematic's M1_hb and M2_hb at the measured terminal voltages.
+From held_hb (band = 1). The saturation voltages and gm/Id come from the one-device deck of the
+schematic's M1_hb and M2_hb at the measured terminal voltages, the gate of M2_hb at g2.
 
 .. list-table::
    :header-rows: 1
@@ -864,68 +1155,79 @@ schematic's M1_hb and M2_hb at the measured terminal voltages.
      - M2_hb VSD (V)
      - M2_hb VSD - Vdsat (V)
      - M2_hb gm/Id (1/V)
-     - M1_hb VDS - Vdsat at code 15 (V)
+     - offset d2 - g2 (V)
+     - code 15: M1_hb, M2_hb margin (V)
+     - code 0: M2_hb margin (V)
    * - typical
-     - 7
-     - 4.34
-     - 0.182
-     - 9.7
-     - 0.733
-     - 0.436
-     - 5.7
-     - 0.070
+     - 10
+     - 5.47
+     - 0.295
+     - 8.9
+     - 0.591
+     - 0.289
+     - 5.6
+     - 0.155
+     - 0.248, 0.276
+     - 0.315
    * - slow_cold
-     - 10
-     - 3.40
-     - 0.127
-     - 11.3
-     - 0.778
-     - 0.537
+     - 13
+     - 4.20
+     - 0.227
+     - 10.5
+     - 0.657
+     - 0.414
      - 6.9
-     - 0.073
+     - 0.128
+     - 0.213, 0.410
+     - 0.441
    * - slow_hot
-     - 10
-     - 4.52
-     - 0.028
-     - 8.4
-     - 0.791
-     - 0.457
-     - 4.9
-     - -0.036
+     - 13
+     - 5.76
+     - 0.154
+     - 7.8
+     - 0.632
+     - 0.290
+     - 4.8
+     - 0.177
+     - 0.134, 0.285
+     - 0.319
    * - fast_cold
-     - 3
-     - 3.76
-     - 0.355
-     - 10.9
-     - 0.662
-     - 0.409
-     - 6.9
-     - 0.179
+     - 8
+     - 5.38
+     - 0.423
+     - 9.6
+     - 0.550
+     - 0.281
+     - 6.4
+     - 0.142
+     - 0.359, 0.261
+     - 0.304
    * - fast_hot
-     - 3
-     - 5.13
-     - 0.266
-     - 8.3
-     - 0.663
-     - 0.318
-     - 5.1
-     - 0.044
+     - 8
+     - 7.38
+     - 0.355
+     - 7.3
+     - 0.512
+     - 0.142
+     - 4.6
+     - 0.195
+     - 0.267, 0.118
+     - 0.171
 
-M2_hb takes 0.66 to 0.79 V of the stack, so M1_hb misses its margin at the slow corners
-(hb_m1_headroom, pending). A wider M2_hb would lower its VSD, but in the sizing decks 140 um took
-K with every coil at Q 20 to 1.06, so the split of the stack between the two devices is the
-first repair of the next step, with the damping retuned beside it.
+Every headroom row of the high band is met at every corner, M1_hb by 4 mV at the held code at
+slow_hot. Supply power at the held code is 9.70 mW at fast_hot against 10 mW, and 6.86 mW at
+typical.
 
-Misses of the first cut
-~~~~~~~~~~~~~~~~~~~~~~~
+Budgets of the high band
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-- **Off-path gain.** The unselected path passes -18.7 to -18.9 dB in the low band (rfin to rfout,
-  band = 1) and -18.8 to -19.3 dB in the high band (band = 0) against -20 dB. Its stack is off
-  (1.4 uA at most), so this is passive coupling through the off devices' capacitances, Lc, Cc
-  and Rf. No repair has been tried yet. A switch that grounds the off path's M2 gate would lower
-  it, but in the low band it would load g2 of the drawn core.
-- **K with low-loss coils.** 1.048 at fast_cold in the high band, which meets the row (above 1)
-  but not the plan's 1.2.
+- Met: the lowest in-band S21 (11.94 dB at worst against 11.5 dB), noise figure (2.98 dB at
+  typical, 3.71 dB at worst, against 4.0 and 4.5 dB), S11 (-11.17 dB against -9 dB), K with Q 20
+  coils (1.295 against 1.2), P1dB at 7 GHz (-17.0 dBm at slow_cold and -16.2 dBm at slow_hot
+  against -27 dBm), band change (0.24 us against 1 us), off-stack current (1.45 uA against 5 uA).
+- Missed: the peak at slow_cold (6.60 GHz against 6.8 to 7.4 GHz), the ripple at slow_cold
+  (1.57 dB against 1.5 dB), and the stack current at code 8 at typical (5.0 mA against 4.4 mA),
+  all three for the trade with supply power above. They are listed in signoff/pending.
 
 Failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -970,3 +1272,23 @@ Failures met on the way
 - **Off-path current read from the tone.** The first band bench averaged the magnitude of the
   unselected stack's current, and the high band's bursts, which begin before the band rises,
   drove their tone through Ls_hb: 3.6 uA. Fix: a time average of the signed current, 0.009 uA.
+- **Side deck rebuilt M2 as a diode.** held's one-device deck tied M2's gate to d2, so with the
+  offset it drew 2.1 mA against a 4.7 mA stack and stopped the bench at every corner. Fix: the
+  deck takes g2 as measured, and rebuilds Rf beside M2 so that M2's expected current is the stack
+  plus what Rf passes to the offset device.
+- **A 5 um offset put M2_hb in triode.** At fast_hot and code 15 the stack reaches about 10 mA and
+  the offset 0.3 V, which left M2_hb -0.122 V of margin. Fix: a 3 um device over 1.1 kohm, whose
+  current grows less than the stack's toward code 15.
+- **Supply power over the row at fast_hot.** With M1_hb at 37 fingers and the passband centred the
+  fast corners trimmed to code 8 or 9 and drew 10.4 to 11.0 mW at fast_hot. Fix: 34 fingers,
+  which gave more gain at 7 GHz at the same code for less current (9.70 mW).
+- **gate_hb kept the first cut's coils.** The deck wires the high band's path without Lg_hb and
+  so carries its own copy of the other four coils, which the retune did not reach. The bench test
+  that compares the deck's coils with lna_hb failed. Fix: the deck's coils follow lna_hb.
+- **hb_main held the first cut's code.** It read 13.23 dB at code 7 against 13 to 15 dB. Fix: code
+  10, which the trim now picks at typical (13.91 dB).
+- **Off-stack currents read as a missing prefix.** With the clamps the unselected stack draws
+  nanoamperes, and signoff took 0.002 uA against 5 uA for a figure in the wrong unit. Fix: the
+  band bench lists both figures as printed in uA.
+- **Metal2 notch at the low band's clamp gate.** The first gate riser ran between the two gate
+  contact pads, 5 nm from each, and DRC reported M2.b. Fix: the riser covers both pads.
