@@ -10,7 +10,10 @@ it was read against the plan and the sign-off tool's own help pages (E1 to E5). 
 extracted low band was then run again past CI, with coils of other losses, the kit's ESD
 diodes, blockers, mismatch samples through the held bench, the model at the band edges and in
 Verilator, and the trim procedure on parts outside its window (F1 to F7). The plan's high band
-was read by calculation before it was built (G1 to G5).
+was read by calculation before it was built (G1 to G5). The low band's repairs and the high
+band's first cut were run again from a clean clone at corners, crossings and mismatch samples,
+with the trim, the model and the Touchstone files used as a test engineer and an integrator
+would (H1 to H10), and the plan's repair of the high band was read by hand (J1 to J6).
 
 The table keeps each finding, what was done about it and the run or test that covers it.
 "Pending" in the last column means the covering row exists and is run, but it is on the pending
@@ -318,6 +321,118 @@ that brings the cover is a later step.
        the layout script, so band = 1 turns the low band on and the high band off.
      - the band [[fault]], which fails hb_main_typical (-22.3 dB at typical in the signoff run of
        2026-12-24)
+   * - H1
+     - M1_hb keeps 0.028 V over its saturation voltage at slow_hot and 0.086 V at tt, 105 C,
+       1.14 V, and is in triode at code 15 at both, because M2_hb, a diode at DC through Rf,
+       takes 0.72 to 0.79 V.
+     - serious
+     - the stack's voltage sum written first, levers costed alone and together; M2_hb 150 um and
+       an offset device from g2 copying vbn_hb over 1.1 kohm (design notes, Stack split and
+       headroom).
+     - hb_m1_headroom, hb_m1_headroom_top, hb_m2_headroom_top and hb_m2_headroom_bottom at every
+       corner (0.154, 0.134, 0.118 and 0.171 V at worst); the high band in make crossings,
+       typical_hot_low included
+   * - H2
+     - The high band's S21 peaks at 6.3 to 6.7 GHz and falls to 11.8 dB at 8.3 GHz, with 1.9 to
+       2.5 dB of ripple about 7 GHz, and a 5.5 GHz signal gets more gain than 8.3 GHz.
+     - serious
+     - coils, Cc, Cout, Rd, Rx1, Rf and the gate-source MIM retuned at four corners; the peak
+       left at the bottom of its window to keep supply power under its row.
+     - held_hb prints the peak, the ripple, the lowest in-band S21 and S21 at 5.5 GHz: peak 6.80
+       to 7.00 GHz and ripple 1.17 to 1.40 dB except slow_cold (6.60 GHz, 1.57 dB, pending);
+       lowest in-band S21 11.94 dB; S21 at 5.5 GHz under the band's lowest at every corner
+   * - H3
+     - With every coil at Q 20 the high band's K is 1.048 at fast_cold and 1.10 at fs, -40 C,
+       1.26 V, against 1.2.
+     - serious
+     - damping retuned with the new stack split (Rx1 4.1 ohm, a 10 fF gate-source MIM, Rd 141 ohm).
+     - lowloss_k_hb at every corner (1.295 at slow_cold), the high band's crossings (lowloss_hb)
+   * - H4
+     - The model bench fits the model on a macro without the high band's path, 0.09 to 0.15 dB
+       hotter than the macro as shipped; the code-15 current is summed from single bits (+0.17 dB);
+       codes 3 and 12 read 0.11 and 0.18 dB high.
+     - serious
+     - the bench wires the macro from lna_top's own elements with both paths; the stack current is
+       fitted through code 15 with a second-order term; the error at codes 3 and 12 is printed.
+     - model_gain, model_band_edge and model_step; model.unfitted_error_db (0.050, 0.052 and
+       0.048 dB at typical, slow_cold and fast_hot)
+   * - H5
+     - Pending rows and recorded runs lag the design: crossing_m1_headroom and the datasheet give
+       figures recorded before the high band's path was merged.
+     - serious
+     - make crossings, mismatch, codes and coils rerun on the macro as landed, both bands; each
+       cited figure names its run.
+     - runs/ (2026-12-24); signoff/pending
+   * - H6
+     - The datasheet gives the held gain over supply and temperature from one draw of 20 samples.
+     - minor
+     - make mismatch runs three seeds of its own (101, 102, 103) in both bands; the datasheet
+       states the range with its count and seeds.
+     - runs/mismatch_held_*.csv and runs/mismatch_held_hb_*.csv; the datasheet
+   * - H7
+     - The trim passes exceptions of the measurement through unchanged, accepts numeric strings,
+       has defaults that differ from the documented figures, and gives a dead DAC a code.
+     - minor
+     - every failure of the measurement becomes a MeasurementError with its cause chained; a gain
+       must be a number; defaults from the low band; FlatResponseError for a part whose
+       confirming steps move less than a quarter of the slope.
+     - tests/test_trim.py (test_any_failure_chained, test_numeric_string_refused,
+       DefaultTest, FlatResponseTest)
+   * - H8
+     - Documents disagree with the design: the README's density, the Rx1 and Rx2 comments, the
+       fT table's VDS, the Verilator command, and the datasheet's pin table.
+     - minor
+     - corrected at the source; the fT deck runs at 0.4 V, M1_hb's VDS at the slow corners.
+     - read again at the next review
+   * - H9
+     - With pi-model coils at slow_cold the trim runs out of codes; make coils runs only two
+       corners.
+     - minor
+     - make coils at all five corners in both bands, with the code-15 gain as the reach.
+     - runs/coils_*.csv and runs/coils_hb_*.csv
+   * - H10
+     - abs(delta) peaks at 0.1 GHz at 0.940 to 0.969 in both bands, set by the near-lossless DC
+       blocks.
+     - watch
+     - the design notes say why; a change that moves it is read at 0.1 GHz first.
+     - the Rollett rows (0.969 at worst in both bands)
+   * - J1
+     - At slow_hot and code 15 the high band's stack asks for 1.31 V from 1.14 V, and no one
+       lever closes it alone.
+     - serious
+     - the sum written first (design notes); a combination chosen.
+     - the headroom rows at the held code and code 15
+   * - J2
+     - A resistor from g2 to vss for the offset puts M2_hb in triode at fast_hot and draws
+       0.2 mA with en or band low.
+     - serious
+     - the offset current is drawn by an NMOS that copies M1_hb's bias from vbn_hb, degenerated,
+       so it follows the code and turns off with band and en.
+     - hb_m2_headroom_top and hb_m2_headroom_bottom, power_down_hb (3.41 uA at fast_hot),
+       band_off_stack_hb
+   * - J3
+     - A fixed bleed into x leaves M2_hb without current at the fast corners' low codes.
+     - serious
+     - no bleed is used; the offset scales with the code.
+     - hb_gain_trimmed at the fast corners, hb_m2_headroom_bottom
+   * - J4
+     - With the peak at 7.0 to 7.3 GHz, 1.5 dB of ripple, 0.82 dB of drift and 0.6 dB of trim
+       residual, a band edge falls to 11.1 dB.
+     - serious
+     - budgets that add up: drift at most 1.0 dB, ripple at most 1.5 dB, floor at least 11.5 dB.
+     - held_hb (floor 11.94 dB) and the high band in make mismatch (drift)
+   * - J5
+     - Grounding the off path's M2 gate turns that PMOS fully on and draws 1.5 mA with en low.
+     - serious
+     - a PMOS in each path clamps the off path's g2 to vdd.
+     - band_off_gain and band_off_gain_hb (-22.61 and -20.82 dB at worst), power_down and
+       power_down_hb
+   * - J6
+     - lna_core's height row allows 450 um.
+     - minor
+     - the core's height row is back at 300 um.
+     - core_height in signoff/lna_core.toml; the row on the two cells as placed comes with the
+       hand-off layout
 
 The specification asks for the latch-up rule LU.b and the wide-metal spacings to be measured by
 a script of our own as well. The sign-off's DRC runs the kit's own rules for both (LU.b in the
