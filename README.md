@@ -4,9 +4,8 @@ rebind-uwb is a low-noise amplifier hard macro for the 3.1 to 4.8 GHz UWB low ba
 built from sg13_lv MOS at 1.2 V (1.14 to 1.26 V, -40 to 105 C). It is the receive front end of a
 UWB ranging chip and gives 13 to 15 dB of gain at 4 GHz after a production trim. A second path
 for 6.0 to 8.3 GHz (UWB channels 5 and 9), with its own RF pins, is selected by the band pin and
-shares the bias, the trim DAC and the test mux. The high band is a first cut: its amplifier is
-simulated from its schematic with wire-load estimates, and its band switches are drawn in the
-core.
+shares the bias, the trim DAC and the test mux. The high band's amplifier is simulated from its
+schematic with wire-load estimates until it is drawn; its band switches are drawn in the core.
 
 The amplifier is a complementary current-reuse stack. M1, an NMOS common-source stage with source
 and gate coils, sets the input and noise match. Its drain feeds the internal node x through Ld1,
@@ -20,9 +19,13 @@ base mirror and a 4-bit binary-weighted PMOS trim DAC, whose currents flow into 
 of M1 drawn as separate devices, which biases the M1 gate. A transmission-gate test mux brings that bias node to a pin.
 
 The high band's leaf, lna_amp_hb, repeats the stack with its own coils, scaled to 7 GHz and run
-at twice the current density (M1_hb of 170 um at about 4.1 mA at code 8). Two transmission-gate
+at about twice the low band's current density (M1_hb of 170 um at 5.0 mA at code 8 at typical,
+29 against 14.5 uA/um). A small NMOS that copies M1_hb's bias from vbn_hb draws 1.1 to 1.4 % of
+the stack from the M2_hb gate through Rf_hb, so g2 sits 0.13 to 0.20 V below d2 and M2_hb leaves
+M1_hb its margin at slow_hot; it follows the code and turns off with the band. Two transmission-gate
 band switches pass vbn to the selected path's gate resistor, vbn_lb or vbn_hb, and pull the other
-to vss, which turns that stack off. Each of vbn_lb and vbn_hb has a 2 pF MIM to vss after its
+to vss, which turns that stack off, and a PMOS in each path clamps the unselected path's M2 gate
+to vdd, so the off path passes less than -20 dB. Each of vbn_lb and vbn_hb has a 2 pF MIM to vss after its
 switch, so each gate resistor keeps its AC ground. In the high band the reference flows into only
 one of Mref's two instances. The chip's register bank presents the selected band's trim code on
 trim[3:0].
@@ -49,7 +52,11 @@ trim[3:0].
             vbn ── band switch (band = 1) ── vbn_hb ── Rb_hb, 2 pF to vss  (vss when band = 0)
   lna_mux:  vbn ── transmission gate (atest_en) ── atest
 
+  g2 ── clamp PMOS (gate band_n) ── vdd, so M2 is off when band = 1
+
   rfin_hb ── Cin_hb ── Lg_hb ── g1_hb ── M1_hb ... lna_amp_hb (the same stack at 7 GHz) ... rfout_hb
+             g2_hb ── offset NMOS (gate vbn_hb) ── 1.1 kohm ── vss
+             g2_hb ── clamp PMOS (gate band) ── vdd, so M2_hb is off when band = 0
 ```
 
 ## Results
@@ -186,23 +193,31 @@ printed at the end):
 
     make test
 
-`make codes` sweeps all 16 trim codes for 20 mismatch samples at typical and 60 at each process
-end (slow_cold and fast_hot, at 27 C and 1.2 V), where every sample must reach 14 dB. It runs
-outside CI and records its figures in runs/.
+The test configurations are signoff/lna.toml (the specification's rows and the low band's own),
+signoff/lna_hb.toml (the high band's rows, the band-switching rows and the band fault) and
+signoff/lna_core.toml (the drawn core's DRC, LVS, its row and the layout fault).
 
-`make crossings` runs the held, whole and startup benches at the crossings of the ranges: sf and fs
-MOS at 1.14 V at both temperature ends, ss MOS with bcs passives and ff MOS with wcs passives
-(each at 105 C and its own supply), ff at 105 C and 1.14 V, and ss at 105 C and 1.26 V. The
-crossings are the corners of crossings/lna_crossings.toml, which includes signoff/lna.toml and
-stays outside signoff/ so that CI does not run it. It takes about eight minutes on two cores and
-records every figure in runs/, failures too.
+`make codes` sweeps all 16 trim codes in each band (codes and codes_hb) for 20 mismatch samples at
+typical and 60 at each process end (slow_cold and fast_hot, at 27 C and 1.2 V), where every
+sample must reach 14 dB. It runs outside CI and records its figures in runs/.
 
-`make mismatch` runs the held bench with 20 samples (seed 2, apart from CI's draws) at the four
-process-end corners, each at 1.14 and 1.26 V, and records the code, the 4 GHz gain, the lowest
-in-band S21 and the highest noise figure of every run in runs/. It takes about ten minutes on
-five cores (JOBS sets the cores). `make coils` runs the coils bench (every coil as a pi model) at
-typical and fast_hot, and `make touchstone` writes a two-port .s2p file with its noise block for
-each corner into build/touchstone/, never committed. None of them runs in CI.
+`make crossings` runs the held, whole and startup benches of the low band and the held_hb,
+lowloss_hb and startup_hb benches of the high band at the crossings of the ranges: sf and fs MOS
+at 1.14 V at both temperature ends, ss MOS with bcs passives and ff MOS with wcs passives (each at
+105 C and its own supply), ff at 105 C and 1.14 V, ss at 105 C and 1.26 V, and tt at 105 C and
+1.14 V. The crossings are the corners of crossings/corners.toml, which each band's crossing
+configuration (crossings/lna_crossings.toml, crossings/lna_hb_crossings.toml) includes with that
+band's configuration; they stay outside signoff/ so that CI does not run them. It records every
+figure in runs/, failures too.
+
+`make mismatch` runs the held bench of each band with 10 samples for each of three seeds of its
+own (101, 102 and 103, apart from CI's draws) at the four process-end corners, each at 1.14 and
+1.26 V, and records the code, the gain at the band's centre, the lowest in-band S21, the highest
+noise figure and the margins of M1 and M2 of every run in runs/ (mismatch_held_CORNER.csv and
+mismatch_held_hb_CORNER.csv). It takes about an hour on five cores (JOBS sets the cores).
+`make coils` runs the coils bench of each band (every coil as a pi model) at the five corners, and
+`make touchstone` writes a two-port .s2p file with its noise block for each corner into
+build/touchstone/, never committed. None of them runs in CI.
 
 `make blockers` runs the blockers bench at typical and slow_cold (a 4 GHz tone against a blocker at
 2.44 or 5.5 GHz) and `make esd` the held bench with the pad ring's 2 kV ESD diode pair at rfin and
@@ -222,7 +237,8 @@ is S21; the datasheet gives its port table. The model bench of signoff/lna.toml 
 parameters at each corner from block simulations of the extracted core, runs the self-checking
 testbench (model/lna_tb.sv, Icarus Verilog 13, `iverilog -g2012`) on them, and measures the model
 with model/lna_measure.sv. The unit tests run the testbench on a hand-made parameter set in
-tests/cases. The same three files build lint-clean in Verilator 5 (`verilator --binary -Wall`),
+tests/cases. The same three files build lint-clean in Verilator 5 (`verilator --binary -Wall
+--no-sched-zero-delay`, as the Makefile runs it; Verilator 5.032 has no such option and needs none),
 where x and z do not exist, so the testbench says that it skipped its checks of unknown pins.
 `make model-verilator`, which CI runs, builds the testbench and the measuring top in build/ and
 runs them on the hand-made parameters, and fails on any warning or testbench failure. `make
@@ -239,8 +255,8 @@ CI.
 | layout/ | the Magic scripts that draw the core (lna_core.tcl, one script for each leaf and the drawing primitives), the writer of the wire resistance include, the EXTBlock step and the picture script |
 | trim/ | the production trim procedure and its ngspice measurement |
 | benches/ | the testbenches that signoff runs, and curves.py, which records their curves for the datasheet |
-| signoff/ | the sign-off configuration, the locked rows and the pending list |
-| crossings/ | the configuration of the crossings run outside CI |
+| signoff/ | the sign-off configurations of both bands and of the drawn core, the locked rows and the pending list |
+| crossings/ | the corners of the crossings run outside CI, and each band's configuration for them |
 | tests/ | unit tests; tests/cases holds the inputs we wrote, the model testbench's planted bugs among them; tests/faults holds the planted faults of the sign-off |
 | model/ | the real-number model, its self-checking testbench, the measuring top and the linearity script |
 | doc/ | the datasheet, design notes, the design review, the picture of the layout, and the datasheet plots (doc/plots/) with their generator plots.py |
