@@ -59,6 +59,16 @@ Pins
    * - atest
      - analog output
      - vbn through the test mux, for a tester of 1 Mohm and 50 pF
+   * - band
+     - static input
+     - 0 selects the low band (rfin to rfout), 1 the high band (rfin_hb to rfout_hb); the
+       unselected path's stack is off and its M2 gate clamped to vdd
+   * - rfin_hb
+     - RF input
+     - high band's 50 ohm input, DC blocked on chip; sees its own 100 fF pad
+   * - rfout_hb
+     - RF output
+     - high band's 50 ohm output, DC blocked on chip
    * - lg_a, g1, src, d1, ld1_b, ld2_a, lc_b, d2
      - coil terminals
      - the five external coils (below)
@@ -482,13 +492,13 @@ at that frequency. The band sets the frequency, the slope and the reach from the
      - 1.4, 2.95 dB
    * - 1 (high)
      - 7.0 GHz
-     - 0.25 dB a step
-     - 1.28, 3.14 dB
+     - 0.24 dB a step
+     - 1.25, 2.97 dB
 
 Any other band is refused with ``UnknownBandError`` (a ``TrimError``) before anything is
-measured. The high band's figures come from ``signoff sim signoff/lna.toml codes_hb --corner
+measured. The high band's figures come from ``signoff sim signoff/lna_hb.toml codes_hb --corner
 typical`` on 2026-12-24 (extracted core, the high band's leaf from its schematic with wire-load
-estimates).
+estimates), the mean of the two steps beside code 8 for the slope.
 
 Worked example (fast process at 27 C and 1.2 V, nominal part, extracted core; the trim of the
 model bench at fast_hot in ``signoff run signoff/lna.toml`` of 2026-12-24):
