@@ -307,7 +307,8 @@ design) and after (``signoff run signoff/lna.toml`` of 2026-12-24), each at its 
   and the stack draws 4.95 mA, so M1 keeps 0.145 V at the held code and 0.087 V at code 15
   (rows of 0.15 and 0.10 V), against 0.183 and 0.103 V before. A wider M2 would give M1 that
   voltage back, but it cost K and S22 in the budget attempts below, so the case stands in
-  signoff/pending.
+  signoff/pending. On the macro as it stands now (both bands, the clamps) the same crossing
+  picks code 11 and gives 0.131 and 0.084 V (Crossings of both bands, below).
 
 Held with mismatch over supply and temperature
 ----------------------------------------------
@@ -1217,6 +1218,71 @@ schematic's M1_hb and M2_hb at the measured terminal voltages, the gate of M2_hb
 Every headroom row of the high band is met at every corner, M1_hb by 4 mV at the held code at
 slow_hot. Supply power at the held code is 9.70 mW at fast_hot against 10 mW, and 6.86 mW at
 typical.
+
+Crossings of both bands
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` (2026-12-24, runs/crossing_*.csv) ran the low band's held, whole and startup
+benches and the high band's held_hb, lowloss_hb and startup_hb at the nine crossings, on the
+extracted core with the high band's leaf from its schematic. Every row of both bands is met at
+eight of them. At ss MOS with bcs passives, 105 C and 1.14 V both bands miss M1's margin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - low band: code, M1 margin held / code 15
+     - high band: code, M1_hb margin held / code 15, M2_hb margin code 15
+     - high band: lowest S21, ripple, peak
+   * - slow_bcs_hot
+     - 11, 0.131 / 0.084 V
+     - 12, 0.091 / 0.056 V, 0.293 V
+     - 10.99 dB, 1.87 dB, 7.30 GHz
+   * - typical_hot_low (tt, 105 C, 1.14 V)
+     - 10, 0.221 / 0.166 V
+     - 10, 0.208 / 0.153 V, 0.203 V
+     - 11.96 dB, 1.17 dB, 6.95 GHz
+   * - fs_hot
+     - 10, 0.186 / 0.132 V
+     - 11, 0.159 / 0.116 V, 0.245 V
+     - 11.82 dB, 1.30 dB, 7.05 GHz
+   * - fast_wcs_hot
+     - 8, 0.414 / 0.337 V
+     - 9, 0.411 / 0.348 V, 0.115 V
+     - 12.10 dB, 1.59 dB, 6.65 GHz
+   * - fast_hot_low
+     - 7, 0.273 / 0.175 V
+     - 8, 0.253 / 0.169 V, 0.128 V
+     - 11.80 dB, 1.41 dB, 7.05 GHz
+
+With bcs resistors the constant-gm bias gives about 20 % more current at a code (7.0 mA at the
+high band's held code 12 against 5.8 mA at code 13 at slow_hot), on top of the slow MOS's higher
+source-gate voltages. Three attempts on the high band were recorded (held_hb at the crossing):
+a heavier offset degeneration that makes the offset follow Rf over Roff, both poly, gave 0.097 /
+0.059 V (6 um over 2.2 kohm) and 0.073 / 0.045 V (10 um over 3.3 kohm); a larger offset (4 um
+over 1.1 kohm) gave M1_hb 0.155 V at slow_hot but left M2_hb 0.090 V at fast_hot and code 15,
+under its row. The margin is set by the shared bias's current at bcs, so both bands' cases stand
+in signoff/pending. The high band's passband budgets also miss at several crossings (ripple up
+to 1.87 dB, lowest S21 10.99 dB at slow_bcs_hot); its rows are met there.
+
+The low band's gain with the high band's path
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The high band's path lowers the low band's S21 by 0.13 dB at 3.95 GHz (typical, code 9), which
+moved the typical trim from code 9 to 10. An S-parameter deck of the macro with parts of the
+high band's path taken out (2026-12-24) shows that its supply decoupling Cd_hb (9.4 pF on vdd
+behind the high band's strap) makes all of it: with Cd_hb alone left the low band reads as built
+(13.880 against 13.877 dB), and without Cd_hb it reads within 0.006 dB of no high-band path
+(13.999 against 14.005 dB). Three attempts were recorded on the same deck:
+
+- one Cd_hb tile in place of two: the low band +0.06 dB, the high band -0.06 dB at 7.15 GHz;
+- Cd_hb behind 2 ohm: the low band -0.01 dB, the high band -0.11 dB;
+- the high band on a supply feed of its own (1 nH and 0.5 ohm to the same supply): the low band
+  back to 14.005 dB, as with no high-band path.
+
+The third needs a supply pin of the high band's own, which changes the macro's pins. It is left
+to the hand-off macro, where the two cells' supply joins are drawn, and the margin stands in
+signoff/pending with its current figure.
 
 Budgets of the high band
 ~~~~~~~~~~~~~~~~~~~~~~~~
