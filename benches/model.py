@@ -5,6 +5,7 @@ from lna_bench import (ROOT, Corner, bits, control, deck_head, echoed, macro, no
                        pulse_pins, report, run, static_pins, tone, trim, write)
 from measure import (db, gain_db, largest_difference_db, p1db_dbm, read_columns, source_amplitude,
                      tone_amplitude)
+from trim.lna_trim import TrimError
 
 BAND = (3.1e9, 4.0e9, 4.8e9)
 EDGES = (3.1e9, 4.8e9)
@@ -28,7 +29,18 @@ ATEST_AT = 1.0e-6
 STOP = 3.0e-6
 
 corner = Corner()
-code = trim(corner).code
+
+# A part that the trim refuses has no trimmed code. The model is then fitted about midscale and
+# its figures that need no trimmed code are still reported, while the gain error at the trimmed
+# code is left out, so its row reads not measured and fails.
+try:
+    code = trim(corner).code
+    trimmed = True
+except TrimError as error:
+    print(f"model: the trim refused this part ({type(error).__name__}: {error}), so the model is "
+          "fitted about code 8 and no gain error at a trimmed code is reported")
+    code = 8
+    trimmed = False
 
 
 def stack_on(current, where):
@@ -514,8 +526,9 @@ model = echoed(icarus("lna_measure", [f"+code={code}", f"+power_csv={corner.work
 edges_model = {point: model[name] for point, name in edge_figures.items()}
 check_errors = {c: model[f"gain_code_{c}_db"] - points_transistors[c]["gain_db"] for c in CHECK_CODES}
 
-report("code", code)
-report("gain_error_db", abs(model["gain_db"] - s21_transistors))
+if trimmed:
+    report("code", code)
+    report("gain_error_db", abs(model["gain_db"] - s21_transistors))
 report("band_edge_error_db", largest_difference_db(edges_model, edges_transistors))
 report("unfitted_error_db", max(abs(error) for error in check_errors.values()))
 report("iip3_dbm", model["iip3_dbm"])

@@ -709,6 +709,14 @@ signoff/lna.toml model --corner CORNER`` on the extracted core.
   slow_cold and fast_hot, ``signoff sim``, 2026-12-24, extracted core with the first cut of the
   high band's leaf). The seven-factor product reads 0.025 to 0.033 dB below the transistors at
   codes 0, 8 and 15, which is most of what remains.
+- **The DAC fault stopped at the trim.** With the two upper trim bits swapped, the faulted part
+  gives 11.55 dB at code 8 at slow_cold, which the trim refuses as out of reach (13.95 dB at most
+  against 14.0 dB, after the low band's clamp took 0.06 dB). The bench stopped there, so the
+  sign-off read the fault's row as unmeasured, not as caught (clean-clone CI run of 2026-12-24).
+  Fix: a part that the trim refuses is fitted about code 8 and reports every figure that needs
+  no trimmed code, while the gain error at a trimmed code is left out, so model_gain reads not
+  measured and fails. The faulted part now misses model_step with 2.18 dB at slow_cold (``signoff
+  sim`` on a patched copy).
 
 Stretch rows
 ------------
