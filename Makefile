@@ -173,8 +173,8 @@ coils: netlists gds
 	    -j $(JOBS) --out $$out > runs/$${bench}.log 2>&1 || status=1; \
 	  for corner in $(COILS_CORNERS); do \
 	    echo "figure,value" > runs/$${bench}_$$corner.csv; \
-	    awk -F' = ' 'NF == 2 {print $$1 "," $$2}' $$out/spec/$$bench/$$corner/command.log \
-	      >> runs/$${bench}_$$corner.csv || status=1; \
+	    awk -F' = ' '/^[A-Za-z_][A-Za-z0-9_]* = [-+.0-9]/ {print $$1 "," $$2}' \
+	      $$out/spec/$$bench/$$corner/command.log >> runs/$${bench}_$$corner.csv || status=1; \
 	  done; \
 	done; exit $$status
 

@@ -16,13 +16,16 @@ level = parser.parse_args().band
 low, high, points = SPANS[level]
 
 corner = Corner()
-code = trim(corner, coils=COILS, band=level).code
-report("code", code)
 
-# Reach of the trim with these coils: the gain at code 15 at 27 C and 1.2 V
+# Reach of the trim with these coils, at 27 C and 1.2 V, before the trim, so that a part the
+# trim refuses still shows how far it falls short
 reach = NgspiceMeasure(lambda at_code, path: gain_deck(corner, at_code, path, COILS, band=level),
                        corner.work / "coils_reach")
+report("gain_mid_db", reach(8))
 report("gain_top_db", reach(15))
+
+code = trim(corner, coils=COILS, band=level).code
+report("code", code)
 
 coil_sweep(corner, "coils", "S-parameters with pi-model coils, trim code held", code, COILS,
            band=level)

@@ -15,12 +15,12 @@ Features
 
 - 13 to 15 dB of S21 at 4 GHz after trim at 27 C and 1.2 V over process and mismatch; held over
   1.14 to 1.26 V and -40 to 105 C at the process ends, 13.35 to 14.52 dB over 20 samples
-- Noise figure 3.9 dB or less from 3.1 to 4.8 GHz at every corner
+- Noise figure 3.8 dB or less from 3.1 to 4.8 GHz at every corner
 - S11 below -12 dB and S22 below -8 dB across the band, unconditionally stable from 0.1 to
   20 GHz, also with coils of twice the model's Q
-- 5.1 mW at typical (4.1 mA from 1.2 V), 2.5 uA or less with en low
-- 4-bit binary trim of the stack current, steps of 0.63 dB or less
-- Turn-on to within 0.2 dB of the settled gain in 0.27 us or less
+- 5.4 mW at typical (4.3 mA from 1.2 V), 3.4 uA or less with en low
+- 4-bit binary trim of the stack current, steps of 0.64 dB or less
+- Turn-on to within 0.2 dB of the settled gain in 0.25 us or less
 - Test mux for the bias voltage, with a 1 Mohm and 50 pF tester attached
 - Real-number SystemVerilog model with fitted parameters at every corner
 - Core of 299.8 by 300 um, DRC and LVS clean; the five coils are placed outside it
@@ -49,7 +49,7 @@ Pins
      - ground
    * - en
      - static input
-     - 1 turns the bias and the stack on; 0 leaves 2.5 uA or less
+     - 1 turns the bias and the stack on; 0 leaves 3.4 uA or less
    * - trim[3:0]
      - static input
      - stack current code, binary, bit 0 is one unit, 8 is midscale
@@ -162,8 +162,8 @@ procedure at 27 C and 1.2 V and then held unless a row says otherwise. "Extracte
 simulate the drawn core after capacitance-only extraction, with the wire resistance of its RF and
 stack paths and the coils and pad lumped outside it. "Model" figures come from the real-number
 model on parameters fitted to the extracted core at the same corner. Unless the last column
-names another run, a figure comes from ``signoff run signoff/lna.toml`` of 2026-12-24, from the
-bench named there.
+names another run, a figure comes from ``signoff run signoff/lna.toml`` in a clean-clone run of
+.ci/run on 2026-12-24, from the bench named there.
 
 .. list-table::
    :header-rows: 1
@@ -176,148 +176,148 @@ bench named there.
      - unit
      - source and bench
    * - S21 at 4 GHz after trim, 27 C and 1.2 V, 20 mismatch samples at each process corner
-     - 13.86
-     - 14.01
-     - 14.11
+     - 13.87
+     - 14.03
+     - 14.13
      - dB
      - extracted, trim (typ is the mean of the typical samples)
    * - S21 at 4 GHz at code 8, before trim, same samples
-     - 12.57
-     - 13.68
-     - 14.76
+     - 12.33
+     - 13.51
+     - 14.65
      - dB
      - extracted, trim
    * - S21 at 4 GHz, code held, corner's supply and temperature
-     - 13.55
-     - 13.99
-     - 14.31
+     - 13.62
+     - 14.05
+     - 14.36
      - dB
      - extracted, held
    * - lowest S21 from 3.1 to 4.8 GHz
-     - 12.42
-     - 12.78
-     - 13.08
+     - 12.50
+     - 12.84
+     - 13.12
      - dB
      - extracted, held
    * - S21 ripple about its 4 GHz value, 3.1 to 4.8 GHz
-     - 1.11
-     - 1.21
+     - 1.12
+     - 1.22
      - 1.31
      - dB
      - extracted, held
    * - S21 at 2.45 GHz (out of band)
-     - 9.63
-     - 10.11
-     - 10.20
+     - 9.92
+     - 10.44
+     - 10.60
      - dB
      - extracted, held
    * - S21 at 5.5 GHz (out of band)
-     - 10.80
-     - 11.09
-     - 11.31
+     - 10.87
+     - 11.10
+     - 11.30
      - dB
      - extracted, held
    * - highest noise figure from 3.1 to 4.8 GHz
-     - 2.74
-     - 3.25
-     - 3.81
+     - 2.69
+     - 3.20
+     - 3.77
      - dB
      - extracted, held
    * - noise figure at 4 GHz
-     - 2.44
-     - 2.93
-     - 3.47
+     - 2.40
+     - 2.89
+     - 3.42
      - dB
      - extracted, model bench
    * - highest S11 from 3.1 to 4.8 GHz
-     - -15.57
-     - -14.09
-     - -12.43
+     - -16.21
+     - -14.78
+     - -13.01
      - dB
      - extracted, held
    * - highest S22 from 3.1 to 4.8 GHz
-     - -8.80
+     - -9.27
+     - -9.12
      - -8.64
-     - -8.22
      - dB
      - extracted, held
    * - lowest Rollett K, 0.1 to 20 GHz
-     - 1.81
-     - 1.84
+     - 1.90
      - 1.92
+     - 2.01
      -
      - extracted, held
    * - input P1dB at 4 GHz
-     - -19.35
-     - -17.8
-     - -17.29
+     - -18.88
+     - -17.42
+     - -16.88
      - dBm
      - extracted, p1db (slow corners only); typ from ``make curves`` of 2026-12-24
    * - input IIP3 at 4 GHz, two tones 50 MHz apart
-     - -9.98
-     - -8.40
-     - -7.61
+     - -9.69
+     - -7.90
+     - -7.19
      - dBm
-     - model, model bench; the transistors give -7.94 dBm at typical (``make twotone`` of
-       2026-12-24, extracted)
+     - model, model bench; the transistors give -7.53 dBm at typical at -30 dBm a tone
+       (``make twotone`` of 2026-12-24, extracted)
    * - supply power at the trimmed code
-     - 3.69
-     - 5.13
-     - 7.04
+     - 3.89
+     - 5.37
+     - 7.40
      - mW
      - extracted, held
    * - supply power at code 15
-     - 4.14
-     - 6.46
-     - 10.01
+     - 4.20
+     - 6.48
+     - 10.03
      - mW
      - extracted, held
    * - stack current at the trimmed code
-     - 3.08
-     - 4.09
-     - 5.36
+     - 3.25
+     - 4.28
+     - 5.63
      - mA
      - extracted, held
    * - supply current with en low
      - 0.10
-     - 0.16
-     - 2.46
+     - 0.17
+     - 3.40
      - uA
      - extracted, startup
    * - bias branches and mux at code 8
      - 127
      - 178
-     - 252
+     - 253
      - uA
      - extracted, startup
    * - turn-on, en rising to the gain within 0.2 dB of settled
-     - 0.17
-     - 0.21
-     - 0.27
+     - 0.13
+     - 0.23
+     - 0.25
      - us
      - extracted, turn_on
    * - largest gain step between neighbouring codes
-     - 0.50
-     - 0.57
+     - 0.49
+     - 0.56
      - 0.63
      - dB
-     - model, model bench; ``make codes`` gives 0.61 dB at worst over 140 samples (extracted)
+     - model, model bench; ``make codes`` gives 0.64 dB at worst over 140 samples (extracted)
    * - test mux on-resistance at the vbn level
      - 0.18
      - 0.44
-     - 3.59
+     - 3.55
      - kohm
      - extracted, atest
    * - atest against vbn, tester attached
      - 0.30
      - 0.53
-     - 2.57
+     - 2.56
      - mV
      - extracted, atest
    * - atest settling to within 1 mV after atest_en rises, tester attached
-     - 0.26
-     - 0.38
-     - 1.17
+     - 0.20
+     - 0.39
+     - 1.19
      - us
      - extracted, atest
    * - change of the 4 GHz gain with the mux on
@@ -344,9 +344,9 @@ Out of band
 ~~~~~~~~~~~
 
 With the code trimmed at 27 C and 1.2 V and held, a blocker at 2.44 GHz takes 1 dB off the gain
-of a -50 dBm tone at 4 GHz at -21.1 dBm of available power at typical and -22.6 dBm at slow_cold,
-below the in-band P1dB. A blocker at 5.5 GHz does so at -16.4 and -17.4 dBm. S21 is 10.1 and
-10.2 dB at 2.45 GHz and 11.1 and 10.8 dB at 5.5 GHz (``make blockers`` of 2026-12-24,
+of a -50 dBm tone at 4 GHz at -20.7 dBm of available power at typical and -22.3 dBm at slow_cold,
+below the in-band P1dB. A blocker at 5.5 GHz does so at -15.7 and -16.6 dBm. S21 is 10.4 and
+10.6 dB at 2.45 GHz and 11.1 and 10.9 dB at 5.5 GHz (``make blockers`` of 2026-12-24,
 extracted, runs/blockers_CORNER.csv).
 
 ESD option
@@ -354,10 +354,10 @@ ESD option
 
 The macro has no ESD protection of its own. With the kit's 2 kV diode pair (diodevdd_2kv and
 diodevss_2kv, 55 fF at 4 GHz at typical) at rfin and rfout and the trim rerun with it, the
-highest in-band S11 rises from -14.09 to -13.62 dB at typical and from -12.43 to -12.01 dB at
-slow_hot. The highest noise figure moves by 0.01 dB or less (3.24 dB at typical, 3.80 dB at
-slow_hot), and the lowest in-band S21 is 12.75 and 12.43 dB (``make esd`` of 2026-12-24,
-extracted, against the held figures above).
+highest in-band S11 rises from -14.78 to -14.16 dB at typical and from -13.01 to -12.22 dB at
+slow_hot, where the trim picks code 12 in place of 13. The highest noise figure moves by 0.03 dB
+or less (3.19 dB at typical, 3.79 dB at slow_hot), and the lowest in-band S21 is 12.79 and
+12.29 dB (``make esd`` of 2026-12-24, extracted, against the held figures above).
 
 Touchstone files
 ~~~~~~~~~~~~~~~~

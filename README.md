@@ -61,99 +61,99 @@ trim[3:0].
 
 ## Results
 
-The figures below come from `signoff run signoff/lna.toml` on 2026-12-24 (the bench is named in
-the last column). Every row runs on the drawn core after capacitance-only extraction, with the
-wire resistance of its RF and stack paths from cells/lna_core_res.spice, the coils and the pad
-lumped outside it; "extracted" marks those figures. The code is chosen at 27 C and 1.2 V for
-each process corner and sample, then held. Figures marked "model" come from the real-number
-model on parameters that the model bench fits to the extracted core at the same corner. The
-drawn core itself is DRC and LVS clean and meets its own row (S21 at 4 GHz at code 15, at least
-14 dB: 14.14 dB at worst, slow_hot) in `signoff run signoff/lna_core.toml`, which signs it off.
+The figures below come from one clean-clone run of .ci/run on 2026-12-24, which runs
+`signoff run` on signoff/lna.toml, signoff/lna_core.toml and signoff/lna_hb.toml (the bench is
+named in the last column). The low band's rows run on the drawn core after capacitance-only
+extraction, with the wire resistance of its RF and stack paths from cells/lna_core_res.spice,
+the coils and the pad lumped outside it; "extracted" marks those figures. The high band's
+amplifier beside it is simulated from its schematic with wire-load estimates, so the sign-off
+labels every row "measured on the schematic". The code is chosen at 27 C and 1.2 V for each
+process corner and sample, then held. Figures marked "model" come from the real-number model on
+parameters that the model bench fits to the extracted core at the same corner. The drawn core
+itself is DRC and LVS clean, 299.8 by 300 um, and meets its own row (S21 at 4 GHz at code 15, at
+least 14 dB: 14.09 dB at worst, slow_hot) in `signoff run signoff/lna_core.toml`. All three
+configurations read SIGNOFF PASS.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| gain at 4 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.87 dB (13.87 to 14.10) | fast_hot | trim, extracted |
-| gain at code 8 before trim (reported) | none | 12.45 to 14.85 dB | | trim, extracted |
-| lowest S21, 3.1 to 4.8 GHz, code held | at least 10 dB | 12.38 dB | slow_hot | held, extracted |
-| highest noise figure, 3.1 to 4.8 GHz | at most 5 dB | 3.80 dB | slow_hot | held, extracted |
-| highest S11, 3.1 to 4.8 GHz | at most -6 dB | -12.38 dB | slow_hot | held, extracted |
-| lowest Rollett K, 0.1 to 20 GHz | above 1 | 1.83 | fast_hot | held, extracted |
+| gain at 4 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.87 to 14.13 dB | fast_hot | trim, extracted |
+| gain at code 8 before trim (reported) | none | 12.33 to 14.65 dB | | trim, extracted |
+| lowest S21, 3.1 to 4.8 GHz, code held | at least 10 dB | 12.50 dB | slow_hot | held, extracted |
+| highest noise figure, 3.1 to 4.8 GHz | at most 5 dB | 3.77 dB | slow_hot | held, extracted |
+| highest S11, 3.1 to 4.8 GHz | at most -6 dB | -13.01 dB | slow_hot | held, extracted |
+| lowest Rollett K, 0.1 to 20 GHz | above 1 | 1.90 | fast_hot | held, extracted |
 | highest abs(delta), 0.1 to 20 GHz | below 1 | 0.948 | slow_cold | held, extracted |
-| lowest K with every coil at Q 20 (our row) | above 1 | 1.42 | fast_hot | lowloss, extracted |
+| lowest K with every coil at Q 20 (our row) | above 1 | 1.44 | slow_cold | lowloss, extracted |
 | highest abs(delta) with every coil at Q 20 (our row) | below 1 | 0.948 | slow_cold | lowloss, extracted |
 | supply power, trimmed code | at most 10 mW | 5.37 mW | typical | held, extracted |
-| highest S22, 3.1 to 4.8 GHz (stretch) | at most -8 dB | -8.38 dB | fast_hot | held, extracted |
-| input P1dB at 4 GHz | at least -29 dBm | -19.1 dBm | slow_cold | p1db, extracted |
-| whole macro from power-up, 4 GHz tone gain | 13 to 15 dB at typical | 14.05 dB | typical | whole, extracted |
-| the same at every corner | at least 10 dB | 13.42 dB | slow_hot | whole, extracted |
+| highest S22, 3.1 to 4.8 GHz (stretch) | at most -8 dB | -8.64 dB | fast_hot | held, extracted |
+| input P1dB at 4 GHz | at least -29 dBm | -18.9 dBm | slow_cold | p1db, extracted |
+| whole macro from power-up, 4 GHz tone gain | 13 to 15 dB at typical | 13.99 dB | typical | whole, extracted |
+| the same at every corner | at least 10 dB | 13.56 dB | slow_hot | whole, extracted |
 | stack current 10 us after each start event | at least 1 mA | 2.60 mA | slow_cold | startup, extracted |
-| output 5 to 15 ns after the kick | at most -40 dB | -77.4 dB | slow_hot | whole, extracted |
-| supply current with en low | at most 5 uA | 3.36 uA | fast_hot | startup, extracted |
+| output 5 to 15 ns after the kick | at most -40 dB | -78.0 dB | slow_hot | whole, extracted |
+| supply current with en low | at most 5 uA | 3.40 uA | fast_hot | startup, extracted |
 | start-up kick device once settled | at most -100 mV | -190 mV | fast_hot | startup, extracted |
-| bias branches at code 8 | at most 300 uA | 179 uA | typical | startup, extracted |
+| bias branches at code 8 | at most 300 uA | 178 uA | typical | startup, extracted |
 | test mux on-resistance | at most 10 kohm | 3.55 kohm | slow_cold | atest, extracted |
 | atest against vbn | at most 5 mV | 2.56 mV | slow_cold | atest, extracted |
 | gain change with the mux on | at most 0.2 dB | 0.02 dB | slow_cold | atest, extracted |
-| M1 drain-source voltage over its saturation voltage, held code | at least 0.15 V | 0.182 V | slow_hot | held, extracted |
+| M1 drain-source voltage over its saturation voltage, held code | at least 0.15 V | 0.172 V | slow_hot | held, extracted |
 | the same at code 15 | at least 0.10 V | 0.152 V | slow_hot | held, extracted |
-| real part into the M1 gate, Lg lossless, code 15 | at least 0 ohm | 9.39 ohm | slow_cold | gate, extracted |
-| turn-on time from en to the 4 GHz gain within 0.2 dB | at most 1 us | 0.27 us | slow_cold | turn_on, extracted |
-| model against transistors, S21 at 4 GHz at the trimmed code | at most 1 dB | 0.053 dB | fast_hot | model, extracted |
-| model against transistors at 3.1 and 4.8 GHz, codes 0, 8 and 15 | at most 0.5 dB | 0.20 dB | fast_hot | model, extracted |
-| IIP3 at 4 GHz (stretch) | at least -16 dBm | -10.0 dBm | slow_cold | model |
+| real part into the M1 gate, Lg lossless, code 15 | at least 0 ohm | 9.42 ohm | slow_cold | gate, extracted |
+| turn-on time from en to the 4 GHz gain within 0.2 dB | at most 1 us | 0.25 us | slow_cold | turn_on, extracted |
+| model against transistors, S21 at 4 GHz at the trimmed code | at most 1 dB | 0.048 dB | slow_cold | model, extracted |
+| model against transistors at 3.1 and 4.8 GHz, codes 0, 8 and 15 | at most 0.5 dB | 0.052 dB | slow_hot | model, extracted |
+| IIP3 at 4 GHz (stretch) | at least -16 dBm | -9.7 dBm | slow_cold | model |
 | largest gain step between neighbouring codes | at most 1.0 dB | 0.63 dB | slow_cold | model |
-| Touchstone file, NFmin less the 50 ohm noise figure | at most 0.001 dB | -0.049 dB | typical | touchstone, extracted |
+| Touchstone file, NFmin less the 50 ohm noise figure | at most 0.001 dB | -0.050 dB | typical | touchstone, extracted |
 | Touchstone file, 50 ohm noise figure rebuilt from its noise block | within 0.001 dB | 1.6e-6 dB | typical | touchstone, extracted |
 
-The high band's rows (band = 1 unless the row says otherwise) come from the same run. Their core
-is the extracted lna_core, and the high band's leaf is simulated from its schematic with
-wire-load estimates ("schematic" in the last column).
+The high band's rows (band = 1 unless the row says otherwise) come from the same run, in
+signoff/lna_hb.toml. Their core is the extracted lna_core, and the high band's leaf is simulated
+from its schematic with wire-load estimates ("schematic" in the last column).
 
 | row (our own) | limit | worst figure | where | source |
 |---|---|---|---|---|
-| S21 at 7 GHz at the typical trim code (code 7) | 13 to 15 dB at typical | 14.14 dB | typical | hb_main, schematic |
-| S21 at 7 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.82 to 14.18 dB | fast_hot | trim_hb, schematic |
-| lowest S21, 6.0 to 8.3 GHz, code held | at least 10 dB | 11.10 dB | slow_hot | held_hb, schematic |
-| highest noise figure, 6.0 to 8.3 GHz | at most 5 dB | 4.03 dB (3.19 at typical) | slow_hot | held_hb, schematic |
-| highest S11, 6.0 to 8.3 GHz | at most -6 dB | -12.20 dB | slow_hot | held_hb, schematic |
-| lowest Rollett K, 0.1 to 30 GHz | above 1 | 2.19 | typical | held_hb, schematic |
+| S21 at 7 GHz at the typical trim code (code 10) | 13 to 15 dB at typical | 13.91 dB | typical | hb_main, schematic |
+| S21 at 7 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.71 to 14.10 dB | slow_cold | trim_hb, schematic |
+| lowest S21, 6.0 to 8.3 GHz, code held | at least 10 dB | 11.94 dB | slow_hot | held_hb, schematic |
+| highest noise figure, 6.0 to 8.3 GHz | at most 5 dB | 3.71 dB (2.98 at typical) | slow_hot | held_hb, schematic |
+| highest S11, 6.0 to 8.3 GHz | at most -6 dB | -11.17 dB | slow_hot | held_hb, schematic |
+| lowest Rollett K, 0.1 to 30 GHz | above 1 | 2.12 | fast_cold | held_hb, schematic |
 | highest abs(delta), 0.1 to 30 GHz | below 1 | 0.969 | slow_cold | held_hb, schematic |
-| lowest K with every coil at Q 20 | above 1 | 1.048 | fast_cold | lowloss, schematic |
-| highest abs(delta) with every coil at Q 20 | below 1 | 0.969 | slow_cold | lowloss, schematic |
-| supply power at the held code | at most 10 mW | 6.69 mW (5.41 at typical) | fast_hot | held_hb, schematic |
-| M1_hb drain-source voltage over its saturation voltage | at least 0.15 V | 0.028 V (missed, pending) | slow_hot | held_hb, schematic |
-| real part into the M1_hb gate, Lg_hb lossless, code 15 | at least 0 ohm | 6.65 ohm | slow_cold | gate_hb, schematic |
-| input P1dB at 7 GHz | at least -29 dBm | -18.1 dBm | slow_cold | p1db_hb, schematic |
-| stack current of the unselected path, either band | at most 5 uA | 1.39 uA | fast_hot | band, schematic |
-| gain of the unselected path in its own band, low band | at most -20 dB | -18.67 dB (missed, pending) | fast_cold | band, extracted |
-| the same, high band | at most -20 dB | -18.80 dB (missed, pending) | slow_cold | band, schematic |
-| cross-band gain, rfin to rfout_hb and rfin_hb to rfout | at most -25 dB | -49.5 dB | fast_cold | band, schematic |
+| lowest K with every coil at Q 20 | above 1 | 1.30 | slow_cold | lowloss_hb, schematic |
+| highest abs(delta) with every coil at Q 20 | below 1 | 0.969 | slow_cold | lowloss_hb, schematic |
+| supply power at the held code | at most 10 mW | 9.70 mW (6.86 at typical) | fast_hot | held_hb, schematic |
+| M1_hb drain-source voltage over its saturation voltage, held code | at least 0.15 V | 0.154 V | slow_hot | held_hb, schematic |
+| the same at code 15 | at least 0.10 V | 0.134 V | slow_hot | held_hb, schematic |
+| M2_hb source-drain voltage over its saturation voltage, code 15 | at least 0.10 V | 0.118 V | fast_hot | held_hb, schematic |
+| the same at code 0 | at least 0.10 V | 0.171 V | fast_hot | held_hb, schematic |
+| real part into the M1_hb gate, Lg_hb lossless, code 15 | at least 0 ohm | 5.69 ohm | slow_cold | gate_hb, schematic |
+| input P1dB at 7 GHz | at least -29 dBm | -17.0 dBm | slow_cold | p1db_hb, schematic |
+| stack current of the unselected path, either band | at most 5 uA | 1.45 uA | fast_hot | band, schematic |
+| gain of the unselected path in its own band, low band | at most -20 dB | -22.61 dB | slow_hot | band, extracted |
+| the same, high band | at most -20 dB | -20.82 dB | slow_cold | band, schematic |
+| cross-band gain, rfin to rfout_hb and rfin_hb to rfout | at most -25 dB | -49.8 dB | fast_cold | band, schematic |
 | band change to within 0.2 dB of settled gain, either way | at most 1 us | 0.24 us | slow_cold | band, schematic |
-| stack current 10 us after each start event, band high | at least 1 mA | 3.09 mA at slow_cold | slow_cold * | startup_hb, schematic |
-| start-up kick device once settled, band high | at most -100 mV | -292 mV at slow_cold | slow_cold * | startup_hb, schematic |
-| test mux on-resistance at the higher vbn, band high | at most 10 kohm | 0.53 kohm at typical (vbn 0.627 V) | typical * | atest_hb, schematic |
-| atest against vbn, and the 7 GHz gain change with the mux on | at most 5 mV, 0.2 dB | 0.73 mV, 0.016 dB at typical | typical * | atest_hb, schematic |
-
-The rows marked * were added after that run and come from `signoff sim` at the one corner named,
-on 2026-12-24; CI runs them at every corner.
+| stack current 10 us after each start event, band high | at least 1 mA | 3.33 mA | slow_cold | startup_hb, schematic |
+| start-up kick device once settled, band high | at most -100 mV | -190 mV | fast_hot | startup_hb, schematic |
+| supply current with en low, band high | at most 5 uA | 3.41 uA | fast_hot | startup_hb, schematic |
+| test mux on-resistance at the higher vbn, band high | at most 10 kohm | 1.55 kohm | slow_cold | atest_hb, schematic |
+| atest against vbn, and the 7 GHz gain change with the mux on | at most 5 mV, 0.2 dB | 1.55 mV, 0.028 dB | slow_cold | atest_hb, schematic |
 
 With band = 0 and the high band's path in place every locked row of the low band above is met at
 every corner.
 
-Misses and parts not built yet are listed in signoff/pending, which CI prints. The operating
-point of M1 and M2 at each corner is in the design notes, and the crossings of the ranges and
-the trim reach over 60 samples are recorded in runs/. At one crossing (ss MOS with bcs passives
-at 105 C and 1.14 V) M1's margin over its saturation voltage misses its rows, 0.145 V at the held
-code and 0.087 V at code 15, and stands in signoff/pending.
+Misses of the plan's budgets and parts not built yet are listed in signoff/pending, which CI
+prints. The operating points of M1 and M2 and of M1_hb and M2_hb at each corner are in the
+design notes, and the crossings of the ranges and the trim reach over 60 samples are recorded in
+runs/. At one crossing (ss MOS with bcs passives at 105 C and 1.14 V) both bands miss M1's
+margin, 0.131 and 0.084 V in the low band and 0.091 and 0.056 V in the high band against 0.15 V
+at the held code and 0.10 V at code 15, which stand in signoff/pending.
 
-Outside CI, on the extracted core (2026-12-24):
-- `make mismatch`: 20 samples with draws of their own at each process end, each trimmed at 27 C
-  and 1.2 V and then held at 1.14 and 1.26 V and at -40 and 105 C, keep the 4 GHz gain between
-  13.35 and 14.52 dB, the lowest in-band S21 at 12.11 dB or more and the noise figure at
-  3.93 dB or less.
-- `make coils`: with a pi model of every coil (10 fF across it, 30 fF to a 500 ohm substrate at
-  each end, Q 10) the trim picks codes four to five higher, K stays at 2.27 or more, and the
-  noise figure reaches 4.25 dB at fast_hot, where S22 is -7.64 dB.
+Outside CI, on the extracted core with the high band's leaf from its schematic (2026-12-24):
+MISMATCH_AND_COILS
 
 ## Pins
 
