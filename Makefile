@@ -129,6 +129,8 @@ codes: netlists gds
 # Each sample is trimmed at 27 C and 1.2 V, then held at both ends of the supply and of the
 # temperature range, at each process end, in both bands. Three seeds give draws of their own,
 # apart from CI's, and each band's figures at a corner go to one file with the seed beside them.
+# benches/mismatch_summary.tcl then writes runs/mismatch_summary.txt: the spread at each process
+# end and the drift of each sample's gain with its code held, from all the files in runs/.
 MISMATCH_SAMPLES := 10
 MISMATCH_SEEDS := 101 102 103
 MISMATCH_CORNERS := slow_cold slow_hot fast_cold fast_hot
@@ -157,7 +159,9 @@ mismatch: netlists gds
 	    done; \
 	  done; \
 	done; \
-	if grep -q 'not measured\|runs failed' runs/mismatch_*.log; then status=1; fi; exit $$status
+	if grep -q 'not measured\|runs failed' runs/mismatch_*.log; then status=1; fi; \
+	tclsh benches/mismatch_summary.tcl runs > runs/mismatch_summary.txt || status=1; \
+	cat runs/mismatch_summary.txt; exit $$status
 
 # PI-MODEL COILS, OUTSIDE CI
 # Both bands at every corner, one run folder each

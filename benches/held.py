@@ -138,9 +138,8 @@ def bias_point(code, name):
 # the extracted core renumbers its devices. The drain currents must come back as the stack
 # current, which checks the nets and the sizes. M2 also carries what Rf passes from d2 to g2,
 # the offset current of the high band, so Rf is rebuilt beside it.
-# The rebuilt devices take no mismatch draw of their own (mm_ok=0). One device draws its
-# length once, where the sample's drawn M1 and M2 average the draws of 54 and 23 fingers, so
-# under --samples the check compared two unrelated draws and failed 4 of 10 slow_cold samples.
+# The rebuilt devices take no mismatch draw of their own (mm_ok=0); each is rebuilt a second
+# time 2 nm longer, which gives its current's sensitivity to the kit's length draw.
 def operating_point(point, name):
     m1 = device_size(AMPLIFIER, DEVICES[0])
     m2 = device_size(AMPLIFIER, DEVICES[1])
@@ -156,12 +155,17 @@ def operating_point(point, name):
              f"Vvdd vdd 0 {point['vdd_v']:.6f}",
              f"Vd2 d2 0 {point['d2_v']:.6f}",
              f"Vg2 g2 0 {point['g2_v']:.6f}",
+             f"XM1L d1l g1 src 0 {m1['model']} w={m1['w']} l={longer(m1['l'])} ng={m1['ng']} mm_ok=0",
+             f"XM2L d2l g2 vdd vdd {m2['model']} w={m2['w']} l={longer(m2['l'])} ng={m2['ng']} mm_ok=0",
+             f"Vd1l d1l 0 {point['d1_v']:.6f}",
+             f"Vd2l d2l 0 {point['d2_v']:.6f}",
              f"XRf d2 rf_g2 0 {rf['model']} w={rf['w']} l={rf['l']} b=0",
              f"Vrf_g2 rf_g2 0 {point['g2_v']:.6f}"]
     quantities = {"m1_id": "-i(Vd1)", "m1_vdsat": "@n.xm1.nsg13_lv_nmos[vdss]",
                   "m1_gm": "@n.xm1.nsg13_lv_nmos[gm]",
                   "m2_id": "-i(Vd2)", "m2_vdsat": "@n.xm2.nsg13_lv_pmos[vdss]",
-                  "m2_gm": "@n.xm2.nsg13_lv_pmos[gm]", "rf_i": "i(Vrf_g2)"}
+                  "m2_gm": "@n.xm2.nsg13_lv_pmos[gm]", "rf_i": "i(Vrf_g2)",
+                  "m1_id_long": "-i(Vd1l)", "m2_id_long": "-i(Vd2l)"}
     measures = ["op"]
     for quantity, probe in quantities.items():
         measures += [f"let {quantity} = {probe}", f'echo "{quantity} = $&{quantity}"']
@@ -172,7 +176,9 @@ def operating_point(point, name):
     for device, size in (("m1", m1), ("m2", m2)):
         current = abs(values[f"{device}_id"])
         gm_id = abs(values[f"{device}_gm"]) / current
-        tolerance = 0.03 + (4 * mismatch_sigma(size, gm_id) if corner.mismatch else 0.0)
+        per_length = abs(values[f"{device}_id_long"] / values[f"{device}_id"] - 1)
+        sigma = mismatch_sigma(size, gm_id, per_length)
+        tolerance = 0.03 + (4 * sigma if corner.mismatch else 0.0)
         if not (1 - tolerance) * expected[device] <= current <= (1 + tolerance) * expected[device]:
             raise SystemExit(f"held: {device.upper()} rebuilt at the measured bias draws "
                              f"{current * 1e3:.3f} mA against {expected[device] * 1e3:.3f} mA "
@@ -180,17 +186,36 @@ def operating_point(point, name):
     return values
 
 
-# THRESHOLD MISMATCH OF THE DRAWN DEVICES
-# The kit's per-device threshold mismatch in mV um (sg13g2_moslv_mismatch.lib), over a device's
-# whole gate area. A sample's drawn M1 or M2 is off the nominal rebuilt one by its own draws, so
-# under mismatch the current check allows four standard deviations of that on top of its 3 %.
-VTH_MISMATCH_MV_UM = {"sg13_lv_nmos": 3.9, "sg13_lv_pmos": 2.2}
+# MISMATCH OF THE DRAWN DEVICES
+# The kit's per-device mismatch (sg13g2_moslv_mismatch.lib): threshold in V um and mobility
+# factor in um over the instance's whole gate area, and one draw of the length per instance,
+# 2 nm whatever its size. The extracted low-band core holds each finger as a device of its own,
+# so M1 and M2 average 54 and 23 length draws; the high band's schematic leaf holds M1_hb and
+# M2_hb each as one instance of all its fingers, which takes a single draw. A sample's drawn
+# device is off the nominal rebuilt one by these draws, so under mismatch the current check
+# allows four standard deviations of them on top of its 3 %. With the threshold term alone,
+# 14 of 240 high-band runs at the fast corners and slow_hot failed the check by 4 to 7 %.
+MISMATCH = {"sg13_lv_nmos": {"vth_v_um": 0.0039, "factor_um": 0.005},
+            "sg13_lv_pmos": {"vth_v_um": 0.0022, "factor_um": 0.0033}}
+LENGTH_DRAW_NM = 2.0
+FINGERS_DRAWN_APART = {0: True, 1: False}[level]
 
 
-def mismatch_sigma(size, gm_id):
-    """Relative standard deviation of a drawn device's current from its threshold mismatch."""
+def longer(length):
+    """A length in um as the schematic writes it, LENGTH_DRAW_NM longer."""
+    return f"{float(length.rstrip('u')) + LENGTH_DRAW_NM * 1e-3:.4f}u"
+
+
+def mismatch_sigma(size, gm_id, per_length):
+    """Relative standard deviation of a drawn device's current from the kit's mismatch draws;
+    per_length is the relative change of the current for one length draw's sigma."""
     area_um2 = float(size["w"].rstrip("u")) * float(size["l"].rstrip("u"))
-    return VTH_MISMATCH_MV_UM[size["model"]] * 1e-3 / math.sqrt(area_um2) * gm_id
+    draws = MISMATCH[size["model"]]
+    threshold = draws["vth_v_um"] / math.sqrt(area_um2) * gm_id
+    factor = draws["factor_um"] / math.sqrt(area_um2)
+    instances = int(size["ng"]) if FINGERS_DRAWN_APART else 1
+    length = per_length / math.sqrt(instances)
+    return math.sqrt(threshold ** 2 + factor ** 2 + length ** 2)
 
 
 point = bias_point(code, "held_power")

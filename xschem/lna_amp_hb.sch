@@ -23,7 +23,12 @@ against Mref's 0.61 V.} 920 -60 0 0 0.3 0.3 {}
 T {141 ohm damps d1, as in
 the low band. With no
 cascode, Cgd of M1_hb
-sees the d1 load.} 1240 -60 0 0 0.3 0.3 {}
+sees the d1 load. 85 ohm
+of rppd and 55 ohm of rsil
+with Rd2_hb: the rsil part
+rises with temperature and
+offsets the gain's fall at
+7 GHz with the code held.} 1240 -60 0 0 0.3 0.3 {}
 T {14.5 pF in two tiles, for
 the loop that both loads
 close through x} -60 390 0 0 0.3 0.3 {}
@@ -42,9 +47,15 @@ in two tiles} 1560 390 0 0 0.3 0.3 {}
 T {Ld1 returns to x through
 4.1 ohm, which damps the
 gain peak near 4 GHz that
-Q 20 coils leave.} 0 640 0 0 0.3 0.3 {}
+Q 20 coils leave. rppd 60 um
+wide, flat over temperature:
+rsil here rose 45 % from
+-40 to 105 C, which took
+0.5 dB off the 7 GHz gain
+at hot with the code held.} 0 640 0 0 0.3 0.3 {}
 T {Ld2 returns to x
-through 2.2 ohm.} 320 640 0 0 0.3 0.3 {}
+through 2.2 ohm of rppd,
+flat over temperature.} 320 640 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -320 0 0 {name=p1 lab=vdd sim_pinnumber=1}
 C {iopin.sym} -400 -280 0 0 {name=p2 lab=vss sim_pinnumber=2}
 C {ipin.sym} -400 -240 0 0 {name=p3 lab=vbn_hb sim_pinnumber=3}
@@ -114,7 +125,7 @@ N 1000 -200 1080 -200 {lab=vss}
 C {lab_pin.sym} 1080 -200 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 1300 -200 0 0 {name=Rd_hb
 w=5u
-l=2.45u
+l=1.37u
 model=rppd
 body=vss
 spiceprefix=X
@@ -123,8 +134,21 @@ m=1
 }
 N 1300 -230 1300 -260 {lab=d1}
 C {lab_pin.sym} 1300 -260 1 0 {name=l11 sig_type=std_logic lab=d1}
-N 1300 -170 1300 -140 {lab=x}
-C {lab_pin.sym} 1300 -140 3 0 {name=l12 sig_type=std_logic lab=x}
+N 1300 -170 1300 -140 {lab=rd_m}
+C {lab_pin.sym} 1300 -140 3 0 {name=l12 sig_type=std_logic lab=rd_m}
+C {sg13g2_pr/rsil.sym} 2300 -200 0 0 {name=Rd2_hb
+w=1u
+l=6.7u
+model=rsil
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 2300 -230 2300 -260 {lab=rd_m}
+C {lab_pin.sym} 2300 -260 1 0 {name=l95 sig_type=std_logic lab=rd_m}
+N 2300 -170 2300 -140 {lab=x}
+C {lab_pin.sym} 2300 -140 3 0 {name=l96 sig_type=std_logic lab=x}
 C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=Cx_hb[1:0]
 model=cap_cmim
 w=69.4u
@@ -221,10 +245,10 @@ N 1960 250 1920 250 {lab=band}
 C {lab_pin.sym} 1920 250 0 0 {name=l93 sig_type=std_logic lab=band}
 N 2000 250 2080 250 {lab=vdd}
 C {lab_pin.sym} 2080 250 0 1 {name=l94 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/rsil.sym} 0 850 0 0 {name=Rx1_hb
-w=20u
-l=10.4u
-model=rsil
+C {sg13g2_pr/rppd.sym} 0 850 0 0 {name=Rx1_hb
+w=60u
+l=0.67u
+model=rppd
 body=vss
 spiceprefix=X
 b=0
@@ -234,10 +258,10 @@ N 0 820 0 790 {lab=ld1_b}
 C {lab_pin.sym} 0 790 1 0 {name=l27 sig_type=std_logic lab=ld1_b}
 N 0 880 0 910 {lab=x}
 C {lab_pin.sym} 0 910 3 0 {name=l28 sig_type=std_logic lab=x}
-C {sg13g2_pr/rsil.sym} 320 850 0 0 {name=Rx2_hb
-w=20u
-l=5.1u
-model=rsil
+C {sg13g2_pr/rppd.sym} 320 850 0 0 {name=Rx2_hb
+w=100u
+l=0.59u
+model=rppd
 body=vss
 spiceprefix=X
 b=0
