@@ -118,10 +118,12 @@ cells/lna_top.spice, and the drawn core's wire resistance of cells/lna_core_res.
 stays stable with coils of higher Q: with every coil at a Q of 20 the lowest K from 0.1 to 20 GHz
 is 1.39 (slow_cold) and abs(delta) 0.941 at most (lowloss bench, a row of its own in the
 sign-off). With a pi model of every coil (10 fF across it, 30 fF at each end into a 500 ohm
-substrate, Q 10) the trim picks codes four to five higher, because the 4 GHz gain at one code
-falls by about 1.2 dB; K is then 2.27 or more, the lowest in-band S21 12.39 dB, the highest noise
-figure 3.64 dB at typical and 4.25 dB at fast_hot, and S22 -8.28 dB at typical and -7.64 dB at
-fast_hot (``make coils`` of 2026-12-24, extracted).
+substrate, Q 10) the 4 GHz gain at code 8 falls by about 1.0 dB. The trim then picks code 15 at
+typical (14.01 dB) and code 11 at the fast corners (14.61 dB at code 15), and at the slow corners
+it runs out of codes: code 15 gives 13.43 dB, inside the 13 to 15 dB window but under the 14 dB
+target. K is then 2.38 or more, the lowest in-band S21 11.50 dB (slow_hot), the highest noise
+figure 3.60 dB at typical and 4.35 dB at slow_hot, and S22 -8.74 dB at typical and -8.05 dB at
+fast_hot (``make coils`` of 2026-12-24 at the five corners, extracted, runs/coils_CORNER.csv).
 
 .. list-table::
    :header-rows: 1
@@ -330,15 +332,19 @@ names another run, a figure comes from ``signoff run signoff/lna.toml`` in a cle
 Held over supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make mismatch`` (2026-12-24, extracted) ran the held bench on 20 mismatch samples with draws of
-their own at each process end (ss MOS with worst-case passives, ff MOS with best-case passives).
-Each sample was trimmed at 27 C and 1.2 V and then held at 1.14 and 1.26 V, at -40 and at 105 C.
-Over those 160 parts and conditions the 4 GHz gain lies within 13.35 to 14.52 dB, the lowest
-in-band S21 is 12.11 dB and the highest noise figure 3.93 dB. The gain rises by about 0.7 dB from
-1.14 to 1.26 V and moves by 0.3 dB or less with temperature, so the lowest figure is at 1.14 V
-(fast process, -40 C) and the highest at 1.26 V (slow process, -40 C). The typical process was not
-run in this way. The trim's window of 13 to 15 dB therefore holds over supply and temperature at
-the process ends, with 0.35 dB of margin below and 0.48 dB above.
+``make mismatch`` (2026-12-24, extracted core) ran the held bench on 30 mismatch samples at each
+process end (ss MOS with worst-case passives, ff MOS with best-case passives), ten for each of its
+own seeds 101, 102 and 103, apart from the sign-off's draws. Each sample was trimmed at 27 C and
+1.2 V and then held at 1.14 and 1.26 V, at -40 and at 105 C. Over those 240 parts and conditions
+the 4 GHz gain lies within 13.33 to 14.49 dB (mean 13.94 and 13.95 dB, standard deviation 0.34 and
+0.32 dB at the slow and the fast end), the lowest in-band S21 is 12.09 dB and the highest noise
+figure 3.88 dB. With its code held one part's gain moves by at most 0.95 dB over supply and
+temperature, 0.81 dB on average, most of it with the supply: it rises by about 0.6 dB from 1.14
+to 1.26 V. In this draw the trim's window of 13 to 15 dB holds with 0.33 dB of margin below and
+0.51 dB above. Read as a normal spread, the mean less three standard deviations is 12.92 dB at the
+slow end and 12.99 dB at the fast end, at the window's lower edge, so the draw does not show the
+window held beyond three standard deviations. The typical process was not run in this way. The figures are those of runs/mismatch_summary.txt, which benches/mismatch_summary.tcl writes
+from runs/mismatch_held_CORNER.csv.
 
 Out of band
 ~~~~~~~~~~~
@@ -380,35 +386,35 @@ frequencies: NFmin in dB, the optimum source reflection and Rn normalised to 50 
      - abs(optimum reflection)
      - Rn (ohm)
    * - typical
-     - 9
-     - 2.88
-     - 2.93
-     - 0.129
-     - 20.7
+     - 10
+     - 2.84
+     - 2.89
+     - 0.135
+     - 20.5
    * - slow_cold
-     - 12
-     - 2.41
-     - 2.44
-     - 0.113
-     - 15.7
-   * - slow_hot
-     - 12
-     - 3.41
-     - 3.46
+     - 13
+     - 2.36
+     - 2.40
      - 0.120
-     - 25.5
+     - 15.6
+   * - slow_hot
+     - 13
+     - 3.37
+     - 3.42
+     - 0.125
+     - 25.4
    * - fast_cold
-     - 6
+     - 7
+     - 2.39
      - 2.44
-     - 2.49
-     - 0.131
-     - 16.6
+     - 0.138
+     - 16.5
    * - fast_hot
-     - 6
-     - 3.40
-     - 3.47
-     - 0.144
-     - 26.7
+     - 7
+     - 3.34
+     - 3.42
+     - 0.149
+     - 26.5
 
 The plots below are drawn by ``make datasheet`` from the curves that ``make curves`` recorded in
 runs/curves on 2026-12-24 (held at the five corners, p1db and turn_on at typical, extracted

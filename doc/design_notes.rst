@@ -313,17 +313,20 @@ design) and after (``signoff run signoff/lna.toml`` of 2026-12-24), each at its 
 Held with mismatch over supply and temperature
 ----------------------------------------------
 
-``make mismatch`` (2026-12-24, extracted core, seed 2) runs the held bench on 20 samples at each
-process end. Each sample is trimmed at 27 C and 1.2 V, then held at 1.14 and 1.26 V at -40 and
-105 C. The 4 GHz gain spans 13.35 to 14.52 dB over those 160 parts and conditions, so it comes
-within 0.5 dB of both ends of the trim's 13 to 15 dB window (0.35 dB below, 0.48 dB above).
+``make mismatch`` (2026-12-24, extracted core, the high band's path in place) runs the held bench
+on 30 samples at each process end, ten for each of the seeds 101, 102 and 103. Each sample is
+trimmed at 27 C and 1.2 V, then held at 1.14 and 1.26 V at -40 and 105 C. The 4 GHz gain spans
+13.33 to 14.49 dB over those 240 parts and conditions (runs/mismatch_summary.txt), within 0.5 dB
+of both ends of the trim's 13 to 15 dB window (0.33 dB below, 0.51 dB above). An earlier run of
+20 samples from one seed gave 13.35 to 14.52 dB.
 
 - **Why.** The trim leaves 13.86 to 14.11 dB at 27 C and 1.2 V. The held gain then follows the
-  supply: with the code held it rises by 0.57 to 0.73 dB from 1.14 to 1.26 V (nominal ss and ff
+  supply: with the code held it rises by 0.55 to 0.65 dB from 1.14 to 1.26 V (nominal ss and ff
   parts), while temperature moves it by 0.3 dB or less, since the constant-gm bias holds gm. The
   stack's drain voltages, and with them the output conductance of M1 and M2, follow the supply.
   The lowest figure is a fast part at 1.14 V and -40 C, the highest a slow part at 1.26 V and
-  -40 C. Drift at one code is 0.82 dB at ss and 0.87 dB at ff, within the 1.0 dB budget.
+  -40 C. The drift of one part with its code held is 0.95 dB at most at ss and 0.94 dB at ff
+  (0.81 dB on average at both), within the 1.0 dB budget.
 - **What would widen the margin.** The spread is set by the supply, so a trim target that moves
   can only trade one end for the other (13.94 dB would centre it). Supply rejection would widen
   both: a stack fed from a regulated rail, or a bias whose current falls with the supply by about
@@ -856,7 +859,8 @@ Sizes
   (rppd, 1.1 kohm) to vss.
 - Lg_hb 1.65 nH and Ls_hb 0.33 nH, Ld1 1.215 nH, Lc 1.86 nH, Ld2 0.96 nH.
 - Cin_hb 2.4 pF, a 10 fF gate-source MIM, Cc 0.42 pF, Cx 14.5 pF, Cout 0.48 pF, Cd 9.4 pF.
-- Rb_hb 1.64 kohm, Rd 141 ohm across Ld1, Rf 3.21 kohm, Rx1 4.09 ohm and Rx2 2.23 ohm.
+- Rb_hb 1.64 kohm, Rd 141 ohm across Ld1 (85 ohm of rppd in series with 55 ohm of rsil),
+  Rf 3.21 kohm, Rx1 4.07 ohm and Rx2 2.23 ohm (both rppd, flat over temperature).
 - Off-path clamp Mclamp_hb, PMOS 6 um in two fingers from g2 to vdd, gate on band.
 - Band switching in lna_bias as in the first cut (below), with band_n brought out to the low
   band's clamp.
@@ -869,28 +873,29 @@ code 15. Rf makes M2_hb a diode at DC, so its source-drain voltage is its source
 0.72 to 0.79 V at 37 uA/um. The budget that the repair must close is the stack's voltage sum at
 slow_hot (1.14 V). In the first cut at code 15 it asked for 0.84 V of M2_hb, 0.35 V of M1_hb
 (Vdsat plus 0.10 V) and 0.125 V of passives, 1.31 V in all, so 0.17 V had to be found. As built
-(held_hb at slow_hot):
+(held_hb at slow_hot, ``signoff run signoff/lna_hb.toml`` of 2026-12-24, schematic leaf, with
+Rx1_hb and Rx2_hb in rppd and Rd_hb split, see Drift of the 7 GHz gain):
 
 .. list-table::
    :header-rows: 1
 
    * - part of the stack
-     - held code 13, 5.76 mA
-     - code 15, 6.20 mA
+     - held code 13, 5.79 mA
+     - code 15, 6.23 mA
    * - supply feed and strap
      - 8.5 mV
-     - 9.1 mV
+     - 9.2 mV
    * - M2_hb source-drain (source-gate less the offset)
-     - 0.632 V (0.809 - 0.177)
-     - 0.637 V (0.824 - 0.187)
+     - 0.633 V (0.810 - 0.177)
+     - 0.638 V (0.825 - 0.187)
    * - Ld2, Rx2, Rx1, Ld1 and straps, d2 to d1
-     - 0.106 V
-     - 0.114 V
+     - 0.096 V
+     - 0.103 V
    * - M1_hb drain-source (Vdsat, margin)
-     - 0.385 V (0.231, 0.154)
-     - 0.371 V (0.236, 0.134)
+     - 0.394 V (0.231, 0.163)
+     - 0.380 V (0.236, 0.144)
    * - Ls_hb and strap
-     - 8.8 mV
+     - 8.9 mV
      - 9.5 mV
 
 The levers were costed on the schematic first with the first cut's tune, then in combination
@@ -973,7 +978,9 @@ S-parameter deck of the macro; margins and K come from the held_hb and lowloss_h
 - **M2_hb width.** 150 um lowers its source-gate voltage by about 0.04 V against 120 um.
   Wider devices cost 1.0 to 1.6 dB at 7 GHz through their capacitance on g2 and d2.
 - **Passives.** The retune raised Rx1 from 3.8 to 4.1 ohm for K with Q 20 coils, so the passives
-  take 0.106 V at the held code. They were not cut.
+  took 0.106 V at the held code. They were not cut for headroom; the later change of Rx1_hb and
+  Rx2_hb to rppd for the drift left them 0.096 V at slow_hot, since the rsil ones were highest
+  when hot.
 - **M1_hb density.** 37 fingers gave 0.4 mA more at the same code and 0.06 dB less at 7 GHz, from
   their wiring capacitance, so M1_hb stays at 34. The bleed into x (J3) was not tried.
 
@@ -986,7 +993,10 @@ the macro at typical, slow_cold, fast_cold and fast_hot at the codes that the tr
 for the 7 GHz gain at typical against the peak, the ripple, S11, S22 and K with Q 20 coils. A
 response centred at 7.0 GHz or above at every corner cost 0.5 dB at 7 GHz (two trim codes), which
 put the fast corners one code higher and the supply power at fast_hot over the 10 mW row, so the
-peak was left at the bottom of its window, where slow_cold misses it.
+peak was left at the bottom of its window, where slow_cold missed it (6.60 GHz, 1.57 dB of ripple).
+With Rx1_hb, Rx2_hb and Rd_hb changed for the drift (next section) the ripple is within its budget
+at every corner and both slow corners peak at 6.70 GHz, under the window. The table is held_hb
+from ``signoff run signoff/lna_hb.toml`` of 2026-12-24 (schematic leaf):
 
 .. list-table::
    :header-rows: 1
@@ -1003,60 +1013,169 @@ peak was left at the bottom of its window, where slow_cold misses it.
    * - typical
      - 10
      - 6.80 GHz
-     - 1.32 dB
+     - 1.31 dB
      - 12.59 dB
-     - 11.05 dB
-     - 2.98 dB
+     - 11.03 dB
+     - 2.99 dB
      - -11.58 dB
-     - -9.75 dB
+     - -9.73 dB
    * - slow_cold
      - 13
-     - 6.60 GHz
-     - 1.57 dB
-     - 12.35 dB
-     - 11.69 dB
-     - 2.45 dB
-     - -11.69 dB
-     - -9.71 dB
+     - 6.70 GHz
+     - 1.42 dB
+     - 12.22 dB
+     - 11.11 dB
+     - 2.52 dB
+     - -11.85 dB
+     - -9.78 dB
    * - slow_hot
      - 13
-     - 6.85 GHz
-     - 1.17 dB
-     - 11.94 dB
-     - 10.21 dB
-     - 3.71 dB
-     - -11.17 dB
-     - -10.19 dB
+     - 6.70 GHz
+     - 1.39 dB
+     - 12.14 dB
+     - 10.97 dB
+     - 3.56 dB
+     - -10.97 dB
+     - -9.95 dB
    * - fast_cold
      - 8
-     - 6.80 GHz
-     - 1.40 dB
-     - 12.94 dB
-     - 11.27 dB
-     - 2.44 dB
-     - -11.47 dB
-     - -9.06 dB
+     - 6.95 GHz
+     - 1.27 dB
+     - 12.69 dB
+     - 10.56 dB
+     - 2.55 dB
+     - -11.88 dB
+     - -8.86 dB
    * - fast_hot
      - 8
-     - 7.00 GHz
-     - 1.29 dB
-     - 12.34 dB
-     - 10.25 dB
-     - 3.61 dB
-     - -11.50 dB
-     - -9.09 dB
+     - 6.90 GHz
+     - 1.22 dB
+     - 12.70 dB
+     - 10.74 dB
+     - 3.51 dB
+     - -11.27 dB
+     - -9.27 dB
+
+At both slow corners the response is flat from 6.7 to 7.0 GHz: the peak stands 0.08 dB over the
+7 GHz value at slow_hot (13.61 against 13.53 dB) and 0.06 dB at slow_cold, so the peak's
+frequency is where a flat top tips. Six coil changes were recorded to lift it (held_hb at
+slow_hot and fast_cold, schematic, 2026-12-24, one change at a time on the design as built):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - slow_hot: peak, ripple, code
+     - fast_cold: peak, ripple, code
+     - what else moved
+   * - Ld1_hb 1.18 nH (from 1.215)
+     - 6.70 GHz, 1.46 dB, 12
+     - 6.95 GHz, 1.36 dB, 8
+     - S11 -10.24 dB at slow_hot
+   * - Ld2_hb 0.93 nH (from 0.96)
+     - 6.75 GHz, 1.31 dB, 13
+     - 7.05 GHz, 1.42 dB, 9
+     - S22 -8.21 dB at fast_cold
+   * - both
+     - 6.75 GHz, 1.38 dB, 13
+     - 7.05 GHz, 1.53 dB, 8
+     - ripple over its budget at fast_cold, S22 -8.02 dB
+   * - Lg_hb 1.58 nH (from 1.65)
+     - 6.70 GHz, 1.42 dB, 12
+     - 6.95 GHz, 1.32 dB, 8
+     - S11 -10.15 dB at slow_hot
+   * - Lc_hb 1.78 nH (from 1.86)
+     - 6.75 GHz, 1.20 dB, 13
+     - 7.05 GHz, 1.30 dB, 10
+     - two codes up at fast_cold (7.75 against 7.06 mW); fast_hot not run
+   * - Lg_hb 1.58 and Lc_hb 1.78 nH
+     - 6.75 GHz, 1.23 dB, 13
+     - 7.05 GHz, 1.37 dB, 9
+     - S11 -9.80 dB at slow_hot
+
+No change reached 6.8 GHz at slow_hot: a 3 to 4 % coil step moves the slow corners' peak by
+50 MHz at most while it moves the fast corners' by 100 MHz and costs ripple, S22 or trim codes.
+The design is kept as built, and the peak at the slow corners stands in signoff/pending.
 
 S21 at 5.5 GHz is now below the band's lowest at every corner. The drift of the 7 GHz gain over
-supply and temperature with the code held is read from make mismatch (Held with mismatch, below).
+supply and temperature with the code held is read from make mismatch (next section).
+
+Drift of the 7 GHz gain
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The budget is 1.0 dB for the 7 GHz gain of one part with its code trimmed at 27 C and 1.2 V and
+held over 1.14 to 1.26 V and -40 to 105 C. It must hold a supply part, a temperature part and
+the spread that mismatch adds to both. The first ``make mismatch`` of the retuned high band
+(2026-12-24, 30 samples at each process end) gave 1.67 dB at worst at the slow end and 1.40 dB
+at the fast end. On the nominal slow part (held_hb at slow_cold and slow_hot) the supply took
+0.57 to 0.66 dB and temperature 0.81 dB (13.92 dB at -40 C against 13.11 dB at 105 C, 1.14 V).
+The stack's gm held within 2 % (M1_hb 44.2 and 44.9 mS, from the stack current and gm/Id), so
+the temperature part came from the passives: Rx1_hb and Rx2_hb were rsil, whose +3100 ppm/K
+took them from 3.2 and 1.8 ohm at -40 C to 5.1 and 2.8 ohm at 105 C, and they set the damping
+of Ld1 and Ld2 at 7 GHz.
+
+The options were costed on the nominal part at the four conditions of each process end (held_hb
+at slow_cold, slow_hot, fast_cold and fast_hot, each at 1.14 and 1.26 V, schematic, 2026-12-24;
+drift is the highest less the lowest 7 GHz gain at one process end):
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - drift, slow / fast
+     - 7 GHz gain, -40 C less 105 C at 1.14 V, slow / fast
+     - what else moved
+   * - as retuned
+     - 1.47 / 1.13 dB
+     - +0.81 / +0.57 dB
+     - M1_hb margin 0.154 V at slow_hot
+   * - Rx1_hb and Rx2_hb as rppd at the same value at 27 C (60 um by 0.67 um and 100 um by
+       0.59 um, whose contacts' negative coefficient cancels the body's: 4.12 / 4.07 / 4.03 ohm
+       at -40 / 27 / 105 C)
+     - 0.98 / 0.72 dB
+     - +0.32 / +0.15 dB
+     - M1_hb margin 0.164 V at slow_hot (less drop at hot)
+   * - the same, and Rd_hb as rsil (2 um by 39.6 um, 112 / 142 / 176 ohm)
+     - 0.82 / 0.87 dB
+     - -0.27 / -0.47 dB
+     - ripple 1.68 dB at fast_cold, peak at 6.5 GHz at slow_hot, held codes 12 and 9: the
+       rsil's 79 um2 of poly loads d1
+   * - chosen: the same Rx1_hb and Rx2_hb, and Rd_hb as 85 ohm of rppd in series with 55 ohm of
+       rsil (Rd2_hb, 1 um by 6.7 um): 129 / 140 / 154 ohm
+     - 0.78 / 0.57 dB
+     - +0.11 / -0.10 dB
+     - ripple 1.50 dB at most, peak 6.65 to 7.05 GHz, held codes 13 and 8 as before, K with
+       every coil at Q 20 1.53 or more (1.295 before, at slow_cold, where the rsil Rx were
+       lowest)
+
+With the temperature part near zero, the supply part (0.42 to 0.67 dB) is most of what is left.
+It comes from the stack current, which rises about 10 % from 1.14 to 1.26 V (4.91 to 5.38 mA at
+fast_cold, code 8), because M1_hb's drain follows the supply while Mref's diode does not. As in
+the low band, a bias whose current falls with the supply or a stack on a regulated rail would take
+it; neither is built.
+
+``make mismatch`` after the change (2026-12-24, 30 samples at each process end, seeds 101, 102
+and 103, schematic leaf; runs/mismatch_summary.txt) gives a drift of 0.96 dB at most at the slow
+end and 0.73 dB at the fast end (0.78 and 0.60 dB on average), within the 1.0 dB budget by
+0.04 dB at worst. Over the 240 parts and conditions the 7 GHz gain lies within 13.33 to 14.40 dB,
+the lowest in-band S21 is 11.93 dB and the highest noise figure 3.64 dB. M1_hb's margin over its
+saturation voltage falls to 0.143 V on one slow sample at 105 C and 1.14 V; its row (0.15 V) is
+judged on the nominal part at each corner, where it is 0.163 V at slow_hot.
+
+The change sits in the high band's stack, which is off with band = 0. The low band's held bench at
+slow_hot and 1.14 V gives the same figures to the printed digits as the nominal run of make
+mismatch before the change (S21 at 4 GHz 13.618 dB, lowest in-band S21 12.499 dB, NF 3.765 dB,
+M1 margin 0.172 V), so the low band's records in runs/ were not made again.
 
 Stability with low-loss coils
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With every coil at Q 20 the lowest K is 1.295 (slow_cold, at 4.4 GHz), 1.420 at fast_cold and
-1.55 or more elsewhere (lowloss_hb), against 1.048 in the first cut. With the model's coils K is
-2.12 or more and abs(delta) 0.969 at most, at 0.1 GHz (the DC blocks, as in the low band). The
-real part looking into the M1_hb gate with Lg_hb lossless and taken away (gate_hb, code 15)
-stays positive from 0.1 to 30 GHz:
+With every coil at Q 20 the lowest K is 1.533 (fast_cold, at 7.9 GHz) and 1.55 or more
+elsewhere (lowloss_hb, ``signoff run signoff/lna_hb.toml`` of 2026-12-24, schematic leaf), against
+1.048 in the first cut and 1.295 at slow_cold after the retune, when Rx1_hb and Rx2_hb were rsil.
+With the model's coils K is 2.19 or more and abs(delta) 0.969 at most, at 0.1 GHz (the DC blocks,
+as in the low band). The real part looking into the M1_hb gate with Lg_hb lossless and taken
+away (gate_hb, code 15) stays positive from 0.1 to 30 GHz:
 
 .. list-table::
    :header-rows: 1
@@ -1064,21 +1183,31 @@ stays positive from 0.1 to 30 GHz:
    * - corner
      - first cut, Q 10 / Q 20
      - retuned, Q 10 / Q 20
+     - as built (Rx rppd, Rd split), Q 10 / Q 20
    * - typical
      - 8.40 / 5.37 ohm
      - 8.23 / 5.08 ohm
+     - 8.29 / 5.15 ohm
    * - slow_cold
      - 6.65 / 3.54 ohm
      - 5.69 / 2.32 ohm
+     - 7.52 / 4.35 ohm
    * - slow_hot
      - 9.14 / 6.78 ohm
      - 9.00 / 6.10 ohm
+     - 6.51 / 3.32 ohm
    * - fast_cold
      - 7.50 / 3.87 ohm
      - 7.93 / 4.68 ohm
+     - 10.48 / 7.50 ohm
    * - fast_hot
      - 9.90 / 6.95 ohm
      - 11.07 / 8.21 ohm
+     - 9.33 / 6.28 ohm
+
+With rsil Rx1_hb and Rx2_hb the damping rose with temperature, so the hot corners had the most
+real part; with rppd the damping no longer rises with temperature, and the lowest real part is
+now at slow_hot.
 
 Band switching
 ~~~~~~~~~~~~~~
@@ -1099,7 +1228,8 @@ gated by band_n from the bias's band inverter, is 10 um in two fingers about one
 channel's right edge on Metal4 and along the top of the amplifier on Metal2. The high band's,
 gated by band, is 6 um in two fingers. Sizes were swept from 1 to 40 um on the extracted core:
 these leave at least 2.6 dB on the off gain, where 10 um in the high band would cost 0.12 to
-0.16 dB at 7 GHz. With the clamps (band bench):
+0.16 dB at 7 GHz. With the clamps (band bench, ``signoff run signoff/lna_hb.toml`` of 2026-12-24,
+the high band's leaf from its schematic):
 
 .. list-table::
    :header-rows: 1
@@ -1112,46 +1242,47 @@ these leave at least 2.6 dB on the off gain, where 10 um in the high band would 
      - band change, up / down
    * - typical
      - -23.28 dB
-     - -21.23 dB
+     - -21.24 dB
      - -52.0 dB
      - 0.012 / 0.008 uA
      - 0.04 / 0.08 us
    * - slow_cold
      - -22.90 dB
-     - -20.82 dB
-     - -53.0 dB
-     - 0.00002 / 0.000005 uA
+     - -21.19 dB
+     - -53.3 dB
+     - 0.00002 / 0.000003 uA
      - 0.08 / 0.24 us
    * - slow_hot
      - -22.61 dB
-     - -21.01 dB
-     - -54.1 dB
+     - -20.53 dB
+     - -53.8 dB
      - 0.038 / 0.024 uA
      - 0.04 / 0.12 us
    * - fast_cold
      - -24.41 dB
-     - -21.84 dB
-     - -49.8 dB
+     - -22.33 dB
+     - -50.1 dB
      - 0.002 / 0.001 uA
      - 0.003 / 0.08 us
    * - fast_hot
      - -23.98 dB
-     - -21.86 dB
-     - -50.6 dB
+     - -21.50 dB
+     - -50.4 dB
      - 1.45 / 0.91 uA
      - 0.003 / 0.04 us
 
 The low band's clamp took 0.05 dB from S21 at code 15 on the drawn core (14.09 dB at slow_hot,
 core bench), and the trim at slow_hot picks code 13 in place of 12 (M1 keeps 0.172 V there).
-The retuned high band passes less from its off input than the first cut did with the clamp
+The retuned high band passes more from its off input than the first cut did with the clamp
 (-21.2 against -23.5 dB at typical), because its smaller Cc and Lc couple more through the off
-stack. It still meets the row by 0.8 dB at slow_cold.
+stack. It still meets the row by 0.5 dB at slow_hot.
 
 Operating points of the high band
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From held_hb (band = 1). The saturation voltages and gm/Id come from the one-device deck of the
-schematic's M1_hb and M2_hb at the measured terminal voltages, the gate of M2_hb at g2.
+From held_hb (band = 1), ``signoff run signoff/lna_hb.toml`` of 2026-12-24, schematic leaf. The
+saturation voltages and gm/Id come from the one-device deck of the schematic's M1_hb and M2_hb at
+the measured terminal voltages, the gate of M2_hb at g2.
 
 .. list-table::
    :header-rows: 1
@@ -1180,60 +1311,61 @@ schematic's M1_hb and M2_hb at the measured terminal voltages, the gate of M2_hb
      - 0.315
    * - slow_cold
      - 13
-     - 4.20
-     - 0.227
+     - 4.19
+     - 0.223
      - 10.5
-     - 0.657
+     - 0.656
      - 0.414
      - 6.9
      - 0.128
-     - 0.213, 0.410
+     - 0.208, 0.410
      - 0.441
    * - slow_hot
      - 13
-     - 5.76
-     - 0.154
+     - 5.79
+     - 0.163
      - 7.8
-     - 0.632
+     - 0.633
      - 0.290
      - 4.8
      - 0.177
-     - 0.134, 0.285
+     - 0.144, 0.286
      - 0.319
    * - fast_cold
      - 8
-     - 5.38
-     - 0.423
+     - 5.37
+     - 0.416
      - 9.6
-     - 0.550
+     - 0.549
      - 0.281
      - 6.4
      - 0.142
-     - 0.359, 0.261
+     - 0.350, 0.261
      - 0.304
    * - fast_hot
      - 8
-     - 7.38
-     - 0.355
+     - 7.40
+     - 0.361
      - 7.3
-     - 0.512
+     - 0.513
      - 0.142
      - 4.6
      - 0.195
-     - 0.267, 0.118
+     - 0.276, 0.118
      - 0.171
 
-Every headroom row of the high band is met at every corner, M1_hb by 4 mV at the held code at
-slow_hot. Supply power at the held code is 9.70 mW at fast_hot against 10 mW, and 6.86 mW at
+Every headroom row of the high band is met at every corner, M1_hb by 13 mV at the held code at
+slow_hot. Supply power at the held code is 9.73 mW at fast_hot against 10 mW, and 6.86 mW at
 typical.
 
 Crossings of both bands
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``make crossings`` (2026-12-24, runs/crossing_*.csv) ran the low band's held, whole and startup
-benches and the high band's held_hb, lowloss_hb and startup_hb at the nine crossings, on the
-extracted core with the high band's leaf from its schematic. Every row of both bands is met at
-eight of them. At ss MOS with bcs passives, 105 C and 1.14 V both bands miss M1's margin:
+``make crossings`` (2026-12-24, runs/crossing_*.csv, made again after Rx1_hb, Rx2_hb and Rd_hb
+changed, see Drift of the 7 GHz gain) ran the low band's held, whole and startup benches and the
+high band's held_hb, lowloss_hb and startup_hb at the nine crossings, on the extracted core with
+the high band's leaf from its schematic. Every row of both bands is met at eight of them. At ss
+MOS with bcs passives, 105 C and 1.14 V both bands miss M1's margin:
 
 .. list-table::
    :header-rows: 1
@@ -1244,34 +1376,40 @@ eight of them. At ss MOS with bcs passives, 105 C and 1.14 V both bands miss M1'
      - high band: lowest S21, ripple, peak
    * - slow_bcs_hot
      - 11, 0.131 / 0.084 V
-     - 12, 0.091 / 0.056 V, 0.293 V
-     - 10.99 dB, 1.87 dB, 7.30 GHz
+     - 13, 0.085 / 0.062 V, 0.293 V
+     - 11.55 dB, 1.71 dB, 7.15 GHz
    * - typical_hot_low (tt, 105 C, 1.14 V)
      - 10, 0.221 / 0.166 V
-     - 10, 0.208 / 0.153 V, 0.203 V
-     - 11.96 dB, 1.17 dB, 6.95 GHz
+     - 10, 0.216 / 0.162 V, 0.204 V
+     - 12.19 dB, 1.29 dB, 6.80 GHz
    * - fs_hot
      - 10, 0.186 / 0.132 V
-     - 11, 0.159 / 0.116 V, 0.245 V
-     - 11.82 dB, 1.30 dB, 7.05 GHz
+     - 11, 0.167 / 0.124 V, 0.245 V
+     - 12.32 dB, 1.18 dB, 6.90 GHz
    * - fast_wcs_hot
      - 8, 0.414 / 0.337 V
-     - 9, 0.411 / 0.348 V, 0.115 V
-     - 12.10 dB, 1.59 dB, 6.65 GHz
+     - 9, 0.422 / 0.361 V, 0.116 V
+     - 12.27 dB, 1.77 dB, 6.45 GHz
    * - fast_hot_low
      - 7, 0.273 / 0.175 V
-     - 8, 0.253 / 0.169 V, 0.128 V
-     - 11.80 dB, 1.41 dB, 7.05 GHz
+     - 8, 0.258 / 0.176 V, 0.128 V
+     - 12.28 dB, 1.21 dB, 6.95 GHz
+   * - slow_hot_high
+     - 13, 0.265 / 0.245 V
+     - 13, 0.264 / 0.244 V, 0.277 V
+     - 12.60 dB, 1.48 dB, 6.65 GHz
 
-With bcs resistors the constant-gm bias gives about 20 % more current at a code (7.0 mA at the
-high band's held code 12 against 5.8 mA at code 13 at slow_hot), on top of the slow MOS's higher
-source-gate voltages. Three attempts on the high band were recorded (held_hb at the crossing):
-a heavier offset degeneration that makes the offset follow Rf over Roff, both poly, gave 0.097 /
-0.059 V (6 um over 2.2 kohm) and 0.073 / 0.045 V (10 um over 3.3 kohm); a larger offset (4 um
-over 1.1 kohm) gave M1_hb 0.155 V at slow_hot but left M2_hb 0.090 V at fast_hot and code 15,
-under its row. The margin is set by the shared bias's current at bcs, so both bands' cases stand
-in signoff/pending. The high band's passband budgets also miss at several crossings (ripple up
-to 1.87 dB, lowest S21 10.99 dB at slow_bcs_hot); its rows are met there.
+With bcs resistors the constant-gm bias gives about 20 % more current at a code than with typical
+resistors, on top of the slow MOS's higher source-gate voltages. Three attempts on the high band
+were recorded with the earlier Rx1_hb, Rx2_hb and Rd_hb (held_hb at the crossing, which then gave
+0.091 / 0.056 V at code 12): a heavier offset degeneration that makes the offset follow Rf over
+Roff, both poly, gave 0.097 / 0.059 V (6 um over 2.2 kohm) and 0.073 / 0.045 V (10 um over
+3.3 kohm); a larger offset (4 um over 1.1 kohm) gave M1_hb 0.155 V at slow_hot but left M2_hb
+0.090 V at fast_hot and code 15, under its row. The margin is set by the shared bias's current at
+bcs, so both bands' cases stand in signoff/pending. The high band's passband budgets also miss at
+some crossings: the ripple reaches 1.71 dB at slow_bcs_hot and 1.77 dB at fast_wcs_hot, whose
+peak lies at 6.45 GHz; the lowest in-band S21 (11.55 dB at worst) meets its budget at all nine,
+and the high band's rows are met there.
 
 The low band's gain with the high band's path
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1295,13 +1433,19 @@ signoff/pending with its current figure.
 Budgets of the high band
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-- Met: the lowest in-band S21 (11.94 dB at worst against 11.5 dB), noise figure (2.98 dB at
-  typical, 3.71 dB at worst, against 4.0 and 4.5 dB), S11 (-11.17 dB against -9 dB), K with Q 20
-  coils (1.295 against 1.2), P1dB at 7 GHz (-17.0 dBm at slow_cold and -16.2 dBm at slow_hot
-  against -27 dBm), band change (0.24 us against 1 us), off-stack current (1.45 uA against 5 uA).
-- Missed: the peak at slow_cold (6.60 GHz against 6.8 to 7.4 GHz), the ripple at slow_cold
-  (1.57 dB against 1.5 dB), and the stack current at code 8 at typical (5.0 mA against 4.4 mA),
-  all three for the trade with supply power above. They are listed in signoff/pending.
+From ``signoff run signoff/lna_hb.toml`` of 2026-12-24 (schematic leaf) unless named:
+
+- Met: the lowest in-band S21 (12.14 dB at worst against 11.5 dB), the ripple about 7 GHz (1.22 to
+  1.42 dB against 1.5 dB), the drift of the 7 GHz gain with the code held (0.96 dB at worst
+  against 1.0 dB, make mismatch), noise figure (2.99 dB at typical, 3.56 dB at worst, against 4.0
+  and 4.5 dB), S11 (-10.97 dB against -9 dB), K with Q 20 coils (1.533 against 1.2), P1dB at
+  7 GHz (-16.9 dBm at slow_cold and -16.4 dBm at slow_hot against -27 dBm), band change (0.24 us
+  against 1 us), off-stack current (1.45 uA against 5 uA).
+- Missed: the peak at both slow corners (6.70 GHz against 6.8 to 7.4 GHz, after six recorded coil
+  changes in Passband), the ripple at two crossings (1.71 dB at slow_bcs_hot and 1.77 dB at
+  fast_wcs_hot, make crossings), and the stack current at code 8 at typical (4.97 mA against
+  4.4 mA, startup_hb), the last for the trade with supply power in Passband. They are listed in
+  signoff/pending.
 
 Failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1364,5 +1508,16 @@ Failures met on the way
 - **Off-stack currents read as a missing prefix.** With the clamps the unselected stack draws
   nanoamperes, and signoff took 0.002 uA against 5 uA for a figure in the wrong unit. Fix: the
   band bench lists both figures as printed in uA.
+- **Side-deck check stopped high-band mismatch samples.** With only the threshold draw allowed
+  for, 14 of 240 high-band runs of make mismatch at the fast corners and slow_hot stopped on the
+  M2 current check, 4 to 7 % off. M2_hb is one instance of 15 fingers on the schematic leaf and
+  takes a single 2 nm length draw, about 1.5 % of its length, where the extracted low band's M2
+  averages 23 such draws. Fix: the check allows the kit's mobility and length draws too, the
+  length's effect measured on a copy 2 nm longer and counted once per instance until the leaf is
+  drawn.
+- **The 7 GHz gain fell 0.8 dB from -40 to 105 C with the code held.** Rx1_hb and Rx2_hb were
+  rsil, which rises 45 % over the range and damps Ld1 and Ld2 harder at hot. Fix: both as rppd,
+  and Rd_hb split into rppd and rsil so that its rise offsets what is left (Drift of the 7 GHz
+  gain).
 - **Metal2 notch at the low band's clamp gate.** The first gate riser ran between the two gate
   contact pads, 5 nm from each, and DRC reported M2.b. Fix: the riser covers both pads.

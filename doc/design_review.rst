@@ -330,23 +330,27 @@ that brings the cover is a later step.
        an offset device from g2 copying vbn_hb over 1.1 kohm (design notes, Stack split and
        headroom).
      - hb_m1_headroom, hb_m1_headroom_top, hb_m2_headroom_top and hb_m2_headroom_bottom at every
-       corner (0.154, 0.134, 0.118 and 0.171 V at worst); the high band in make crossings,
+       corner (0.163, 0.144, 0.118 and 0.171 V at worst); the high band in make crossings,
        typical_hot_low included
    * - H2
      - The high band's S21 peaks at 6.3 to 6.7 GHz and falls to 11.8 dB at 8.3 GHz, with 1.9 to
        2.5 dB of ripple about 7 GHz, and a 5.5 GHz signal gets more gain than 8.3 GHz.
      - serious
      - coils, Cc, Cout, Rd, Rx1, Rf and the gate-source MIM retuned at four corners; the peak
-       left at the bottom of its window to keep supply power under its row.
-     - held_hb prints the peak, the ripple, the lowest in-band S21 and S21 at 5.5 GHz: peak 6.80
-       to 7.00 GHz and ripple 1.17 to 1.40 dB except slow_cold (6.60 GHz, 1.57 dB, pending);
-       lowest in-band S21 11.94 dB; S21 at 5.5 GHz under the band's lowest at every corner
+       left at the bottom of its window to keep supply power under its row; Rx1_hb and Rx2_hb
+       in rppd and Rd_hb split into rppd and rsil for the drift; six coil changes recorded for
+       the slow corners' peak.
+     - held_hb prints the peak, the ripple, the lowest in-band S21 and S21 at 5.5 GHz: ripple
+       1.22 to 1.42 dB; peak 6.80 to 6.95 GHz except the slow corners (6.70 GHz, 0.08 dB over the
+       7 GHz value, pending); lowest in-band S21 12.14 dB; S21 at 5.5 GHz under the band's lowest
+       at every corner
    * - H3
      - With every coil at Q 20 the high band's K is 1.048 at fast_cold and 1.10 at fs, -40 C,
        1.26 V, against 1.2.
      - serious
-     - damping retuned with the new stack split (Rx1 4.1 ohm, a 10 fF gate-source MIM, Rd 141 ohm).
-     - lowloss_k_hb at every corner (1.295 at slow_cold), the high band's crossings (lowloss_hb)
+     - damping retuned with the new stack split (Rx1 4.1 ohm, a 10 fF gate-source MIM, Rd 141 ohm),
+       then Rx1_hb and Rx2_hb in rppd, whose damping holds when cold.
+     - lowloss_k_hb at every corner (1.533 at fast_cold), the high band's crossings (lowloss_hb)
    * - H4
      - The model bench fits the model on a macro without the high band's path, 0.09 to 0.15 dB
        hotter than the macro as shipped; the code-15 current is summed from single bits (+0.17 dB);
@@ -419,13 +423,16 @@ that brings the cover is a later step.
      - With the peak at 7.0 to 7.3 GHz, 1.5 dB of ripple, 0.82 dB of drift and 0.6 dB of trim
        residual, a band edge falls to 11.1 dB.
      - serious
-     - budgets that add up: drift at most 1.0 dB, ripple at most 1.5 dB, floor at least 11.5 dB.
-     - held_hb (floor 11.94 dB) and the high band in make mismatch (drift)
+     - budgets that add up: drift at most 1.0 dB, ripple at most 1.5 dB, floor at least 11.5 dB;
+       Rx1_hb and Rx2_hb in rppd and Rd_hb split into rppd and rsil, which took the drift from
+       1.67 to 0.96 dB.
+     - held_hb (floor 12.14 dB, ripple 1.42 dB) and the high band in make mismatch (drift 0.96 dB
+       at worst, runs/mismatch_summary.txt)
    * - J5
      - Grounding the off path's M2 gate turns that PMOS fully on and draws 1.5 mA with en low.
      - serious
      - a PMOS in each path clamps the off path's g2 to vdd.
-     - band_off_gain and band_off_gain_hb (-22.61 and -20.82 dB at worst), power_down and
+     - band_off_gain and band_off_gain_hb (-22.61 and -20.53 dB at worst), power_down and
        power_down_hb
    * - J6
      - lna_core's height row allows 450 um.

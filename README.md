@@ -116,31 +116,31 @@ from its schematic with wire-load estimates ("schematic" in the last column).
 | row (our own) | limit | worst figure | where | source |
 |---|---|---|---|---|
 | S21 at 7 GHz at the typical trim code (code 10) | 13 to 15 dB at typical | 13.91 dB | typical | hb_main, schematic |
-| S21 at 7 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.71 to 14.10 dB | slow_cold | trim_hb, schematic |
-| lowest S21, 6.0 to 8.3 GHz, code held | at least 10 dB | 11.94 dB | slow_hot | held_hb, schematic |
-| highest noise figure, 6.0 to 8.3 GHz | at most 5 dB | 3.71 dB (2.98 at typical) | slow_hot | held_hb, schematic |
-| highest S11, 6.0 to 8.3 GHz | at most -6 dB | -11.17 dB | slow_hot | held_hb, schematic |
-| lowest Rollett K, 0.1 to 30 GHz | above 1 | 2.12 | fast_cold | held_hb, schematic |
+| S21 at 7 GHz after trim (3 corners by 20 samples) | 13 to 15 dB | 13.91 to 14.10 dB | fast_hot | trim_hb, schematic |
+| lowest S21, 6.0 to 8.3 GHz, code held | at least 10 dB | 12.14 dB | slow_hot | held_hb, schematic |
+| highest noise figure, 6.0 to 8.3 GHz | at most 5 dB | 3.56 dB (2.99 at typical) | slow_hot | held_hb, schematic |
+| highest S11, 6.0 to 8.3 GHz | at most -6 dB | -10.97 dB | slow_hot | held_hb, schematic |
+| lowest Rollett K, 0.1 to 30 GHz | above 1 | 2.19 | typical | held_hb, schematic |
 | highest abs(delta), 0.1 to 30 GHz | below 1 | 0.969 | slow_cold | held_hb, schematic |
-| lowest K with every coil at Q 20 | above 1 | 1.30 | slow_cold | lowloss_hb, schematic |
+| lowest K with every coil at Q 20 | above 1 | 1.53 | fast_cold | lowloss_hb, schematic |
 | highest abs(delta) with every coil at Q 20 | below 1 | 0.969 | slow_cold | lowloss_hb, schematic |
-| supply power at the held code | at most 10 mW | 9.70 mW (6.86 at typical) | fast_hot | held_hb, schematic |
-| M1_hb drain-source voltage over its saturation voltage, held code | at least 0.15 V | 0.154 V | slow_hot | held_hb, schematic |
-| the same at code 15 | at least 0.10 V | 0.134 V | slow_hot | held_hb, schematic |
+| supply power at the held code | at most 10 mW | 9.73 mW (6.86 at typical) | fast_hot | held_hb, schematic |
+| M1_hb drain-source voltage over its saturation voltage, held code | at least 0.15 V | 0.163 V | slow_hot | held_hb, schematic |
+| the same at code 15 | at least 0.10 V | 0.144 V | slow_hot | held_hb, schematic |
 | M2_hb source-drain voltage over its saturation voltage, code 15 | at least 0.10 V | 0.118 V | fast_hot | held_hb, schematic |
 | the same at code 0 | at least 0.10 V | 0.171 V | fast_hot | held_hb, schematic |
-| real part into the M1_hb gate, Lg_hb lossless, code 15 | at least 0 ohm | 5.69 ohm | slow_cold | gate_hb, schematic |
-| input P1dB at 7 GHz | at least -29 dBm | -17.0 dBm | slow_cold | p1db_hb, schematic |
+| real part into the M1_hb gate, Lg_hb lossless, code 15 | at least 0 ohm | 3.32 ohm | slow_hot | gate_hb, schematic |
+| input P1dB at 7 GHz | at least -29 dBm | -16.9 dBm | slow_cold | p1db_hb, schematic |
 | stack current of the unselected path, either band | at most 5 uA | 1.45 uA | fast_hot | band, schematic |
 | gain of the unselected path in its own band, low band | at most -20 dB | -22.61 dB | slow_hot | band, extracted |
-| the same, high band | at most -20 dB | -20.82 dB | slow_cold | band, schematic |
-| cross-band gain, rfin to rfout_hb and rfin_hb to rfout | at most -25 dB | -49.8 dB | fast_cold | band, schematic |
+| the same, high band | at most -20 dB | -20.53 dB | slow_hot | band, schematic |
+| cross-band gain, rfin to rfout_hb and rfin_hb to rfout | at most -25 dB | -50.1 dB | fast_cold | band, schematic |
 | band change to within 0.2 dB of settled gain, either way | at most 1 us | 0.24 us | slow_cold | band, schematic |
-| stack current 10 us after each start event, band high | at least 1 mA | 3.33 mA | slow_cold | startup_hb, schematic |
+| stack current 10 us after each start event, band high | at least 1 mA | 3.32 mA | slow_cold | startup_hb, schematic |
 | start-up kick device once settled, band high | at most -100 mV | -190 mV | fast_hot | startup_hb, schematic |
 | supply current with en low, band high | at most 5 uA | 3.41 uA | fast_hot | startup_hb, schematic |
 | test mux on-resistance at the higher vbn, band high | at most 10 kohm | 1.55 kohm | slow_cold | atest_hb, schematic |
-| atest against vbn, and the 7 GHz gain change with the mux on | at most 5 mV, 0.2 dB | 1.55 mV, 0.028 dB | slow_cold | atest_hb, schematic |
+| atest against vbn, and the 7 GHz gain change with the mux on | at most 5 mV, 0.2 dB | 1.55 mV, 0.029 dB | slow_cold | atest_hb, schematic |
 
 With band = 0 and the high band's path in place every locked row of the low band above is met at
 every corner.
@@ -149,11 +149,23 @@ Misses of the plan's budgets and parts not built yet are listed in signoff/pendi
 prints. The operating points of M1 and M2 and of M1_hb and M2_hb at each corner are in the
 design notes, and the crossings of the ranges and the trim reach over 60 samples are recorded in
 runs/. At one crossing (ss MOS with bcs passives at 105 C and 1.14 V) both bands miss M1's
-margin, 0.131 and 0.084 V in the low band and 0.091 and 0.056 V in the high band against 0.15 V
+margin, 0.131 and 0.084 V in the low band and 0.085 and 0.062 V in the high band against 0.15 V
 at the held code and 0.10 V at code 15, which stand in signoff/pending.
 
 Outside CI, on the extracted core with the high band's leaf from its schematic (2026-12-24):
-MISMATCH_AND_COILS
+
+- `make mismatch`, 30 samples at each process end in each band (seeds 101, 102 and 103), each
+  trimmed at 27 C and 1.2 V and held at 1.14 and 1.26 V, -40 and 105 C (runs/mismatch_summary.txt):
+  the low band's 4 GHz gain lies within 13.33 to 14.49 dB and drifts at most 0.95 dB with its code
+  held; the high band's 7 GHz gain lies within 13.33 to 14.40 dB and drifts at most 0.96 dB,
+  against the plan's 1.0 dB. The lowest in-band S21 is 12.09 and 11.93 dB, the highest noise
+  figure 3.88 and 3.64 dB.
+- `make coils`, every coil as a pi model (10 fF across it, 30 fF at each end into a 500 ohm
+  substrate, Q 10): the low band trims to code 15 at typical (14.01 dB) and at the slow corners,
+  where code 15 gives 13.43 dB, and to code 11 at the fast corners; K is 2.38 or more and S22
+  -8.05 dB at worst (fast_hot). The high band's 7 GHz gain at code 8 falls to 10.32 to 11.34 dB
+  and code 15 gives 11.77 to 12.43 dB, so its trim refuses the part at every corner; this stands
+  in signoff/pending.
 
 ## Pins
 
