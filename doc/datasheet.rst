@@ -121,9 +121,9 @@ sign-off). With a pi model of every coil (10 fF across it, 30 fF at each end int
 substrate, Q 10) the 4 GHz gain at code 8 falls by about 1.0 dB. The trim then picks code 15 at
 typical (14.01 dB) and code 11 at the fast corners (14.61 dB at code 15), and at the slow corners
 it runs out of codes: code 15 gives 13.43 dB, inside the 13 to 15 dB window but under the 14 dB
-target. K is then 2.38 or more, the lowest in-band S21 11.50 dB (slow_hot), the highest noise
+target. K is then 2.37 or more, the lowest in-band S21 11.50 dB (slow_hot), the highest noise
 figure 3.60 dB at typical and 4.35 dB at slow_hot, and S22 -8.74 dB at typical and -8.05 dB at
-fast_hot (``make coils`` of 2026-12-24 at the five corners, extracted, runs/coils_CORNER.csv).
+fast_hot (``make coils`` of 2026-12-25 at the five corners, extracted, runs/coils_CORNER.csv).
 
 .. list-table::
    :header-rows: 1
@@ -254,14 +254,14 @@ names another run, a figure comes from ``signoff run signoff/lna.toml`` in a cle
      - -17.42
      - -16.88
      - dBm
-     - extracted, p1db (slow corners only); typ from ``make curves`` of 2026-12-24
+     - extracted, p1db (slow corners only); typ from ``make curves`` of 2026-12-25
    * - input IIP3 at 4 GHz, two tones 50 MHz apart
      - -9.69
      - -7.90
      - -7.19
      - dBm
      - model, model bench; the transistors give -7.53 dBm at typical at -30 dBm a tone
-       (``make twotone`` of 2026-12-24, extracted)
+       (``make twotone`` of 2026-12-25, extracted)
    * - supply power at the trimmed code
      - 3.89
      - 5.37
@@ -332,7 +332,7 @@ names another run, a figure comes from ``signoff run signoff/lna.toml`` in a cle
 Held over supply and temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``make mismatch`` (2026-12-24, extracted core) ran the held bench on 30 mismatch samples at each
+``make mismatch`` (2026-12-25, extracted core) ran the held bench on 30 mismatch samples at each
 process end (ss MOS with worst-case passives, ff MOS with best-case passives), ten for each of its
 own seeds 101, 102 and 103, apart from the sign-off's draws. Each sample was trimmed at 27 C and
 1.2 V and then held at 1.14 and 1.26 V, at -40 and at 105 C. Over those 240 parts and conditions
@@ -352,7 +352,7 @@ Out of band
 With the code trimmed at 27 C and 1.2 V and held, a blocker at 2.44 GHz takes 1 dB off the gain
 of a -50 dBm tone at 4 GHz at -20.7 dBm of available power at typical and -22.3 dBm at slow_cold,
 below the in-band P1dB. A blocker at 5.5 GHz does so at -15.7 and -16.6 dBm. S21 is 10.4 and
-10.6 dB at 2.45 GHz and 11.1 and 10.9 dB at 5.5 GHz (``make blockers`` of 2026-12-24,
+10.6 dB at 2.45 GHz and 11.1 and 10.9 dB at 5.5 GHz (``make blockers`` of 2026-12-25,
 extracted, runs/blockers_CORNER.csv).
 
 ESD option
@@ -363,7 +363,7 @@ diodevss_2kv, 55 fF at 4 GHz at typical) at rfin and rfout and the trim rerun wi
 highest in-band S11 rises from -14.78 to -14.16 dB at typical and from -13.01 to -12.22 dB at
 slow_hot, where the trim picks code 12 in place of 13. The highest noise figure moves by 0.03 dB
 or less (3.19 dB at typical, 3.79 dB at slow_hot), and the lowest in-band S21 is 12.79 and
-12.29 dB (``make esd`` of 2026-12-24, extracted, against the held figures above).
+12.29 dB (``make esd`` of 2026-12-25, extracted, against the held figures above).
 
 Touchstone files
 ~~~~~~~~~~~~~~~~
@@ -374,7 +374,7 @@ from 0.1 to 20 GHz (100 MHz steps, 10 MHz from 3.1 to 4.8 GHz) in magnitude and 
 at the code trimmed at 27 C and 1.2 V and held, with the Touchstone 1 noise block at the same
 frequencies: NFmin in dB, the optimum source reflection and Rn normalised to 50 ohm, all for a
 290 K source. The bench reads each file back and checks NFmin against the .noise figure at
-50 ohm. At 4 GHz (``make touchstone`` of 2026-12-24, extracted):
+50 ohm. At 4 GHz (``make touchstone`` of 2026-12-25, extracted):
 
 .. list-table::
    :header-rows: 1
@@ -417,8 +417,8 @@ frequencies: NFmin in dB, the optimum source reflection and Rn normalised to 50 
      - 26.5
 
 The plots below are drawn by ``make datasheet`` from the curves that ``make curves`` recorded in
-runs/curves on 2026-12-24 (held at the five corners, p1db and turn_on at typical, extracted
-core) and from ``make codes`` (extracted core, 2026-12-24).
+runs/curves on 2026-12-25 (held at the five corners, p1db and turn_on at typical, extracted
+core) and from ``make codes`` (extracted core, 2026-12-25).
 
 .. image:: plots/s21.png
 .. image:: plots/s11.png

@@ -313,7 +313,7 @@ design) and after (``signoff run signoff/lna.toml`` of 2026-12-24), each at its 
 Held with mismatch over supply and temperature
 ----------------------------------------------
 
-``make mismatch`` (2026-12-24, extracted core, the high band's path in place) runs the held bench
+``make mismatch`` (2026-12-25, extracted core, the high band's path in place) runs the held bench
 on 30 samples at each process end, ten for each of the seeds 101, 102 and 103. Each sample is
 trimmed at 27 C and 1.2 V, then held at 1.14 and 1.26 V at -40 and 105 C. The 4 GHz gain spans
 13.33 to 14.49 dB over those 240 parts and conditions (runs/mismatch_summary.txt), within 0.5 dB

@@ -152,7 +152,8 @@ runs/. At one crossing (ss MOS with bcs passives at 105 C and 1.14 V) both bands
 margin, 0.131 and 0.084 V in the low band and 0.085 and 0.062 V in the high band against 0.15 V
 at the held code and 0.10 V at code 15, which stand in signoff/pending.
 
-Outside CI, on the extracted core with the high band's leaf from its schematic (2026-12-24):
+Outside CI, on the extracted core with the high band's leaf from its schematic (the high band's
+records of 2026-12-24; the low band's made again on 2026-12-25, with the same figures):
 
 - `make mismatch`, 30 samples at each process end in each band (seeds 101, 102 and 103), each
   trimmed at 27 C and 1.2 V and held at 1.14 and 1.26 V, -40 and 105 C (runs/mismatch_summary.txt):
@@ -162,7 +163,7 @@ Outside CI, on the extracted core with the high band's leaf from its schematic (
   figure 3.88 and 3.64 dB.
 - `make coils`, every coil as a pi model (10 fF across it, 30 fF at each end into a 500 ohm
   substrate, Q 10): the low band trims to code 15 at typical (14.01 dB) and at the slow corners,
-  where code 15 gives 13.43 dB, and to code 11 at the fast corners; K is 2.38 or more and S22
+  where code 15 gives 13.43 dB, and to code 11 at the fast corners; K is 2.37 or more and S22
   -8.05 dB at worst (fast_hot). The high band's 7 GHz gain at code 8 falls to 10.32 to 11.34 dB
   and code 15 gives 11.77 to 12.43 dB, so its trim refuses the part at every corner; this stands
   in signoff/pending.
