@@ -1444,8 +1444,9 @@ From ``signoff run signoff/lna_hb.toml`` of 2026-12-24 (schematic leaf) unless n
 - Missed: the peak at both slow corners (6.70 GHz against 6.8 to 7.4 GHz, after six recorded coil
   changes in Passband), the ripple at two crossings (1.71 dB at slow_bcs_hot and 1.77 dB at
   fast_wcs_hot, make crossings), and the stack current at code 8 at typical (4.97 mA against
-  4.4 mA, startup_hb), the last for the trade with supply power in Passband. They are listed in
-  signoff/pending.
+  4.4 mA, startup_hb), the last for the trade with supply power in Passband, and the trim's reach at
+  ss (make codes, 60 samples: 13.82 dB at code 15 at worst against 14.5 dB; the ff end, 11.84 dB
+  at code 0, is met), not yet worked on in the high band. They are listed in signoff/pending.
 
 Failures met on the way
 ~~~~~~~~~~~~~~~~~~~~~~~
