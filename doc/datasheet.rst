@@ -476,6 +476,11 @@ error is a ``TrimError``:
        ngspice or any other exception, which is chained as the cause), or its gain is not a
        finite int or float (text is refused); the message names the code
 
+The thresholds of ``SlopeError`` and ``FlatResponseError`` assume repeatable readings, since
+each judges single readings. A reading error comparable to half a nominal step (0.125 dB in the
+low band, 0.12 dB in the high band) can make either error refuse a healthy part, so each reading
+must repeat well within that, averaged if needed.
+
 Options that must be positive (the slope) or not negative (the reach and the tolerance), a
 window whose ends are out of order or do not hold the target, and options that are not finite
 are refused with ``ValueError`` before anything is measured.
